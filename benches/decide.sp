@@ -1,0 +1,80 @@
+* decide: one calibration decision after the OTA output has sat at either rail (DR-2)
+* The leaves wired as bg_analog_open, except that the OTA's inp comes from v1 through the
+* stimulus source vdel, so the bench can set the residual that the amplifier sees while its
+* inputs are shorted (SB joins inn to v1). Code held at 100000. First a closed-loop operating
+* point gives the amplifier's own offset at that code (vos = v2 - v1); then, with cal = 1,
+* four decisions: residual +0.3 mV and -0.3 mV, each after 6 us at the opposite rail
+* (residual -+20 mV). Each: pre for 0.5 us (out to vr), 1 us integration, cmpclk rises, q is
+* read 0.4 us later. q must be 1 for +0.3 mV (out rises) and 0 for -0.3 mV.
+* Prints errors (wrong decisions of 4) and q_k for each decision.
+.include held_code.inc
+.param vdd=1.8 vddd=1.2 vos=0 dres=0.3m dbig=20m
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+* trim 100000 through 1 kOhm; cal, pre and cmpclk from pulse sources through 1 kOhm
+xhold vddd t5 t4 t3 t2 t1 t0 calx prex clkx held_code
+* cal: 0 until 10 us, then 1
+vcal cals 0 pwl 0 0 10u 0 10.001u {vddd}
+rcal cals cal 1k
+* decisions at 20, 30, 40, 50 us: pre 16.0-16.5 us etc., cmpclk 17.5-18.0 us, q read at 17.9 us
+vpre pres 0 pulse(0 {vddd} 16u 1n 1n 0.5u 10u)
+rpre pres pre 1k
+vclk clks 0 pulse(0 {vddd} 17.5u 1n 1n 0.5u 10u)
+rclk clks clk 1k
+* residual: before each decision 6 us at the opposite rail, then the residual itself
+vdel inpx v1 pwl 0 {-vos}
++ 10u {-vos-dbig} 16u {-vos-dbig} 16.001u {-vos+dres}
++ 20u {-vos+dres} 20.001u {-vos+dbig} 26u {-vos+dbig} 26.001u {-vos+dres}
++ 30u {-vos+dres} 30.001u {-vos+dbig} 36u {-vos+dbig} 36.001u {-vos-dres}
++ 40u {-vos-dres} 40.001u {-vos-dbig} 46u {-vos-dbig} 46.001u {-vos-dres}
+xcore vdda 0 vn vg v1 v2 vref bg_core
+xota vdda 0 vg vref inpx inn out ta5 ta4 ta3 ta2 ta1 ta0 tab5 tab4 tab3 tab2 tab1 tab0 bg_ota
+xsw vdda 0 cala calab prea preab v2 v1 inn out vn vr bg_calswitch
+xcmp vdda vddd 0 out vr clka q bg_comparator
+xsu vdda vddd 0 vg vref vn ok bg_startup
+xls5 vddd vdda 0 t5 ta5 tab5 bg_levelshift
+xls4 vddd vdda 0 t4 ta4 tab4 bg_levelshift
+xls3 vddd vdda 0 t3 ta3 tab3 bg_levelshift
+xls2 vddd vdda 0 t2 ta2 tab2 bg_levelshift
+xls1 vddd vdda 0 t1 ta1 tab1 bg_levelshift
+xls0 vddd vdda 0 t0 ta0 tab0 bg_levelshift
+xlsc vddd vdda 0 cal cala calab bg_levelshift
+xlsp vddd vdda 0 pre prea preab bg_levelshift
+xlsk vddd vdda 0 clk clka clkab bg_levelshift
+* loads as in bg_analog: wire loads, the logic's input routes, 2 pF on V_REF
+cw_vn vn 0 10f
+cw_vg vg 0 15f
+cw_v1 v1 0 10f
+cw_v2 v2 0 10f
+cw_inn inn 0 5f
+cw_out out 0 10f
+cw_vr vr 0 5f
+cw_clka clka 0 5f
+cq q 0 10f
+cok ok 0 10f
+ccx calx 0 1f
+cpx prex 0 1f
+ckx clkx 0 1f
+xcl vref 0 cap_cmim w=36.5u l=36.5u
+.nodeset v(vn)=0.7 v(vg)=0.9 v(v1)=0.6 v(vref)=1.0
+.control
+op
+let vosm = v(v2) - v(v1)
+let vosu = vosm*1e6
+echo "vos_mid_uv = $&vosu"
+alterparam vos=$&vosm
+reset
+save q out vr
+tran 10n 50u 0 50n
+meas tran q_1 find v(q) at=17.9u
+meas tran q_2 find v(q) at=27.9u
+meas tran q_3 find v(q) at=37.9u
+meas tran q_4 find v(q) at=47.9u
+let e1 = q_1 lt 0.6
+let e2 = q_2 lt 0.6
+let e3 = q_3 gt 0.6
+let e4 = q_4 gt 0.6
+let errs = e1 + e2 + e3 + e4
+echo "errors = $&errs"
+.endc
+.end

@@ -1,0 +1,76 @@
+* startup: the core starts from zero on a fast (1 us) and a slow (200 us) VDDA ramp
+* bg_analog_open with the logic held in reset (trim 100000, cal = pre = cmpclk = 0); VDDD is
+* up first. The start-up block's VDDA pin runs through the ammeter vsu.
+* Prints for each ramp (suffix _fast, _slow): V_REF at the end, the start-up block's current
+* once settled (nA), the core's VDDA current when ok rises as a share of its final value
+* (DR-1), and the time from the ramp's start until V_REF stays within 1 % of its end value.
+* Also prints the current that the start-up block drives into vn once settled (DR-11: an
+* untrimmed offset at ~70 uV a nA), from a copy of bg_startup whose vg and vn pins are held
+* at the running levels through ammeters. vref_v and i_startup_na are
+* printed once for each ramp, so both are judged.
+.include $ROOT/ip/bg_analog.spice
+.include held_code.inc
+.param vdd=1.8 vddd=1.2 tramp=1u tend=61u
+vdda vdda 0 pwl 0 0 {tramp} {vdd}
+vddd vddd 0 {vddd}
+vsu vdda vddsu 0
+xhold vddd t5 t4 t3 t2 t1 t0 cal pre clk held_code
+xana vdda vddd 0 vref t5 t4 t3 t2 t1 t0 cal pre clk q ok vn vn vddsu bg_analog_open
+cq q 0 10f
+cok ok 0 10f
+xcl vref 0 cap_cmim w=36.5u l=36.5u
+* copy of the start-up block at the running levels, for its pull-down's current
+esvg svg 0 xana.vg 0 1
+esvn svn 0 vn 0 1
+esvr svr 0 vref 0 1
+vmvn svn svnm 0
+xsuc vdda vddd 0 svg svr svnm okc bg_startup
+cokc okc 0 10f
+.control
+save vref ok i(vdda) i(vsu) i(vmvn)
+set ramps = ( fast slow )
+set tramps = ( 1u 200u )
+set tends = ( 61u 400u )
+foreach k 1 2
+  if $k eq 2
+    alterparam tramp=200u
+    alterparam tend=400u
+    reset
+  end
+  tran 50n $tends[$k] 0 200n
+  let n = length(time) - 1
+  let tr = $tramps[$k]
+  let vend = v(vref)[n]
+  let isu = i(vsu)[n]*1e9
+  let ivn = i(vmvn)[n]*1e9
+  let icore = -(i(vdda) - i(vsu))
+  let ifin = icore[n]
+  * release: the last time ok is low (it may be high at the start, before VDDA rises)
+  let okh = v(ok) gt 0.6
+  let tok = maximum(time*(1 - okh))
+  * the core's current in the 0.5 us after ok rises, as a share of its final value
+  let pastok = (time ge tok) and (time le tok + 0.5u)
+  let irel = minimum(icore + (1 - pastok)*1)
+  let pct = irel/ifin*100
+  let tokus = tok*1e6
+  echo "t_ok_$ramps[$k]_us = $&tokus"
+  let outside = abs(v(vref) - vend) gt 0.01*vend
+  let t1pct = maximum(time*outside)*1e6
+  echo "vref_$ramps[$k]_v = $&vend"
+  echo "i_startup_$ramps[$k]_na = $&isu"
+  echo "i_into_vn_$ramps[$k]_na = $&ivn"
+  echo "i_release_$ramps[$k]_pct = $&pct"
+  echo "t_1pct_$ramps[$k]_us = $&t1pct"
+  set vr$k = "$&vend"
+  set is$k = "$&isu"
+end
+let vlo = $vr1
+let vhi = $vr2
+let ilo = $is1
+let ihi = $is2
+echo "vref_v = $&vlo"
+echo "vref_v = $&vhi"
+echo "i_startup_na = $&ilo"
+echo "i_startup_na = $&ihi"
+.endc
+.end

@@ -1,0 +1,104 @@
+#!/usr/bin/env python3
+"""tc: temperature coefficient of V_REF after calibration, box method, -20 to 85 C.
+
+Run by signoff as a command bench, once for each corner and sample. It writes one ngspice
+deck in $SIGNOFF_DIR from $SIGNOFF_HEADER (models, corner, seed) and $SIGNOFF_NETLIST (the
+leaves), with bg_analog, 2 pF on V_REF and the controls through 1 kOhm. The deck:
+  1. finds the code by a DC search at the corner's temperature, as the SAR does: MSB first,
+     each trial bit set, one operating point with the loop closed; the bit is cleared when
+     v1 - v2 < 0, i.e. when the amplifier's input-referred offset at that code is positive
+     (with its inputs shorted, the output would rise: the comparator's q = 1);
+  2. holds that code and sweeps the temperature from -20 to 85 C in 5 C steps.
+Prints tc_ppm (box method over the sweep), vref_v (at the corner's temperature) and
+trim_code. Exits non-zero when ngspice fails or an output is missing.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+FAILED = re.compile(r"(?m)^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|no such vector")
+
+DECK = """* tc: DC trim search and temperature sweep
+.include "{header}"
+.include "{netlist}"
+.include "{root}/ip/bg_analog.spice"
+.param b5=1 b4=0 b3=0 b2=0 b1=0 b0=0
+vdda vdda 0 {{vdd}}
+vddd vddd 0 {{vddd}}
+{sources}
+rloc cal 0 1k
+rlop pre 0 1k
+rlok clk 0 1k
+xana vdda vddd 0 vref t5 t4 t3 t2 t1 t0 cal pre clk q ok bg_analog
+cq q 0 10f
+cok ok 0 10f
+xcl vref 0 cap_cmim w=36.5u l=36.5u
+.include "{root}/benches/nodeset_xana.inc"
+.control
+{search}
+echo "vref_at_corner_v = $&v(vref)"
+dc temp -20 85 5
+wrdata {sweep} v(vref)
+.endc
+.end
+"""
+
+
+def search_lines():
+    """The SAR's six decisions as ngspice control lines. Bit k is tried, then kept or cleared."""
+    lines = []
+    for k in range(5, -1, -1):
+        lines += [f"alterparam b{k}=1", "reset", "op",
+                  "let d = v(xana.xa.v1) - v(xana.xa.v2)",
+                  f"echo \"step_b{k}_d_uv = $&d\"",
+                  "if d lt 0", f"  alterparam b{k}=0", f"  echo \"b{k} = 0\"", "else", f"  echo \"b{k} = 1\"", "end"]
+    # the last decision may have cleared bit 0: simulate the final code once more
+    lines += ["reset", "op"]
+    return "\n".join(lines)
+
+
+def main():
+    env = os.environ
+    try:
+        header, netlist, folder = Path(env["SIGNOFF_HEADER"]), Path(env["SIGNOFF_NETLIST"]), Path(env["SIGNOFF_DIR"])
+        temp = float(env["SIGNOFF_TEMP"])
+    except (KeyError, ValueError) as error:
+        sys.exit(f"tc: needs SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_TEMP ({error})")
+    sweep = folder / "tc_sweep.txt"
+    sweep.unlink(missing_ok=True)
+    sources = "\n".join(f"vs{k} s{k} 0 {{b{k}*vddd}}\nr{k} s{k} t{k} 1k" for k in range(5, -1, -1))
+    deck = folder / "tc.sp"
+    deck.write_text(DECK.format(header=header, netlist=netlist, root=ROOT, sources=sources, search=search_lines(), sweep=sweep))
+    # The header sets the corner's temperature; the search runs there, the sweep covers -20..85 C.
+    done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=1200)
+    (folder / "tc.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or FAILED.search(done.stdout + done.stderr):
+        sys.exit(f"tc: ngspice failed (exit {done.returncode}); see {folder / 'tc.log'}")
+    found = measure.values(done.stdout)
+    try:
+        bits = [int(found[f"b{k}"]) for k in range(5, -1, -1)]
+        code = measure.code_of_bits(bits)
+        vref_corner = found["vref_at_corner_v"]
+        rows = measure.read_wrdata(sweep)
+        tc = measure.box_tc_ppm([row[0] for row in rows], [row[1] for row in rows])
+    except (KeyError, ValueError) as error:
+        sys.exit(f"tc: {error}; see {folder / 'tc.log'}")
+    if abs(rows[0][0] + 20) > 0.01 or abs(rows[-1][0] - 85) > 0.01:
+        sys.exit(f"tc: the sweep ran from {rows[0][0]} to {rows[-1][0]} C, not -20 to 85 C")
+    print(f"corner_temp_c = {temp:g}")
+    print(f"trim_code = {code}")
+    print(f"vref_v = {vref_corner:.6f}")
+    print(f"vref_min_v = {min(row[1] for row in rows):.6f}")
+    print(f"vref_max_v = {max(row[1] for row in rows):.6f}")
+    print(f"tc_ppm = {tc:.3f}")
+
+
+if __name__ == "__main__":
+    main()

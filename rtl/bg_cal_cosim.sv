@@ -1,0 +1,24 @@
+// bg_cal_cosim: bg_cal with one input and one output vector, for ngspice d_cosim
+// (Verilator through vlnggen, which would otherwise reorder scalar ports).
+// d_cosim lists a vector MSB first, so the instance's port arrays read
+//   [ok cmp rst_n clk]  and  [flag done cmp_clk pre cal trim5 ... trim0].
+
+module bg_cal_cosim (
+  input  logic [3:0]  din,   // {ok, cmp, rst_n, clk}
+  output logic [10:0] dout   // {flag, done, cmp_clk, pre, cal, trim[5:0]}
+);
+
+  bg_cal u_cal (
+    .clk     (din[0]),
+    .rst_n   (din[1]),
+    .cmp     (din[2]),
+    .ok      (din[3]),
+    .trim    (dout[5:0]),
+    .cal     (dout[6]),
+    .pre     (dout[7]),
+    .cmp_clk (dout[8]),
+    .done    (dout[9]),
+    .flag    (dout[10])
+  );
+
+endmodule

@@ -1,0 +1,62 @@
+"""Tests of the measurements that the command benches make (benches/measure.py)."""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+import measure  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def test_box_tc_known_answer():
+    # 1.000 V to 1.0105 V over 105 C: 10.5 mV / (1.00525 V * 105 C) = 99.48 ppm/C
+    temps = [-20 + 5 * k for k in range(22)]
+    volts = [1.0 + 0.0105 * (t + 20) / 105 for t in temps]
+    assert measure.box_tc_ppm(temps, volts) == pytest.approx(99.478, abs=0.01)
+
+
+def test_box_tc_takes_max_and_min_in_either_order():
+    # a bowl: the worst is inside the range, and reversing the sweep changes nothing
+    temps = [-20, 10, 30, 60, 85]
+    volts = [1.0010, 1.0002, 1.0000, 1.0004, 1.0012]
+    forward = measure.box_tc_ppm(temps, volts)
+    backward = measure.box_tc_ppm(temps[::-1], volts[::-1])
+    assert forward == pytest.approx(backward)
+    assert forward == pytest.approx(0.0012 / (sum(volts) / 5 * 105) * 1e6, rel=1e-9)
+    # a falling line gives the same magnitude as a rising one (no sign slip)
+    assert measure.box_tc_ppm([-20, 85], [1.01, 1.0]) == pytest.approx(measure.box_tc_ppm([-20, 85], [1.0, 1.01]))
+
+
+@pytest.mark.parametrize("temps, volts", [([27], [1.0]), ([27, 27], [1.0, 1.1]), ([0, 1], [1.0]), ([0, 1], [1.0, float("nan")])])
+def test_box_tc_refuses_bad_input(temps, volts):
+    with pytest.raises(ValueError):
+        measure.box_tc_ppm(temps, volts)
+
+
+def test_read_wrdata_case():
+    rows = measure.read_wrdata(CASES / "tc_sweep_ok.txt")
+    assert rows[0] == [-20.0, 1.0203] and rows[-1] == [85.0, 1.0211]
+
+
+@pytest.mark.parametrize("name", ["tc_sweep_garbled.txt", "tc_sweep_empty.txt", "no_such_file.txt"])
+def test_read_wrdata_refuses(name):
+    with pytest.raises(ValueError):
+        measure.read_wrdata(CASES / name)
+
+
+def test_code_of_bits():
+    assert measure.code_of_bits([1, 0, 0, 0, 0, 0]) == 32
+    assert measure.code_of_bits([0, 0, 0, 0, 0, 1]) == 1
+    assert measure.code_of_bits([1, 0, 0, 1, 0, 1]) == 37
+    with pytest.raises(ValueError):
+        measure.code_of_bits([1, 0, 1])
+    with pytest.raises(ValueError):
+        measure.code_of_bits([2, 0, 0, 0, 0, 0])
+
+
+def test_values_reads_echoed_lines():
+    text = "Note: x\nb5 = 1\nvref_at_corner_v = 1.0213\nnoise = failed\nb5 = 0\n"
+    assert measure.values(text) == {"b5": 0.0, "vref_at_corner_v": 1.0213}
