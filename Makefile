@@ -28,7 +28,7 @@ netlists:
 	$(PYTHON) tools/gen_ota.py | diff -q - ip/bg_ota.spice
 
 powerup: $(COSIM)
-	signoff sim signoff/bandgap.toml powerup --corner tt
+	signoff sim signoff/bandgap.toml powerup --corner tt --samples 0 --at vdd=1.8 --out build/main
 
 test: $(COSIM) netlists
 	$(PYTHON) -m pytest -q tests
@@ -39,7 +39,7 @@ signoff: $(COSIM)
 clean:
 	rm -rf build spec
 
-# Runs outside CI, each recorded in docs/review.md with its result (misses too):
+# Runs outside CI, each recorded in the design review table with its result (misses too):
 #   make dr-runs       DR-6 (VDDA first) and DR-7 (VDDA ramping slowly after release) at the
 #                      three corners, and the short benches at the three corners
 DR_CORNERS := tt slow_cold fast_hot

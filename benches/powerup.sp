@@ -8,6 +8,10 @@
 * still outside the band at the end prints t_ready_us as failed.
 * Prints: vref_v, t_ready_us, t_done_us, vos_res_uv, idd_ua, trim_code, flag.
 .include $ROOT/ip/bg.spice
+* gear integration with tight current and charge tolerances (1e-13 A, 1e-16 C, against nA
+* currents and fF nodes): with the defaults, 2 to 6 power-ups in 27 stopped on 'timestep too
+* small' as the comparator regenerated; with these, none of 27 (Design failures)
+.option method=gear abstol=1e-13 chgtol=1e-16
 .param vdd=1.8 vddd=1.2 hold=0 c5=1 c4=0 c3=0 c2=0 c1=0 c0=0
 .param trel=12u tstop=124u tva=10u tdd0=0 tdd=10u
 * the run's length and the window of the settled figures, for the control block

@@ -41,16 +41,19 @@ foreach k 1 2
   let n = length(time) - 1
   let tr = $tramps[$k]
   let vend = v(vref)[n]
-  let isu = i(vsu)[n]*1e9
-  let ivn = i(vmvn)[n]*1e9
+  * currents are averages over the last 5 us: trapezoidal integration rings the capacitive
+  * currents at the ideal sources from step to step (+-50 nA seen), the node voltages do not
+  let last = time ge (time[n] - 5u)
+  let isu = mean(i(vsu)*last)/mean(last)*1e9
+  let ivn = mean(i(vmvn)*last)/mean(last)*1e9
   let icore = -(i(vdda) - i(vsu))
-  let ifin = icore[n]
+  let ifin = mean(icore*last)/mean(last)
   * release: the last time ok is low (it may be high at the start, before VDDA rises)
   let okh = v(ok) gt 0.6
   let tok = maximum(time*(1 - okh))
-  * the core's current in the 0.5 us after ok rises, as a share of its final value
+  * the core's current averaged over the 0.5 us after ok rises, as a share of its final value
   let pastok = (time ge tok) and (time le tok + 0.5u)
-  let irel = minimum(icore + (1 - pastok)*1)
+  let irel = mean(icore*pastok)/mean(pastok)
   let pct = irel/ifin*100
   let tokus = tok*1e6
   echo "t_ok_$ramps[$k]_us = $&tokus"

@@ -5,7 +5,7 @@
 * Input common mode 0.4..0.9 V: PMOS pair (hv NMOS V_TN ~0.66 V at slow_cold leaves no room).
 * Slow on purpose: ~0.4 uA tail, decision 45..130 ns after the edge, so the kick on a
 * high-impedance input has time to decay before the latch regenerates.
-* Runs (ngspice 45; tt, slow_cold, fast_hot; inp behind 50 kOhm with 100 fF, inn on a 2 pF
+* Runs (scratch block benches, not kept; ngspice 45; tt, slow_cold, fast_hot; inp behind 50 kOhm with 100 fF, inn on a 2 pF
 * cap_cmim): +-1 mV decided right at common mode 0.45 and 0.8 V with clk edges of 1 and 20 ns
 * and with clk from bg_levelshift; offset with those loads -0.05..-0.6 mV, 0..+0.1 mV with ideal
 * sources; 30 mismatch samples (tt, 0.6 V): sigma 6.5 mV.

@@ -8,7 +8,7 @@
 * off; the cost is MPL's off-state leakage (pd = 0, gate and source at vdda), pA.
 * VDDD lost later while VDDA stays: pd recovers only through MPL's leakage (fA cold), so a
 * latched y = 1 is not cleared until VDDA cycles.
-* Runs (ngspice 45; tt, slow_cold, fast_hot, and mos_sf/mos_fs at both ends; 25 fF on y, yb):
+* Runs (scratch block benches, not kept; ngspice 45; tt, slow_cold, fast_hot, and mos_sf/mos_fs at both ends; 25 fF on y, yb):
 * delay 1.0..5.3 ns; static current 0.6 pA (tt) .. 0.13 nA (fast_hot) from vdda, < 14 pA
 * from vddd; vdda ramps of 1 us and 200 us with VDDD absent: y <= 27 mV, yb = vdda, also
 * in 10 mismatch samples each at slow_cold and fast_hot.

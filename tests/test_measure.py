@@ -60,3 +60,26 @@ def test_code_of_bits():
 def test_values_reads_echoed_lines():
     text = "Note: x\nb5 = 1\nvref_at_corner_v = 1.0213\nnoise = failed\nb5 = 0\n"
     assert measure.values(text) == {"b5": 0.0, "vref_at_corner_v": 1.0213}
+
+
+def test_tc_bench_fails_without_its_inputs(tmp_path):
+    # the command bench must exit non-zero, printing no figure, when signoff's inputs are missing
+    import os
+    import subprocess
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    done = subprocess.run([sys.executable, str(Path(__file__).resolve().parent.parent / "benches" / "tc.py")],
+                          env=env, capture_output=True, text=True, cwd=tmp_path)
+    assert done.returncode != 0 and "tc_ppm" not in done.stdout
+
+
+def test_tc_bench_fails_on_a_broken_netlist(tmp_path):
+    # a netlist that ngspice cannot read: the bench exits non-zero, with no figure
+    import os
+    import subprocess
+    (tmp_path / "header.spice").write_text("* empty header\n")
+    (tmp_path / "cells.spice").write_text(".subckt bg_core a b\nthis is not spice\n.ends\n")
+    env = dict(os.environ, SIGNOFF_HEADER=str(tmp_path / "header.spice"), SIGNOFF_NETLIST=str(tmp_path / "cells.spice"),
+               SIGNOFF_DIR=str(tmp_path), SIGNOFF_TEMP="27")
+    done = subprocess.run([sys.executable, str(Path(__file__).resolve().parent.parent / "benches" / "tc.py")],
+                          env=env, capture_output=True, text=True, timeout=300)
+    assert done.returncode != 0 and "tc_ppm" not in done.stdout

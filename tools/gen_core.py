@@ -9,8 +9,8 @@ no argument: `python3 tools/gen_core.py > ip/bg_core.spice`.
 
 # ---- sizes -------------------------------------------------------------------
 N_Q1, N_Q2, N_Q3 = 8, 64, 8      # HBT units: 8:64 keeps the ratio's sigma ~1/sqrt(8) of a unit's (DR-10)
-HBT = "Nx=1 selft=0"             # self-heating off: at <= 1 uA a unit (Rth ~13 kK/W) it heats by < 0.1 K, and
-                                 # the thermal node stalls ngspice's time steps near zero current
+HBT = "Nx=1"                     # one emitter a unit; the kit's self-heating stays on (with it off, one power-up
+                                 # in four stopped on 'timestep too small': Design failures)
 N_DUMMY = 40                     # ring of dummies around the 9x9 array (11x11 = 121 places, 81 used)
 R_W, R_L = "2u", "10u"           # rhigh unit: 5 squares, about 7.2 kOhm; 2 um wide for ratio matching
 N_R2, N_R3 = 8, 60               # R3/R2 = 7.5 units: zero TC of V_REF near 27 C (DR-9)
@@ -49,15 +49,12 @@ def main():
     w("* mirror dummies at the row ends, off (gate to vdda)")
     for k in "ab":
         w(f"XPD{k} vdda vdda vdda vdda sg13_hv_pmos w={PW} l={PL} ng=1 {pj}")
-    w(f"* Q1: {N_Q1} units, diode (c = b = v1)")
-    for k in range(N_Q1):
-        w(f"XQ1_{k} v1 v1 vssa vssa npn13G2 {HBT}")
-    w(f"* Q2: {N_Q2} units, diode at e2, below R2")
-    for k in range(N_Q2):
-        w(f"XQ2_{k} e2 e2 vssa vssa npn13G2 {HBT}")
-    w(f"* Q3: {N_Q3} units, diode at e3, below R3")
-    for k in range(N_Q3):
-        w(f"XQ3_{k} e3 e3 vssa vssa npn13G2 {HBT}")
+    for name, count, node, about in (
+            ("Q1", N_Q1, "v1", "diode (c = b = v1)"), ("Q2", N_Q2, "e2", "diode at e2, below R2"),
+            ("Q3", N_Q3, "e3", "diode at e3, below R3")):
+        w(f"* {name}: {count} units, {about}")
+        for k in range(count):
+            w(f"X{name}_{k} {node} {node} vssa vssa npn13G2 {HBT}")
     w(f"* dummy ring of the HBT array: {N_DUMMY} units, all terminals on vssa")
     for k in range(N_DUMMY):
         w(f"XQD_{k} vssa vssa vssa vssa npn13G2 {HBT}")

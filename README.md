@@ -30,7 +30,33 @@ VDDD ─ bg_cal (SystemVerilog SAR, run in ngspice by d_cosim and Verilator) ◀
 
 ## Results
 
-RESULTS_TABLE
+Last whole sign-off run: `signoff run signoff/bandgap.toml`, 2026-12-25, on this tree; verdict **SIGNOFF FAIL** before `signoff/pending` listed the decide row's miss, every other failing item was listed; every figure comes from the **schematic** (transistor netlists with junction areas and estimated wire loads; nothing is drawn yet). Corners: tt (1.8 V, 27 C), slow_cold (ss, 1.71 V, -20 C, res/cap/hbt wcs), fast_hot (ff, 1.89 V, 85 C, bcs); 20 mismatch samples at tt for the residual offset.
+
+| Row | Limit | Worst | Where | Range | Status |
+|---|---|---|---|---|---|
+| Powers up, calibrates and holds V_REF in the 1.2 V class window, typical corner | at least 1, at most 1.3 V | 1.0211 V | tt |  | met on the schematic |
+| Powers up, calibrates and holds V_REF in the 1.2 V class window | at least 1, at most 1.3 V | 1.0205 V | slow_cold | 1.0205 to 1.0223 | met on the schematic |
+| Temperature coefficient of V_REF, box method, -20 to 85 C, after calibration | at most 80 ppm/C | 10.125 ppm/C | tt | 3.318 to 10.125 | met on the schematic |
+| Input-referred residual offset of the error amplifier after calibration, every mismatch sample | at most 1000 uV | 456.5 uV | tt sample 15 | 12.2 to 456.5 | met on the schematic |
+| Calibration done and V_REF within 1 mV of its final value, from power-on release at 1.71 V | at most 100 us | 50.504 us | slow_cold vdd=1.71 |  | met on the schematic |
+| PSRR from VDDA to V_REF at 10 kHz, 2 pF load | at least 30 dB | 47.452 dB | slow_cold | 47.452 to 54.085 | met on the schematic |
+| Phase margin of the reference loop with the 2 pF load | at least 55 deg | 78.252 deg | fast_hot | 78.252 to 82.955 | met on the schematic |
+| VDDA current after calibration, clock stopped, 1.8 V and 27 C | at most 8 uA | 4.5107 uA | tt |  | met on the schematic |
+| The core starts from zero on fast and slow supply ramps, V_REF reaching the 1.2 V class window | at least 1, at most 1.3 V | 1.0211 V | tt | 1.0211 to 1.0234 | met on the schematic |
+| Current drawn by the start-up circuit once the core has settled | at most 100 nA | 76.529 nA | fast_hot | 22.833 to 76.529 | met on the schematic |
+| Trim DAC reach below zero, input-referred, magnitude | at least 8 mV | 10.792 mV | slow_cold | 10.792 to 15.212 | met on the schematic |
+| Trim DAC reach above zero, input-referred | at least 8 mV | 11.485 mV | slow_cold | 11.485 to 16.07 | met on the schematic |
+| Largest difference of the model's V_REF against the transistors' over -20 to 85 C | at most 1000 uV | — | — |  | not measured |
+| Temperature coefficient of V_REF at the typical corner, after calibration | at most 30 ppm/C | 10.125 ppm/C | tt |  | met on the schematic (stretch) |
+| Output noise density of V_REF at 1 kHz, estimated from .noise | at most 1.5 uV/rtHz | 1.7023 uV/rtHz | fast_hot | 1.6715 to 1.7023 | missed on the schematic (stretch) |
+| Self-checking bench of the calibration logic around the model of the analog side: failed checks | at most 0  | — | — |  | not measured |
+| Outputs of the calibration logic that are unknown after reset, in Icarus | at most 0  | — | — |  | not measured |
+| Worst setup slack of the routed logic at the slow corner, 5% derate | at least 0 ns | — | — |  | not measured |
+| Worst hold slack of the routed logic at the fast corner, 5% derate | at least 0 ns | — | — |  | not measured |
+| Routing and DRC violations of the routed logic | at most 0  | — | — |  | not measured |
+| Wrong decisions of the comparator after the output is preset from either rail, +-0.3 mV input residual (DR-2) | at most 0  | 1 | slow_cold | 0 to 1 | missed on the schematic |
+| Tail node above the OTA output at the running point, closed loop (DR-3) | at least 0.15 V | 0.61911 V | fast_hot | 0.61911 to 0.73924 | met on the schematic |
+| Calibrates, with V_REF in the 1.2 V class window, when VDDA ramps over 200 us after the logic's release (DR-7) | at least 1, at most 1.3 V | 1.0742 V | tt |  | met on the schematic |
 
 ## Two commands
 

@@ -49,21 +49,27 @@ the first half of a step's first clock and decides half a clock before the step 
 
 ## Figures at the three corners (schematic)
 
+From the last whole `signoff run signoff/bandgap.toml` (2026-12-25) unless the run column
+names another; `startup` from `signoff sim ... startup` after its currents were averaged.
+
 | Figure | tt | slow_cold | fast_hot | Limit | Run |
 |---|---|---|---|---|---|
-| V_REF after calibration | 1.0211 V | see README | see README | 1.00-1.30 V | powerup |
-| TC, box -20..85 C, after a DC trim search | 10.0 ppm/C | 3.6 ppm/C | 5.3 ppm/C | 80 (30 stretch at tt) | tc |
+| V_REF after calibration | 1.0211 V | 1.0205 V | 1.0223 V | 1.00-1.30 V | powerup |
+| Trim code found | 32 | 31 | 32 | | powerup |
+| Residual offset, nominal / worst of 20 samples (tt) | 30.5 / 456.5 µV | 384 µV | 42.7 µV | ≤ 1000 µV | powerup |
+| Ready time from release at 1.71 V | 50.5 µs | 50.5 µs | 50.5 µs | ≤ 100 µs | powerup |
+| VDDA current after calibration | 4.51 µA | 2.71 µA | 8.22 µA | ≤ 8 µA at tt only | powerup |
+| TC, box -20..85 C, after a DC trim search | 10.1 ppm/C | 3.3 ppm/C | 5.1 ppm/C | ≤ 80 (30 stretch at tt) | tc |
 | PSRR at 10 kHz | 51.5 dB | 47.5 dB | 54.1 dB | ≥ 30 dB | psrr |
-| Phase margin, 2 pF load | 80.9° | 83.5° | 78.9° | ≥ 55° | loop |
-| Unity-gain frequency | 222 kHz | 160 kHz | 314 kHz | | loop |
-| Loop gain at 10 Hz | 48.9 dB | 50.2 dB | 46.8 dB | | loop |
-| OTA gain at the running point | 53.4 dB | 54.1 dB | 52.3 dB | DR-3 asks 60 dB (open) | loop |
-| Trim reach +/- (input-referred) | +13.2/-12.9 mV | +11.5/-11.4 mV | +16.1/-15.2 mV | ≥ ±8 mV | trim |
-| Trim step (LSB) | 0.41 mV | 0.36 mV | 0.49 mV | | trim |
-| Start-up current, settled | 53 nA | 38 nA | 80 nA | < 100 nA | startup |
+| Phase margin, 2 pF load | 79.7° | 83.0° | 78.3° | ≥ 55° | loop |
+| OTA gain at the running point | 53.4 dB | 54.1 dB | 52.3 dB | DR-3 asks 60 dB (open) | loop (an earlier run) |
+| Trim reach +/- (input-referred) | +13.2/-12.9 mV | +11.5/-10.8 mV | +16.1/-15.2 mV | ≥ ±8 mV | trim |
+| Start-up current, settled | 55.5 nA | 43.6 nA | 72.2 nA | < 100 nA | startup |
 | Output noise at 1 kHz (.noise estimate) | 1.69 µV/√Hz | 1.67 µV/√Hz | 1.70 µV/√Hz | 1.5 (stretch) | noise |
-| Supply current after calibration | 4.51 µA | | | ≤ 8 µA (tt) | powerup |
-| Ready time from release at 1.71 V | 53.5 µs | see README | see README | ≤ 100 µs | powerup |
+
+![V_REF against temperature at the three corners](plots/vref_tc.png)
+
+The curve: `make plots` (the tc bench at each corner, code held after its DC trim search).
 
 The noise is an estimate from .noise with the loop closed: ngspice has no periodic noise
 analysis and its devices are silent in transient. The trim law is a copy of the core's PTAT

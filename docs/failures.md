@@ -35,8 +35,7 @@ scratch benches were block decks run by hand with the kit's models and are not k
 - Cause: from the kit's defaults the HBTs' self-heating nodes and the floating OTA nodes
   diverge.
 - Fix: starting guesses for vn, vg, v1, v2, V_REF, the OTA's out, d1 and tail, and su
-  (`benches/nodeset_xana.inc`); the HBTs' self-heating is off (selft = 0: under 0.1 K at these
-  currents).
+  (`benches/nodeset_xana.inc`).
 - Run: `trim` at tt; scratch copies of its deck with and without the guesses.
 
 ## .noise failed after an operating point (noise bench)
@@ -46,27 +45,49 @@ scratch benches were block decks run by hand with the kit's models and are not k
 - Fix: the bench runs `noise` first.
 - Run: `noise` at tt; scratch copies with and without the `op`.
 
+## Start-up load with floating inner nodes (bg_startup, third cut)
+- Symptom: powerup at tt (nominal, samples 9 and 14): 'timestep too small' at 11.23 us, with
+  V_REF still at 2 mV; su had risen only to 0.40 V by the end of the 10 us ramp, so the
+  start-up never fired, and the inner nodes of the load stack read -0.7 and -1.07 V.
+- Cause: the ~20 nA load was eight 0.3/40 um PMOS in series with their gates at vssa. While
+  VDDA ramps every device but the top one is off, so the inner nodes float, and once su is low
+  the lower devices see only V(node) as V_SG: the chain barely pulls su up.
+- Fix: one 0.3/160 um PMOS (~40 nA at every corner, no inner node); the sense copy halved to
+  1/32 of P0 and the pull-down quadrupled, so the release stays near 60 % of the running
+  current.
+- Run: scratch copies of the powerup decks of the whole run (all 27 with gear, max step
+  200 ns: the nominal run and samples 9 and 14 stopped), one of them printing su, sub, nd and
+  the stack's inner nodes.
+
 ## A mismatch sample's transient stopped (powerup bench)
-- Symptom: powerup, 2 of 20 mismatch samples at tt: 'timestep too small' in Q1 at the sixth
-  decision (48.05 us, as the comparator regenerates); done never rose.
-- Cause: with gear integration the step was cut to 1e-19 s at that fast event; the device
-  named is the one with the largest error estimate, not a fault of Q1.
-- First fix: `rshunt=1e12` (1 pA at 1 V on each node). Sample 10 then finished, but in the next
-  run sample 5 stopped at the same place.
-- Second fix: trapezoidal integration with rshunt. Samples 5 and 10 finished; in the next run
-  samples 2 and 20 stopped at the same kind of place, and with a 20 ns step limit samples 3 and
-  12 and the 1.71 V run.
-- Cause, as far as the runs show: each npn13G2 has an epitaxial-charge node (qco = 1e-18 C)
-  with a time constant near 10 ps; when an edge elsewhere (the comparator's latch) forces small
-  steps, undamped trapezoidal integration rings on it and the error control cuts the step
-  without end. Any small change of tolerance moved the failure to other samples.
-- Fix: trapezoidal integration damped with xmu = 0.4 (ngspice's default 0.5 is undamped),
-  with rshunt, for every bench.
-- Runs: `powerup` at tt, samples 10, 5, 2, 20, 3, 12 and the 1.71 V point; scratch copies of
-  sample 5 with gear plus maxord=2, gmin=1e-11 or trtol=3 (stopped), gear with abstol=1e-13
-  and chgtol=1e-16 (finished, 2.7 times the steps), trapezoidal (finished); of sample 3 with
-  trtol=7 (stopped), chgtol=1e-16 (finished, twice the steps), xmu=0.4 (finished, no more
-  steps); of sample 12 and the 1.71 V point with xmu=0.4 (finished).
+- Symptom: powerup at tt: 'timestep too small' in the core's Q1 some 50 to 90 ns after a
+  cmp_clk edge, as the comparator's latch regenerates; done never rose. 2 of 20 mismatch
+  samples at first, then other samples after each change.
+- Tries (counts are runs that stopped; from the fourth on, each was run on all 27 power-up
+  decks of the last whole run, the 20 samples, the three corners and their 1.71 V points, cut
+  at 50 us, plus the slow-VDDA deck in full, as scratch copies):
+  1. gear, the HBTs' self-heating off (selft = 0): 2 of 20.
+  2. the same with rshunt=1e12: sample 10 finished, sample 5 stopped at the same place.
+  3. trapezoidal with rshunt: samples 2 and 20; with a 20 ns step limit samples 3 and 12 and the
+     1.71 V run; damped (xmu = 0.4): 6 of 22; with abstol=1e-11: 3 of 22; reltol=1e-3: 7 of 22;
+     10 fF on the comparator's latch nodes: 6 of 22.
+  4. self-heating on (the kit's default): trapezoidal 1 of 22, gear 0 of 26 at first, then 3 of
+     27 (the nominal run among them) once the start-up was mended (next entry), and 4 of 27 with
+     minbreak=1e-11.
+  5. 0.5 pF on v1 and v2: 2 of 27.
+  6. gear with abstol=1e-13 and chgtol=1e-16: 0 of 27, at 2.3 times the run time.
+- Cause, as far as the runs show: the latch's kick reaches v1 through the OTA (the input
+  pair's gate capacitance) and the kit's npn13G2 (VBIC with quasi-saturation, qco = 1e-18 C)
+  fails Newton's convergence test there at the small steps the edge forces; the default current
+  and charge tolerances (1 pA, 10 fC) are coarse for nA branches and fF nodes. Single-deck
+  changes only moved the failure to other samples, so only counts over the whole set were taken
+  as evidence.
+- Fix: the power-up decks run gear with abstol=1e-13 and chgtol=1e-16; rshunt (1 pA at 1 V on
+  each node) stays for every bench, and the HBTs keep the kit's self-heating. The start-up
+  bench keeps trapezoidal integration (with gear and self-heating on, its 1 us ramp stopped at
+  tt and fast_hot; trapezoidal: 0 of 3).
+- Runs: `signoff run signoff/bandgap.toml` (the whole run, three times) and `powerup` at tt;
+  scratch copies of their decks as above.
 
 ## The held-code operating point was another mismatch sample (powerup bench)
 - Symptom: powerup, mismatch samples: V_REF from the DC operating point with the found code
