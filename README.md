@@ -30,7 +30,7 @@ VDDD ─ bg_cal (SystemVerilog SAR, run in ngspice by d_cosim and Verilator) ◀
 
 ## Results
 
-Last whole sign-off run: `signoff run signoff/bandgap.toml`, 2026-12-25, on this tree; verdict **SIGNOFF FAIL** before `signoff/pending` listed the decide row's miss, every other failing item was listed; every figure comes from the **schematic** (transistor netlists with junction areas and estimated wire loads; nothing is drawn yet). Corners: tt (1.8 V, 27 C), slow_cold (ss, 1.71 V, -20 C, res/cap/hbt wcs), fast_hot (ff, 1.89 V, 85 C, bcs); 20 mismatch samples at tt for the residual offset.
+Last whole sign-off run: `signoff run signoff/bandgap.toml` inside `bash .ci/run` on a clean clone with an empty HOME, 2026-12-25, this tree: verdict **SIGNOFF OPEN** (every failing item is in `signoff/pending`), 733 s for the sign-off and 742 s for the whole of CI on 8 cores. Every figure comes from the **schematic** (transistor netlists with junction areas and estimated wire loads; nothing is drawn yet). Corners: tt (1.8 V, 27 C), slow_cold (ss, 1.71 V, -20 C, res/cap/hbt wcs), fast_hot (ff, 1.89 V, 85 C, bcs); 20 fixed-seed mismatch samples at tt for the residual offset. "Not measured" rows have no bench yet (the model, the logic's bench and flow); the decide row misses once at slow_cold and is open.
 
 | Row | Limit | Worst | Where | Range | Status |
 |---|---|---|---|---|---|
@@ -43,7 +43,7 @@ Last whole sign-off run: `signoff run signoff/bandgap.toml`, 2026-12-25, on this
 | Phase margin of the reference loop with the 2 pF load | at least 55 deg | 78.252 deg | fast_hot | 78.252 to 82.955 | met on the schematic |
 | VDDA current after calibration, clock stopped, 1.8 V and 27 C | at most 8 uA | 4.5107 uA | tt |  | met on the schematic |
 | The core starts from zero on fast and slow supply ramps, V_REF reaching the 1.2 V class window | at least 1, at most 1.3 V | 1.0211 V | tt | 1.0211 to 1.0234 | met on the schematic |
-| Current drawn by the start-up circuit once the core has settled | at most 100 nA | 76.529 nA | fast_hot | 22.833 to 76.529 | met on the schematic |
+| Current drawn by the start-up circuit once the core has settled | at most 100 nA | 72.183 nA | fast_hot | 43.634 to 72.183 | met on the schematic |
 | Trim DAC reach below zero, input-referred, magnitude | at least 8 mV | 10.792 mV | slow_cold | 10.792 to 15.212 | met on the schematic |
 | Trim DAC reach above zero, input-referred | at least 8 mV | 11.485 mV | slow_cold | 11.485 to 16.07 | met on the schematic |
 | Largest difference of the model's V_REF against the transistors' over -20 to 85 C | at most 1000 uV | — | — |  | not measured |

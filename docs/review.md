@@ -13,7 +13,7 @@ on the schematic; `BENCH at C` means `signoff sim signoff/bandgap.toml BENCH --c
 | DR-5 trim reach at slow_cold | `trim` at the three corners, with vbp from bg_core | reach +13.2/-12.9 mV (tt), +11.5/-10.8 mV (slow_cold), +16.1/-15.2 mV (fast_hot) in the last whole run, all ≥ ±10 mV; LSB 0.41 / 0.36 / 0.49 mV |
 | DR-6 supply order | `powerup_vdda_first` at tt: VDDA up in 10 µs, VDDD from 60 to 70 µs, release at 72 µs; prints the largest VDDA-level cal while VDDD < 0.5 V | tt: cal at most 0.194 V while VDDD was absent (an NMOS switch needs ~0.6 V), code 32, V_REF 1.0211 V, done 50.5 µs after the release. VDDD first is the ordinary powerup and `powerup_slow_vdda`. slow_cold and fast_hot: not run yet (`make dr-runs`; pending supply_order) |
 | DR-7 calibration starts on a bare timer | `powerup_slow_vdda` at tt: VDDD and rst_n first, VDDA ramping over 200 µs after the release; the row calibrates_slow_vdda in CI | the logic waited for ok and calibrated (done 150.5 µs after the release), V_REF 1.0742 V, in the window; but the code found was 48 against 32 at a full supply, since ok rose with VDDA near 1.4 V: V_REF sits 53 mV high. Open: ok must also wait for VDDA near its final value (pending dr7_code) |
-| DR-8 CI time | wall time of `.ci/run` on a clean clone | see the README |
+| DR-8 CI time | wall time of `.ci/run` on a clean clone with an empty HOME | 742 s on 8 cores (733 s of it the sign-off), against the 30 min aim; the power-up decks run gear with tight tolerances, 2.3 times the time of the defaults |
 | DR-9 the TC budget counted the wrong terms | `tc` at the three corners; the crossings (res bcs with hbt wcs and back) | 10.1 / 3.3 / 5.1 ppm/C at tt / slow_cold / fast_hot (last whole run); crossings not run yet (pending crossings) |
 | DR-1 start-up releases at picoamps | `startup` at tt, slow_cold, fast_hot: the core's VDDA current averaged over the 0.5 µs after ok rises, as a share of its final value, and the time from the ramp's start until V_REF stays within 1 % | 200 µs ramp: 105 % (tt), 277 % (slow_cold), 52 % (fast_hot), within 1 % at 161, 188 and 138 µs; 1 µs ramp: 135 %, 207 %, 126 %, within 1 % at 7.7, 10.4 and 5.8 µs; ≥ 30 % everywhere. The release follows the core's current (a PMOS copy of the mirror), not a voltage |
 | DR-1 start-up releases at picoamps | `startup` at tt, slow_cold, fast_hot: the core's VDDA current averaged over the 0.5 µs after ok rises, as a share of its final value, and the time from the ramp's start until V_REF stays within 1 % | 200 µs ramp: 105 % (tt), 277 % (slow_cold), 52 % (fast_hot), within 1 % at 161, 188 and 138 µs; 1 µs ramp: 135 %, 207 %, 126 %, within 1 % at 7.7, 10.4 and 5.8 µs; ≥ 30 % everywhere. The release follows the core's current (a PMOS copy of the mirror), not a voltage |
