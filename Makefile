@@ -8,7 +8,7 @@ PYTHON ?= python3
 COSIM := build/cosim/bg_cal_cosim.so
 RTL := rtl/bg_cal.sv rtl/bg_cal_cosim.sv
 
-.PHONY: all cosim powerup test signoff netlists clean dr-runs plots
+.PHONY: all cosim powerup test signoff netlists clean dr-runs plots layout
 
 all: powerup
 
@@ -22,6 +22,13 @@ $(COSIM): $(RTL)
 
 cosim: $(COSIM)
 
+# Drawn blocks: each layout/CELL.mk holds the rule that writes build/layout/CELL.gds from
+# its Magic Tcl script (never committed; made again by every build).
+LAYOUT_CELLS := bg_core bg_ota
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+include $(wildcard layout/*.mk)
+layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+
 # The generated netlists equal what their scripts type out.
 netlists:
 	$(PYTHON) tools/gen_core.py | diff -q - ip/bg_core.spice
@@ -33,8 +40,8 @@ powerup: $(COSIM)
 test: $(COSIM) netlists
 	$(PYTHON) -m pytest -q tests
 
-signoff: $(COSIM)
-	signoff run signoff/bandgap.toml
+signoff: $(COSIM) layout
+	for c in signoff/*.toml; do case $$c in *.limits.toml) ;; *) signoff run $$c || exit 1 ;; esac; done
 
 clean:
 	rm -rf build spec

@@ -1,18 +1,28 @@
 * decide: one calibration decision after the OTA output has sat at either rail (DR-2)
 * The leaves wired as bg_analog_open, except that the OTA's inp comes from v1 through the
 * stimulus source vdel, so the bench can set the residual that the amplifier sees while its
-* inputs are shorted (SB joins inn to v1). Code held at 100000. First a closed-loop operating
-* point gives the amplifier's own offset at that code (vos = v2 - v1); then, with cal = 1,
-* four decisions: residual +0.3 mV and -0.3 mV, each after 6 us at the opposite rail
-* (residual -+20 mV). Each: pre for 0.5 us (out to vr), 1 us integration, cmpclk rises, q is
-* read 0.4 us later. q must be 1 for +0.3 mV (out rises) and 0 for -0.3 mV.
+* inputs are shorted (SB joins inn to v1). Code held at 100000. First closed-loop operating
+* points give the amplifier's own offset at the calibration's zero (vos = v2 - v1); then, with cal = 1,
+* four decisions: residual +0.1 mV and -0.1 mV, each after 6 us at the opposite rail
+* (residual -+20 mV). Each: pre for 0.5 us (out to vr's follower), 1 us integration, cmpclk rises, q is
+* read 0.4 us later. q must be 1 for +0.1 mV (out rises) and 0 for -0.1 mV.
 * Prints errors (wrong decisions of 4) and q_k for each decision.
-.include held_code.inc
-.param vdd=1.8 vddd=1.2 vos=0 dres=0.3m dbig=20m
+.param vdd=1.8 vddd=1.2 vos=0 dres=0.1m dbig=20m c5=1 c4=0 c3=0 c2=0 c1=0 c0=0
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
-* trim 100000 through 1 kOhm; cal, pre and cmpclk from pulse sources through 1 kOhm
-xhold vddd t5 t4 t3 t2 t1 t0 calx prex clkx held_code
+* trim through 1 kOhm (100000 in the transient); cal, pre and cmpclk from pulse sources through 1 kOhm
+vs5 s5 0 {c5*vddd}
+vs4 s4 0 {c4*vddd}
+vs3 s3 0 {c3*vddd}
+vs2 s2 0 {c2*vddd}
+vs1 s1 0 {c1*vddd}
+vs0 s0 0 {c0*vddd}
+r5 s5 t5 1k
+r4 s4 t4 1k
+r3 s3 t3 1k
+r2 s2 t2 1k
+r1 s1 t1 1k
+r0 s0 t0 1k
 * cal: 0 until 10 us, then 1
 vcal cals 0 pwl 0 0 10u 0 10.001u {vddd}
 rcal cals cal 1k
@@ -21,15 +31,17 @@ vpre pres 0 pulse(0 {vddd} 16u 1n 1n 0.5u 10u)
 rpre pres pre 1k
 vclk clks 0 pulse(0 {vddd} 17.5u 1n 1n 0.5u 10u)
 rclk clks clk 1k
-* residual: before each decision 6 us at the opposite rail, then the residual itself
-vdel inpx v1 pwl 0 {-vos}
-+ 10u {-vos-dbig} 16u {-vos-dbig} 16.001u {-vos+dres}
+* residual: held at the amplifier's own offset until 10 us (loop closed), then before each
+* decision 6 us at the opposite rail, then the residual itself; steps, never ramps (DR-21)
+vdel inpx v1 pwl 0 {-vos} 10u {-vos}
++ 10.001u {-vos-dbig} 16u {-vos-dbig} 16.001u {-vos+dres}
 + 20u {-vos+dres} 20.001u {-vos+dbig} 26u {-vos+dbig} 26.001u {-vos+dres}
 + 30u {-vos+dres} 30.001u {-vos+dbig} 36u {-vos+dbig} 36.001u {-vos-dres}
 + 40u {-vos-dres} 40.001u {-vos-dbig} 46u {-vos-dbig} 46.001u {-vos-dres}
 xcore vdda 0 vn vg v1 v2 vref bg_core
-xota vdda 0 vg vref inpx inn out ta5 ta4 ta3 ta2 ta1 ta0 tab5 tab4 tab3 tab2 tab1 tab0 bg_ota
-xsw vdda 0 cala calab prea preab v2 v1 inn out vn vr bg_calswitch
+xota vdda 0 vg idac inpx inn out cala calab ta5 ta4 ta3 ta2 ta1 ta0 tab5 tab4 tab3 tab2 tab1 tab0 bg_ota
+xtr vdda 0 vg vref idac bg_trimref
+xsw vdda 0 vg cala calab prea preab v2 v1 inn out vn vr bg_calswitch
 xcmp vdda vddd 0 out vr clka q bg_comparator
 xsu vdda vddd 0 vg vref vn ok bg_startup
 xls5 vddd vdda 0 t5 ta5 tab5 bg_levelshift
@@ -52,15 +64,33 @@ cw_vr vr 0 5f
 cw_clka clka 0 5f
 cq q 0 10f
 cok ok 0 10f
-ccx calx 0 1f
-cpx prex 0 1f
-ckx clkx 0 1f
 xcl vref 0 cap_cmim w=36.5u l=36.5u
 .nodeset v(vn)=0.7 v(vg)=0.9 v(v1)=0.6 v(vref)=1.0
 .control
+* the zero of a decision at code 100000: during calibration the half-LSB unit makes the DAC
+* read as code 31.5, so the amplifier's offset there is the mean of codes 32 and 31, closed loop
 op
-let vosm = v(v2) - v(v1)
+let vos32 = v(v2) - v(v1)
+set d32 = "$&vos32"
+alterparam c5=0
+alterparam c4=1
+alterparam c3=1
+alterparam c2=1
+alterparam c1=1
+alterparam c0=1
+reset
+op
+let vos31 = v(v2) - v(v1)
+let vosm = (($d32) + vos31)/2
 let vosu = vosm*1e6
+let lsbu = abs(($d32) - vos31)*1e6
+echo "lsb_uv = $&lsbu"
+alterparam c5=1
+alterparam c4=0
+alterparam c3=0
+alterparam c2=0
+alterparam c1=0
+alterparam c0=0
 echo "vos_mid_uv = $&vosu"
 alterparam vos=$&vosm
 reset

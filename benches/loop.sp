@@ -3,12 +3,13 @@
 * side, where the OTA drives; current injected there), y = vn (the core side, Cc and Mx).
 * Code held at 100000 (the logic's reset code), cal = pre = cmpclk = 0, all through 1 kOhm.
 * Prints pm_deg, ugf_hz, loop_gain_db, gm_db (where the phase reaches -180 deg below
-* 100 MHz), and at the operating point headroom_v = v(tail) - v(out) and the OTA's own
+* 100 MHz), vg_pole_hz and vg_pole_ratio (vg's pole over the unity-gain frequency, DR-26), and at
+* the operating point headroom_v = v(tail) - v(out) and the OTA's own
 * low-frequency gain ota_gain_db = v(out)/(v(inp) - v(inn)) (DR-3).
 .include $ROOT/ip/bg_analog.spice
 .include held_code.inc
-.nodeset v(vn)=0.7 v(xana.vg)=0.9 v(xana.v1)=0.6 v(xana.v2)=0.6 v(vref)=1.0
-.nodeset v(xana.out)=0.7 v(xana.xota.d1)=0.7 v(xana.xota.tail)=1.4 v(xana.xsu.su)=0
+.nodeset v(vn)=0.77 v(xana.vg)=0.88 v(xana.v1)=0.61 v(xana.v2)=0.61 v(vref)=1.02
+.nodeset v(xana.out)=0.77 v(xana.xota.d1)=0.76 v(xana.xota.tail)=1.4 v(xana.xsu.su)=0 v(xana.idac)=0.48
 .param vdd=1.8 vddd=1.2
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
@@ -42,6 +43,12 @@ meas ac ugf_hz when tdb=0 fall=1
 meas ac ph_ugf find tph at=ugf_hz
 let pm = 180 + ph_ugf
 echo "pm_deg = $&pm"
+* vg's pole (DR-26): where |vg/vn| of the first run falls 3 dB below its value at 1 Hz
+let hvg = abs(ac1.v(xana.vg)/ac1.v(vn))
+let hvglim = hvg[0]/sqrt(2)
+meas ac vg_pole_hz when hvg=$&hvglim fall=1
+let prat = vg_pole_hz/ugf_hz
+echo "vg_pole_ratio = $&prat"
 meas ac f180 when tph=-180 fall=1
 meas ac gm_at find tdb at=f180
 let gmd = -gm_at

@@ -2,7 +2,8 @@
 * bg_analog_open with the logic held in reset (trim 100000, cal = pre = cmpclk = 0); VDDD is
 * up first. The start-up block's VDDA pin runs through the ammeter vsu.
 * Prints for each ramp (suffix _fast, _slow): V_REF at the end, the start-up block's current
-* once settled (nA), the core's VDDA current when ok rises as a share of its final value
+* once settled (nA), the release margin (the pull-down's reach over the load's current at the
+* running point, DR-24: at least 10), the core's VDDA current when ok rises as a share of its final value
 * (DR-1), and the time from the ramp's start until V_REF stays within 1 % of its end value.
 * Also prints the current that the start-up block drives into vn once settled (DR-11: an
 * untrimmed offset at ~70 uV a nA), from a copy of bg_startup whose vg and vn pins are held
@@ -27,7 +28,7 @@ vmvn svn svnm 0
 xsuc vdda vddd 0 svg svr svnm okc bg_startup
 cokc okc 0 10f
 .control
-save vref ok i(vdda) i(vsu) i(vmvn)
+save vref ok i(vdda) i(vsu) i(vmvn) @n.xsuc.xmld.nsg13_hv_pmos[ids] @n.xsuc.xmnd.nsg13_hv_nmos[ids]
 set ramps = ( fast slow )
 set tramps = ( 1u 200u )
 set tends = ( 61u 400u )
@@ -62,10 +63,16 @@ foreach k 1 2
   echo "vref_$ramps[$k]_v = $&vend"
   echo "i_startup_$ramps[$k]_na = $&isu"
   echo "i_into_vn_$ramps[$k]_na = $&ivn"
+  * release margin at the running point: the pull-down's reach (four Nd units) over the load
+  let ild = mean(abs(@n.xsuc.xmld.nsg13_hv_pmos[ids])*last)/mean(last)
+  let ipd = 4*mean(abs(@n.xsuc.xmnd.nsg13_hv_nmos[ids])*last)/mean(last)
+  let mrg = ipd/ild
+  echo "release_margin_$ramps[$k] = $&mrg"
   echo "i_release_$ramps[$k]_pct = $&pct"
   echo "t_1pct_$ramps[$k]_us = $&t1pct"
   set vr$k = "$&vend"
   set is$k = "$&isu"
+  set mg$k = "$&mrg"
 end
 let vlo = $vr1
 let vhi = $vr2
@@ -75,5 +82,9 @@ echo "vref_v = $&vlo"
 echo "vref_v = $&vhi"
 echo "i_startup_na = $&ilo"
 echo "i_startup_na = $&ihi"
+let mlo = $mg1
+let mhi = $mg2
+echo "release_margin = $&mlo"
+echo "release_margin = $&mhi"
 .endc
 .end

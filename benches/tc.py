@@ -5,12 +5,13 @@ Run by signoff as a command bench, once for each corner and sample. It writes on
 deck in $SIGNOFF_DIR from $SIGNOFF_HEADER (models, corner, seed) and $SIGNOFF_NETLIST (the
 leaves), with bg_analog, 2 pF on V_REF and the controls through 1 kOhm. The deck:
   1. finds the code by a DC search at the corner's temperature, as the SAR does: MSB first,
-     each trial bit set, one operating point with the loop closed; the bit is cleared when
-     v1 - v2 < 0, i.e. when the amplifier's input-referred offset at that code is positive
-     (with its inputs shorted, the output would rise: the comparator's q = 1);
+     each trial bit set, with the loop closed; the bit is cleared when the amplifier's
+     input-referred offset at the trial code less half an LSB is positive (v1 - v2 < 0: with
+     its inputs shorted, the output would rise, the comparator's q = 1);
   2. holds that code and sweeps the temperature from -20 to 85 C in 5 C steps.
-Prints tc_ppm (box method over the sweep), vref_v (at the corner's temperature) and
-trim_code. Exits non-zero when ngspice fails or an output is missing.
+Prints tc_ppm (box method over the sweep), vref_v (at the corner's temperature),
+trim_code, and i_vn_max_na: the largest current that the start-up's Mpu drives into vn over
+the sweep (DR-13: it must never fire from the running state). Exits non-zero when ngspice fails or an output is missing.
 """
 
 import os
@@ -44,21 +45,29 @@ xcl vref 0 cap_cmim w=36.5u l=36.5u
 .control
 {search}
 echo "vref_at_corner_v = $&v(vref)"
+save all @n.xana.xa.xsu.xmpu.nsg13_hv_pmos[ids]
 dc temp -20 85 5
-wrdata {sweep} v(vref)
+wrdata {sweep} v(vref) @n.xana.xa.xsu.xmpu.nsg13_hv_pmos[ids]
 .endc
 .end
 """
 
 
 def search_lines():
-    """The SAR's six decisions as ngspice control lines. Bit k is tried, then kept or cleared."""
+    """The SAR's six decisions as ngspice control lines, MSB first.
+
+    During calibration the half-LSB unit makes the DAC read as code c - 1/2, so a trial code c
+    is judged by the mean of the closed-loop offsets at c and at c - 1 (bit k cleared, the
+    bits below it set); the bit is cleared when that mean of v1 - v2 is negative.
+    """
     lines = []
     for k in range(5, -1, -1):
-        lines += [f"alterparam b{k}=1", "reset", "op",
-                  "let d = v(xana.xa.v1) - v(xana.xa.v2)",
-                  f"echo \"step_b{k}_d_uv = $&d\"",
-                  "if d lt 0", f"  alterparam b{k}=0", f"  echo \"b{k} = 0\"", "else", f"  echo \"b{k} = 1\"", "end"]
+        lines += [f"alterparam b{k}=1", "reset", "op", "let d = v(xana.xa.v1) - v(xana.xa.v2)", 'set dc = "$&d"']
+        lines += [f"alterparam b{k}=0"] + [f"alterparam b{j}=1" for j in range(k)]
+        lines += ["reset", "op", "let d = v(xana.xa.v1) - v(xana.xa.v2)", 'set dm = "$&d"']
+        lines += [f"alterparam b{j}=0" for j in range(k)] + [f"alterparam b{k}=1"]
+        lines += ["let dh = (($dc) + ($dm))/2", "let dhu = dh*1e6", f"echo \"step_b{k}_d_uv = $&dhu\"",
+                  "if dh lt 0", f"  alterparam b{k}=0", f"  echo \"b{k} = 0\"", "else", f"  echo \"b{k} = 1\"", "end"]
     # the last decision may have cleared bit 0: simulate the final code once more
     lines += ["reset", "op"]
     return "\n".join(lines)
@@ -86,8 +95,9 @@ def main():
         bits = [int(found[f"b{k}"]) for k in range(5, -1, -1)]
         code = measure.code_of_bits(bits)
         vref_corner = found["vref_at_corner_v"]
-        rows = measure.read_wrdata(sweep)
+        rows = measure.read_wrdata(sweep, columns=4)
         tc = measure.box_tc_ppm([row[0] for row in rows], [row[1] for row in rows])
+        i_vn = max(abs(row[3]) for row in rows)
     except (KeyError, ValueError) as error:
         sys.exit(f"tc: {error}; see {folder / 'tc.log'}")
     if abs(rows[0][0] + 20) > 0.01 or abs(rows[-1][0] - 85) > 0.01:
@@ -98,6 +108,7 @@ def main():
     print(f"vref_min_v = {min(row[1] for row in rows):.6f}")
     print(f"vref_max_v = {max(row[1] for row in rows):.6f}")
     print(f"tc_ppm = {tc:.3f}")
+    print(f"i_vn_max_na = {i_vn * 1e9:.4g}")
 
 
 if __name__ == "__main__":

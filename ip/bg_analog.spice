@@ -12,10 +12,12 @@ xa vdda vddd vssa vref trim5 trim4 trim3 trim2 trim1 trim0 cal pre cmpclk q ok v
 .subckt bg_analog_open vdda vddd vssa vref trim5 trim4 trim3 trim2 trim1 trim0 cal pre cmpclk q ok vn vns vddsu
 * core: vn sets the current, vg is the mirror gate, v1/v2 the sensed nodes
 xcore vdda vssa vn vg v1 v2 vref bg_core
-* error amplifier: inp = v1 directly, inn through SA (v2) or SB (v1); tail and DAC from vg
-xota vdda vssa vg vref v1 inn out ta5 ta4 ta3 ta2 ta1 ta0 tab5 tab4 tab3 tab2 tab1 tab0 bg_ota
+* error amplifier: inp = v1 directly, inn through SA (v2) or SB (v1); tail from vg
+xota vdda vssa vg idac v1 inn out cala calab ta5 ta4 ta3 ta2 ta1 ta0 tab5 tab4 tab3 tab2 tab1 tab0 bg_ota
+* trim DAC's reference current
+xtr vdda vssa vg vref idac bg_trimref
 * calibration switches and the held level vr
-xsw vdda vssa cala calab prea preab v2 v1 inn out vns vr bg_calswitch
+xsw vdda vssa vg cala calab prea preab v2 v1 inn out vns vr bg_calswitch
 * comparator: out against the held closed-loop level vr, clocked by cmpclk (VDDA level)
 xcmp vdda vddd vssa out vr clka q bg_comparator
 * start-up: senses the core current through vn, pulls vg; ok at VDDD

@@ -1,13 +1,14 @@
-* bg_calswitch: calibration switches of the reference and the held level Cr (IHP SG13G2).
+* bg_calswitch: calibration switches, the held level Cr and its preset follower (IHP SG13G2).
 * Hand-written.
 * cal = 0 (normal): SA joins v2 to inn, SO joins out to vn, SR keeps vr = vn.
 * cal = 1 (calibrate): SB shorts inn to inp (both at v1), SO and SR open, so vn holds on
 *   Cc (the core keeps its bias) and vr holds the closed-loop output level on Cr.
-* pre = 1: SP presets out to vr before each decision (DR-2).
-* Every node sits at 0.55 to 0.8 V, so NMOS switches with their gates at VDDA (V_GS >= 0.9 V)
-* are on; a PMOS there would not be. cal/calb and pre/preb come from bg_levelshift (VDDA).
-* Channel charge of a 0.5/0.5 um hv switch is ~0.2 fC: ~0.1 mV on Cc (2.4 pF), ~0.1 mV on Cr.
-.subckt bg_calswitch vdda vssa cal calb pre preb v2 inp inn out vn vr
+* pre = 1: SP presets out to vf, a unity-gain follower of vr that runs only while cal = 1, so
+*   Cr carries only the follower's gate and no preset walks vr (DR-18, DR-25).
+* Every switched node sits at 0.55 to 0.9 V, so NMOS switches with their gates at VDDA
+* (V_GS >= 0.9 V) are on; a PMOS there would not be. cal/calb and pre/preb come from
+* bg_levelshift (VDDA).
+.subckt bg_calswitch vdda vssa vbp cal calb pre preb v2 inp inn out vn vr
 * SA: v2 to inn, on in normal operation
 XSA v2 calb inn vssa sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * SB: inp to inn, on during calibration (inputs shorted at v1's common mode)
@@ -16,13 +17,25 @@ XSB inp cal inn vssa sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u 
 XSO out calb vn vssa sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * SR: vr follows vn in normal operation; opens with cal, so vr keeps the closed-loop level
 XSR vn calb vr vssa sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* SP: presets out to vr for half a clock before each decision
-XSP out pre vr vssa sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* half-size dummy beside SP, driven by preb, takes back part of SP's charge on out
+* SP: presets out to vf for half a clock before each decision; twice SPd, whose source and
+* drain both sit on out, so SPd takes back the half of SP's channel that goes to out (DR-22)
+XSP out pre vf vssa sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSPd out preb out vssa sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* Cr: 36x36 um cap_cmim, ~2 pF: holds the level; 40x the out node, so a preset moves it little
+* follower of vr: PMOS pair 16/2 um (sigma(V_OS) ~1.1 mV with its loads), NMOS mirror 4/8 um,
+* tail one unit of the core's mirror (0.5 uA) through Mfe, on only while cal = 1
+XMfe ft calb vdda vdda sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XMft ftail vbp ft vdda sg13_hv_pmos w=6u l=12u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMf1 fd vr ftail vdda sg13_hv_pmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XMf2 vf vf ftail vdda sg13_hv_pmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
+XMfn1 fd fd vssa vssa sg13_hv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMfn2 vf fd vssa vssa sg13_hv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* Cr: 36x36 um cap_cmim, ~2 pF: holds the level against the switches' charge and leakage
 XCr vr vssa cap_cmim w=36u l=36u
 * estimated wire loads
 Cw_inn inn vssa 3f
 Cw_vr vr vssa 5f
+Cw_vf vf vssa 5f
+Cw_fd fd vssa 2f
+Cw_ftail ftail vssa 2f
+Cw_ft ft vssa 1f
 .ends bg_calswitch

@@ -1,49 +1,59 @@
-* bg_startup: start-up of the reference core (IHP SG13G2). Hand-written.
-* Sense: Psn is a 1/32 copy of P0 (gate vg), so it carries ~1/64 of a core branch's current;
-* Nd/Nsn take four times it and pull su down. Mld is a ~40 nA always-on load that pulls su up.
-* While the copy is below the load, su is high and Mpu lifts vn (the gate of the core's Mx), so
-* Mx, P0 and the mirror (P1..P3) and the OTA tail conduct, and the OTA, now biased, takes vn
-* over; su falls once a branch carries ~30 % of its running current (DR-1: the release follows
-* the core's own current, not a voltage near the zero-current state). ok = 1 (a VDDD level)
-* follows su low. Once settled: su ~0, Mpu off (its leakage into vn is an untrimmed offset,
-* DR-11: long and narrow); from VDDA flow Psn (~16 nA) and Mld (~40 nA), from VDDD Mvl's
-* ~20 nA. ok also needs vref above ~0.5 V, so it means 'VDDA and the core are up'.
-* (A first cut pulled vg down instead; it relaxed for tens of us on a fast ramp, see the
-* design failures.)
+* bg_startup: start-up of the reference core and its ok flag (IHP SG13G2). Hand-written.
+* su high means starting: Mpu lifts vn (Mx's gate), so Mx, P0, the mirror and the OTA's tail
+* conduct and the OTA takes vn over. su is the node between the load Mld and the pull-down Msn,
+* a 4x NMOS copy of a PMOS copy of the mirror. Mld's gate is V_REF: with the core off it is fully
+* on (V_SG = VDDA), so the zero state always fires; as V_REF rises it fades to nA, so the running
+* state sees the pull-down's ~40 nA against a few nA of load and never fires (DR-13, DR-24).
+* Release is its own hysteresis: V_REF up weakens the load, and Mhy adds pull-down once sub is high.
+* ok (VDDD) = okA shifted down, okA = NOR(su, vsn) on VDDA: vsn is high while VDDA - V_REF is too
+* small for the OTA's tail and the mirror to saturate (vsa: Mva at V_SG = VDDA - V_REF against
+* a copy of the core current), so ok rests low while either supply is short (DR-14, DR-19).
 .subckt bg_startup vdda vddd vssa vg vref vn ok
-* sense copy: 0.5/32 um against P0's 2/4 um (W/L 1/32): ~16 nA at the running point
-XMpsn nd vg vdda vdda sg13_hv_pmos w=0.5u l=32u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* Nd: diode; Nsn: four units of it, so su is pulled down with four times the copy (~62 nA)
+* sense copy: 0.5/48 um against the mirror's 6/12 um unit (W/L 1/48 of it): ~10 nA at tt
+XMpsn nd vg vdda vdda sg13_hv_pmos w=0.5u l=48u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* Nd: diode; Nsn: four units of it pull su down with ~40 nA; Nvs: one unit sinks ~10 nA from vsa
 XMnd nd nd vssa vssa sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMnsn1 su nd vssa vssa sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMnsn2 su nd vssa vssa sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMnsn3 su nd vssa vssa sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMnsn4 su nd vssa vssa sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-* load: one 0.3/160 um PMOS, gate at vssa: ~40 nA (33 nA slow_cold, 43 nA fast_hot) whatever su
-* is; it sets the release at 4 * I(Psn) = I(Mld), i.e. at ~60 % of the running current. (A stack
-* of eight 0.3/40 um devices first: its inner nodes floated during the ramp, see the design
-* failures.)
-XMld su vssa vdda vdda sg13_hv_pmos w=0.3u l=160u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XMnvs vsa nd vssa vssa sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* load: 0.3/80 um with its gate on V_REF: ~0.1 uA with the core off, ~1 nA once V_REF is up
+XMld su vref vdda vdda sg13_hv_pmos w=0.3u l=80u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* hysteresis: one more pull-down unit once released (sub high)
+XMhy su sub hy vssa sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMhyn hy nd vssa vssa sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * sub = not su, on VDDA; no static current with su at a rail
 XMip sub su vdda vdda sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMin sub su vssa vssa sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * Mpu: lifts vn while starting, ~1 uA at most (0.3/4 um); off (gate at vdda) it leaks pA
 XMpu vn sub vdda vdda sg13_hv_pmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* vl: high while vref is below ~0.5 V (VDDA absent or the core still off), on VDDD; Mvl's
-* 0.3/40 um load draws ~20 nA from VDDD once vref is up
-XMvn vl vref vssa vssa sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMvl vl vssa vddd vddd sg13_hv_pmos w=0.3u l=40u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* ok = NOR(su, vl) on VDDD (hv gates take su's VDDA swing): high only with su low and vref up,
-* so a VDDA still ramping after VDDD cannot start the calibration (DR-7)
-XMop1 okp su vddd vddd sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMop2 ok vl okp vddd sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMon1 ok su vssa vssa sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMon2 ok vl vssa vssa sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* supply check: Mva (V_SG = VDDA - V_REF, weak inversion) against Nvs's copy; vsa high once
+* VDDA - V_REF passes ~0.45 V, i.e. VDDA ~1.5 V at V_REF ~1.02 V
+XMva vsa vref vdda vdda sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* vsn = not vsa, on VDDA
+XMsp vsn vsa vdda vdda sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsn vsn vsa vssa vssa sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* okA = NOR(su, vsn) on VDDA
+XMap1 oka1 su vdda vdda sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMap2 oka vsn oka1 vdda sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMan1 oka su vssa vssa sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMan2 oka vsn vssa vssa sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* down to VDDD: two inverters with hv gates; okA at 0 (VDDA absent) holds okb at VDDD and ok
+* low, whatever VDDD does
+XMbp okb oka vddd vddd sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMbn okb oka vssa vssa sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMop ok okb vddd vddd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMon ok okb vssa vssa sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * estimated wire loads
 Cw_su su vssa 3f
 Cw_sub sub vssa 2f
 Cw_nd nd vssa 2f
+Cw_hy hy vssa 1f
+Cw_vsa vsa vssa 2f
+Cw_vsn vsn vssa 2f
+Cw_oka oka vssa 2f
+Cw_oka1 oka1 vssa 1f
+Cw_okb okb vssa 2f
 Cw_ok ok vssa 3f
-Cw_vl vl vssa 2f
-Cw_okp okp vssa 1f
 .ends bg_startup

@@ -14,7 +14,9 @@
 //   so out integrates for 1 clock between pre falling and cmp_clk rising.
 //   After the sixth decision cal = 0; N_SETTLE clocks later done = 1, flag = 1 if the
 //   code ended at 000000 or 111111 (offset beyond reach), and the clock is gated off.
-//   A new rst_n low restarts from mid-code.
+//   A new rst_n low restarts from mid-code. If the synchronised ok falls at any time before
+//   done, the search is abandoned: trim = 100000, cal = pre = cmp_clk = 0, and the sequence
+//   starts again from waiting for ok.
 //
 // cmp is the comparator's latched output, launched by cmp_clk (derived from this clock)
 // and sampled half a clock later, so it needs no synchroniser; the comparator has 0.5 us
@@ -102,6 +104,16 @@ module bg_cal #(
       cc_p  <= 1'b0;
       done  <= 1'b0;
       flag  <= 1'b0;
+    end else if (st != S_IDLE && st != S_DONE && !ok_q[1]) begin
+      // ok fell before done (a supply dipped or the core restarted): back to mid-code, loop
+      // closed, and wait for ok again
+      st    <= S_IDLE;
+      cnt   <= '0;
+      m     <= 6'b100000;
+      trim  <= 6'b100000;
+      cal   <= 1'b0;
+      pre_p <= 1'b0;
+      cc_p  <= 1'b0;
     end else begin
       case (st)
         S_IDLE:

@@ -11,13 +11,16 @@ no argument: `python3 tools/gen_core.py > ip/bg_core.spice`.
 N_Q1, N_Q2, N_Q3 = 8, 64, 8      # HBT units: 8:64 keeps the ratio's sigma ~1/sqrt(8) of a unit's (DR-10)
 HBT = "Nx=1"                     # one emitter a unit; the kit's self-heating stays on (with it off, one power-up
                                  # in four stopped on 'timestep too small': Design failures)
-N_DUMMY = 40                     # ring of dummies around the 9x9 array (11x11 = 121 places, 81 used)
+N_DUMMY = 41                     # the 9x9 array's centre and the ring around it (11x11 = 121 places, 80 active)
 R_W, R_L = "2u", "10u"           # rhigh unit: 5 squares, about 7.2 kOhm; 2 um wide for ratio matching
 N_R2, N_R3 = 8, 60               # R3/R2 = 7.5 units: zero TC of V_REF near 27 C (DR-9)
-PW, PL = "2u", "4u"              # PMOS mirror unit: |V_GS| ~0.8 V at 1 uA, long L for r_o and matching
-NW, NL = "2u", "4u"              # Mx unit
-CC_W = CC_L = "40u"              # Cc: 40x40 um cap_cmim, 2.4 pF: dominant pole at vn
-WIRE = {"vn": "5f", "vg": "10f", "v1": "5f", "v2": "5f", "vref": "5f", "e2": "5f", "e3": "5f"}
+PW, PL = "6u", "12u"             # PMOS mirror unit, 0.5 uA: 72 um2 for a mirror-ratio sigma near 0.5 % (DR-20)
+N_P0 = 1                         # P0: 0.5 uA, one unit like the rest of the mirror (two units: the operating point failed, Design failures)
+NW, NL = "4u", "16u"             # Mx unit: the OTA's load unit, at the same 0.5 uA, so out rests at the held level
+N_MX = 1                         # Mx carries P0's 0.5 uA
+N_RD = 4                         # rhigh dummies, two at each end of the resistor array, shorted to vssa
+CC_W = CC_L = "74u"              # Cc: 74x74 um cap_cmim, 8.2 pF: dominant pole at vn, crossover ~70 kHz, ~3x below vg's pole (DR-26)
+WIRE = {}                        # none: the drawn layout carries its own wiring
 
 
 def junctions(w_um):
@@ -39,10 +42,12 @@ def main():
     w("* Branch currents ~1 uA (tt, 27 C); P0/Mx 0.5 uA.")
     w(".subckt bg_core vdda vssa vn vg v1 v2 vref")
     pj, nj = junctions(um(PW)), junctions(um(NW))
-    w("* Mx: one unit (2/4 um), 0.5 uA at V_GS ~0.72 V: the OTA output sits near 0.7 V, mid-swing (DR-3)")
-    w(f"XMx vg vn vssa vssa sg13_hv_nmos w={NW} l={NL} ng=1 {nj}")
-    w("* P0: diode, one unit, 0.5 uA; P1..P3: two units each, 1 uA (mirror ratio 2 by repeated units)")
-    w(f"XP0 vg vg vdda vdda sg13_hv_pmos w={PW} l={PL} ng=1 {pj}")
+    w(f"* Mx: {N_MX} units of the OTA's load unit ({NW}/{NL}), 0.5 uA each: out rests at the loads' V_GS (DR-3)")
+    for k in range(N_MX):
+        w(f"XMx{k} vg vn vssa vssa sg13_hv_nmos w={NW} l={NL} ng=1 {nj}")
+    w(f"* P0: diode, {N_P0} units; P1..P3: two units each, 1 uA a branch (ratios by repeated units)")
+    for k in range(N_P0):
+        w(f"XP0{'abcdefgh'[k]} vg vg vdda vdda sg13_hv_pmos w={PW} l={PL} ng=1 {pj}")
     for branch, node in (("1", "v1"), ("2", "v2"), ("3", "vref")):
         for k in "ab":
             w(f"XP{branch}{k} {node} vg vdda vdda sg13_hv_pmos w={PW} l={PL} ng=1 {pj}")
@@ -66,9 +71,13 @@ def main():
     nodes = ["vref"] + [f"r3_{k}" for k in range(1, N_R3)] + ["e3"]
     for k in range(N_R3):
         w(f"XR3_{k} {nodes[k]} {nodes[k + 1]} vssa rhigh w={R_W} l={R_L}")
+    w(f"* resistor dummies at the array's ends, shorted to vssa")
+    for k in range(N_RD):
+        w(f"XRD_{k} vssa vssa vssa rhigh w={R_W} l={R_L}")
     w(f"* Cc: dominant pole of the loop and the hold of vn while the loop is open (calibration)")
     w(f"XCc vn vssa cap_cmim w={CC_W} l={CC_L}")
-    w("* estimated wire loads")
+    if WIRE:
+        w("* estimated wire loads")
     for node, cap in WIRE.items():
         w(f"Cw_{node} {node} vssa {cap}")
     w(".ends bg_core")

@@ -6,13 +6,13 @@ the netlist; the sizes and their reasons are here and beside the devices in
 the output. Run: `python3 tools/gen_ota.py > ip/bg_ota.spice`.
 """
 
-PAIR_W, PAIR_L = "40u", "2u"     # input pair: W*L = 80 um2 -> sigma(V_OS) ~0.5 mV; W/L = 20 keeps it in weak inversion
-TAIL_W, TAIL_L = "2u", "4u"      # tail: two mirror units from vbp = vg -> 1 uA (0.5 uA a side)
-LOAD_W, LOAD_L = "2u", "4u"      # NMOS mirror load: same unit as Mx, so the output rests at Mx's V_GS (no systematic offset)
+PAIR_W, PAIR_L = "10u", "2u"     # input pair unit; 4 a side in common centroid: W*L = 80 um2 -> sigma(V_OS) ~0.5 mV, weak inversion
+N_PAIR = 4
+TAIL_W, TAIL_L = "6u", "12u"     # tail: two units of the core's PMOS mirror unit from vbp = vg -> 1 uA
+LOAD_W, LOAD_L = "4u", "16u"     # NMOS mirror load, the unit of the core's Mx: 64 um2 for low flicker (DR-23), long L for gain (DR-3)
 UNIT_W, UNIT_L = "1u", "8u"      # DAC unit sink, ~1.9 nA in weak inversion; sigma(I)/I ~7 %
-REF_W, REF_L = "0.5u", "4u"      # DAC reference PMOS from vbp: ~0.12 uA into 64 unit diodes -> ~1.9 nA a unit, reach ~+-12 mV at 27 C
 SW_W, SW_L = "0.5u", "0.5u"      # steering switches: nA through them, so minimum-ish and equal for every bit
-WIRE = {"tail": "5f", "d1": "5f", "out": "5f", "vbd": "10f", "sfix": "1f"}
+WIRE = {}                        # none: the drawn layout carries its own wiring
 
 
 def junctions(w):
@@ -34,37 +34,40 @@ def main():
     w("* out = A*(inp - inn). The DAC sinks unit currents from the diode node d1 (bit = 1: out")
     w("* rises) or from out (bit = 0: out falls); one fixed unit on out centres code 100000.")
     w("* Net current into out = (2*code - 64)*Iu; reach ~ +-64*Iu/gm input-referred.")
-    w("* First cut: Iu is a copy of the core's PTAT current (vbp), so the trim voltage is")
-    w("* PTAT; vref is reserved for the flat trim law and is not connected inside yet.")
+    w("* The unit current is idac/64, from the flat trim-law reference (bg_trimref).")
+    w("* During calibration (cal = 1) one more unit sinks from out: half an LSB, so the search")
+    w("* ends at the code nearest the offset instead of the one below it.")
     ports = " ".join([f"t{k}" for k in bits] + [f"tb{k}" for k in bits])
-    w(f".subckt bg_ota vdda vssa vbp vref inp inn out {ports}")
+    w(f".subckt bg_ota vdda vssa vbp idac inp inn out cal calb {ports}")
     w("* tail: 2 mirror units of the core's P0, 1 uA")
     w(mos("XMt1", "tail", "vbp", "vdda", "vdda", "pmos", TAIL_W, TAIL_L))
     w(mos("XMt2", "tail", "vbp", "vdda", "vdda", "pmos", TAIL_W, TAIL_L))
-    w("* input pair, weak inversion: V_SG ~0.6 V at 0.5 uA keeps the tail saturated at 1.71 V, -20 C")
-    w(mos("XM1", "d1", "inp", "tail", "vdda", "pmos", PAIR_W, PAIR_L))
-    w(mos("XM2", "out", "inn", "tail", "vdda", "pmos", PAIR_W, PAIR_L))
+    w(f"* input pair, {N_PAIR} units a side, weak inversion: V_SG ~0.6 V at 0.5 uA keeps the tail saturated at 1.71 V, -20 C")
+    for k in range(N_PAIR):
+        w(mos(f"XM1{'abcdefgh'[k]}", "d1", "inp", "tail", "vdda", "pmos", PAIR_W, PAIR_L))
+    for k in range(N_PAIR):
+        w(mos(f"XM2{'abcdefgh'[k]}", "out", "inn", "tail", "vdda", "pmos", PAIR_W, PAIR_L))
     w("* mirror load")
     w(mos("XMn1", "d1", "d1", "vssa", "vssa", "nmos", LOAD_W, LOAD_L))
     w(mos("XMn2", "out", "d1", "vssa", "vssa", "nmos", LOAD_W, LOAD_L))
-    w("* DAC reference: a PMOS copy of vbp into 64 unit diodes (vbd)")
-    w(mos("XMdref", "vbd", "vbp", "vdda", "vdda", "pmos", REF_W, REF_L))
+    w("* DAC reference: idac into 64 unit diodes (vbd = idac)")
     for k in range(64):
-        w(mos(f"XMdr{k}", "vbd", "vbd", "vssa", "vssa", "nmos", UNIT_W, UNIT_L))
+        w(mos(f"XMdr{k}", "idac", "idac", "vssa", "vssa", "nmos", UNIT_W, UNIT_L))
     w("* DAC: bit k has 2^k unit sinks on node s<k>, steered to d1 (t<k> = 1) or out (tb<k> = 1)")
     for k in bits:
         for n in range(2 ** k):
-            w(mos(f"XMu{k}_{n}", f"s{k}", "vbd", "vssa", "vssa", "nmos", UNIT_W, UNIT_L))
+            w(mos(f"XMu{k}_{n}", f"s{k}", "idac", "vssa", "vssa", "nmos", UNIT_W, UNIT_L))
         w(mos(f"XMsa{k}", "d1", f"t{k}", f"s{k}", "vssa", "nmos", SW_W, SW_L))
         w(mos(f"XMsb{k}", "out", f"tb{k}", f"s{k}", "vssa", "nmos", SW_W, SW_L))
     w("* fixed unit on out: centres the code (net 0 at 100000)")
-    w(mos("XMufix", "sfix", "vbd", "vssa", "vssa", "nmos", UNIT_W, UNIT_L))
+    w(mos("XMufix", "sfix", "idac", "vssa", "vssa", "nmos", UNIT_W, UNIT_L))
     w(mos("XMsfix", "out", "vdda", "sfix", "vssa", "nmos", SW_W, SW_L))
-    w("* estimated wire loads")
+    w("* half-LSB unit: on out during calibration, into vdda otherwise")
+    w(mos("XMuhalf", "shalf", "idac", "vssa", "vssa", "nmos", UNIT_W, UNIT_L))
+    w(mos("XMshc", "out", "cal", "shalf", "vssa", "nmos", SW_W, SW_L))
+    w(mos("XMshn", "vdda", "calb", "shalf", "vssa", "nmos", SW_W, SW_L))
     for node, cap in WIRE.items():
         w(f"Cw_{node} {node} vssa {cap}")
-    for k in bits:
-        w(f"Cw_s{k} s{k} vssa {1 + 2 ** k // 8}f")
     w(".ends bg_ota")
     print("\n".join(out))
 
