@@ -8,7 +8,7 @@ PYTHON ?= python3
 COSIM := build/cosim/bg_cal_cosim.so
 RTL := rtl/bg_cal.sv rtl/bg_cal_cosim.sv
 
-.PHONY: all cosim powerup test signoff netlists clean dr-runs plots layout
+.PHONY: all cosim powerup test signoff netlists clean dr-runs crossings mismatch-corners plots layout layout-rules
 
 all: powerup
 
@@ -27,6 +27,7 @@ cosim: $(COSIM)
 LAYOUT_CELLS := bg_core bg_ota
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 include $(wildcard layout/*.mk)
+include tools/layout_rules.mk
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 
 # The generated netlists equal what their scripts type out.
@@ -46,18 +47,43 @@ signoff: $(COSIM) layout
 clean:
 	rm -rf build spec
 
-# Runs outside CI, each recorded in the design review table with its result (misses too):
-#   make dr-runs       DR-6 (VDDA first) and DR-7 (VDDA ramping slowly after release) at the
-#                      three corners, and the short benches at the three corners
-DR_CORNERS := tt slow_cold fast_hot
-dr-runs: $(COSIM)
-	for c in $(DR_CORNERS); do \
-	  for b in powerup_vdda_first powerup_slow_vdda startup decide trim loop psrr noise tc; do \
-	    signoff sim signoff/bandgap.toml $$b --corner $$c --out build/signoff/dr_$${b}_$$c || exit 1; \
-	  done; \
+# Runs outside CI, each recorded in doc/design_review.rst with its result (misses too). Logs
+# and figures go to build/records/.
+#   make dr-runs           supply order both ways (DR-6) at slow_cold and fast_hot, the 200 us
+#                          VDDA ramp (DR-7, DR-19) at every corner, a 1 ms ramp at tt, the
+#                          early release (DR-14) at tt, and the start-up from zero with rshunt
+#                          removed (DR-24) at slow_cold_high
+#   make crossings         the short benches at the crossing ss, rhigh bcs, HBT wcs, -20 C, 1.71 V
+#                          (DR-6, DR-9), from benches/crossings.toml
+#   make mismatch-corners  powerup with 10 samples and tc with 20 samples at slow_cold and fast_hot
+CORNERS5 := tt slow_cold fast_hot slow_cold_high fast_hot_low
+REC := build/records
+SIM := signoff sim signoff/bandgap.toml
+dr-runs: $(COSIM) layout
+	mkdir -p $(REC)
+	for c in slow_cold fast_hot; do \
+	  $(SIM) powerup_vdda_first --corner $$c --out $(REC)/vdda_first_$$c > $(REC)/vdda_first_$$c.txt || exit 1; \
+	  $(SIM) powerup_vddd_first --corner $$c --out $(REC)/vddd_first_$$c > $(REC)/vddd_first_$$c.txt || exit 1; \
+	done
+	for c in $(CORNERS5); do $(SIM) powerup_slow_vdda --corner $$c --out $(REC)/slow_vdda_$$c > $(REC)/slow_vdda_$$c.txt || exit 1; done
+	$(SIM) powerup_1ms_vdda --corner tt --out $(REC)/vdda_1ms_tt > $(REC)/vdda_1ms_tt.txt
+	$(SIM) powerup_early_release --corner tt --out $(REC)/early_release_tt > $(REC)/early_release_tt.txt
+	$(SIM) startup_no_rshunt --corner slow_cold_high --out $(REC)/startup_no_rshunt > $(REC)/startup_no_rshunt.txt
+
+crossings: $(COSIM) layout
+	mkdir -p $(REC)
+	for b in startup trim loop psrr tc; do \
+	  signoff sim benches/crossings.toml $$b --corner ss_resbcs_hbtwcs_cold_low --out $(REC)/crossing_$$b > $(REC)/crossing_$$b.txt || exit 1; \
 	done
 
-# The datasheet's curve of V_REF against temperature at the three corners (docs/plots).
+mismatch-corners: $(COSIM) layout
+	mkdir -p $(REC)
+	for c in slow_cold fast_hot; do \
+	  $(SIM) powerup --corner $$c --samples 10 --out $(REC)/mm_powerup_$$c > $(REC)/mm_powerup_$$c.txt || exit 1; \
+	  $(SIM) tc --corner $$c --samples 20 --out $(REC)/mm_tc_$$c > $(REC)/mm_tc_$$c.txt || exit 1; \
+	done
+
+# The datasheet's curve of V_REF against temperature at the five corners (doc/plots).
 plots: $(COSIM)
-	for c in $(DR_CORNERS); do signoff sim signoff/bandgap.toml tc --corner $$c --out build/plots/tc_$$c || exit 1; done
-	$(PYTHON) tools/plots.py docs/plots/vref_tc.png $(foreach c,$(DR_CORNERS),$(c)=build/plots/tc_$(c)/spec/tc/$(c)/tc_sweep.txt)
+	for c in $(CORNERS5); do signoff sim signoff/bandgap.toml tc --corner $$c --out build/plots/tc_$$c || exit 1; done
+	$(PYTHON) tools/plots.py doc/plots/vref_tc.png $(foreach c,$(CORNERS5),$(c)=build/plots/tc_$(c)/spec/tc/$(c)/tc_sweep.txt)

@@ -4,9 +4,12 @@
 * inputs are shorted (SB joins inn to v1). Code held at 100000. First closed-loop operating
 * points give the amplifier's own offset at the calibration's zero (vos = v2 - v1); then, with cal = 1,
 * four decisions: residual +0.1 mV and -0.1 mV, each after 6 us at the opposite rail
-* (residual -+20 mV). Each: pre for 0.5 us (out to vr's follower), 1 us integration, cmpclk rises, q is
-* read 0.4 us later. q must be 1 for +0.1 mV (out rises) and 0 for -0.1 mV.
+* (residual -+20 mV). Each, as the logic does it: pre for 1 us (out to vr's follower), 1.5 us
+* of integration, cmpclk rises, q is read 0.4 us later. q must be 1 for +0.1 mV (out rises) and 0 for -0.1 mV.
 * Prints errors (wrong decisions of 4) and q_k for each decision.
+* gear with tight current and charge tolerances, as in the power-up decks (Design failures:
+* 'timestep too small' in an HBT as the comparator regenerates)
+.option method=gear abstol=1e-13 chgtol=1e-16
 .param vdd=1.8 vddd=1.2 vos=0 dres=0.1m dbig=20m c5=1 c4=0 c3=0 c2=0 c1=0 c0=0
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
@@ -26,10 +29,10 @@ r0 s0 t0 1k
 * cal: 0 until 10 us, then 1
 vcal cals 0 pwl 0 0 10u 0 10.001u {vddd}
 rcal cals cal 1k
-* decisions at 20, 30, 40, 50 us: pre 16.0-16.5 us etc., cmpclk 17.5-18.0 us, q read at 17.9 us
-vpre pres 0 pulse(0 {vddd} 16u 1n 1n 0.5u 10u)
+* decisions every 10 us: pre 16.0-17.0 us etc., cmpclk 18.5-19.0 us, q read at 18.9 us
+vpre pres 0 pulse(0 {vddd} 16u 1n 1n 1u 10u)
 rpre pres pre 1k
-vclk clks 0 pulse(0 {vddd} 17.5u 1n 1n 0.5u 10u)
+vclk clks 0 pulse(0 {vddd} 18.5u 1n 1n 0.5u 10u)
 rclk clks clk 1k
 * residual: held at the amplifier's own offset until 10 us (loop closed), then before each
 * decision 6 us at the opposite rail, then the residual itself; steps, never ramps (DR-21)
@@ -96,10 +99,10 @@ alterparam vos=$&vosm
 reset
 save q out vr
 tran 10n 50u 0 50n
-meas tran q_1 find v(q) at=17.9u
-meas tran q_2 find v(q) at=27.9u
-meas tran q_3 find v(q) at=37.9u
-meas tran q_4 find v(q) at=47.9u
+meas tran q_1 find v(q) at=18.9u
+meas tran q_2 find v(q) at=28.9u
+meas tran q_3 find v(q) at=38.9u
+meas tran q_4 find v(q) at=48.9u
 let e1 = q_1 lt 0.6
 let e2 = q_2 lt 0.6
 let e3 = q_3 gt 0.6

@@ -1,6 +1,7 @@
 * powerup: the whole reference with its logic, from power-on to calibrated, 2 pF on V_REF
-* VDDA and VDDD ramp in 10 us (tva, tdd; VDDD may start late, tdd0); rst_n is released at
-* 12 us (trel); 1 MHz clock; run to 124 us (tstop). The settled figures average the last 10 us.
+* VDDA and VDDD ramp in 10 us (tva, tdd; either may start late, tva0, tdd0); rst_n is released at
+* 12 us (trel); 1 MHz clock; run to 114 us (tstop), 2 us past the 112 us that the ready time
+* allows. The settled figures average the last 10 us.
 * Then, with the code that the logic found held by DC sources (hold = 1, through the same
 * 1 kOhm routes), a DC operating point gives the final V_REF; t_ready_us is the time from
 * release until done is high and V_REF stays within 1 mV of that final value. A run in which
@@ -13,7 +14,7 @@
 * small' as the comparator regenerated; with these, none of 27 (Design failures)
 .option method=gear abstol=1e-13 chgtol=1e-16
 .param vdd=1.8 vddd=1.2 hold=0 c5=1 c4=0 c3=0 c2=0 c1=0 c0=0
-.param trel=12u tstop=124u tva=10u tdd0=0 tdd=10u
+.param trel=12u tstop=114u tva0=0.1n tva=10u tdd0=0 tdd=10u
 * the run's length and the window of the settled figures, for the control block
 .csparam tstop={tstop}
 .csparam trelease={trel}
@@ -45,7 +46,7 @@ chq q 0 10f
 cho ok 0 10f
 .include nodeset_xana.inc
 .else
-vdda vdda 0 pwl 0 0 {tva} {vdd}
+vdda vdda 0 pwl 0 0 {tva0} 0 {tva0+tva} {vdd}
 vddd vddd 0 pwl 0 0 {tdd0} 0 {tdd0+tdd} {vddd}
 xlog vddd 0 clkp rstp q ok t5 t4 t3 t2 t1 t0 cal pre cmpclk done flag bg_logic
 * clock and reset through 1 kOhm, 1 ns edges, at VDDD levels
@@ -59,7 +60,7 @@ crst rstp 0 10f
 .control
 save vref done flag v(vddd) v(xana.xa.cala) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(xana.xa.v1) v(xana.xa.v2) i(vdda)
 let twin = tstop - 10u
-tran 20n $&tstop 0 100n
+tran 20n $&tstop 0 250n
 let n = length(time) - 1
 * done: the first time it is high (1 s if it never rises)
 let dh = v(done) gt 0.6

@@ -28,9 +28,9 @@ XMip sub su vdda vdda sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u
 XMin sub su vssa vssa sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * Mpu: lifts vn while starting, ~1 uA at most (0.3/4 um); off (gate at vdda) it leaks pA
 XMpu vn sub vdda vdda sg13_hv_pmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* supply check: Mva (V_SG = VDDA - V_REF, weak inversion) against Nvs's copy; vsa high once
-* VDDA - V_REF passes ~0.45 V, i.e. VDDA ~1.5 V at V_REF ~1.02 V
-XMva vsa vref vdda vdda sg13_hv_pmos w=4u l=2u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* supply check: Mva (V_SG = VDDA - V_REF, weak inversion, wide so that ss at -20 C still passes at
+* 1.71 V) against Nvs's copy; vsa high once VDDA - V_REF passes ~0.4 V (VDDA ~1.45 V at tt)
+XMva vsa vref vdda vdda sg13_hv_pmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
 * vsn = not vsa, on VDDA
 XMsp vsn vsa vdda vdda sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMsn vsn vsa vssa vssa sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

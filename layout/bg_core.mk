@@ -14,5 +14,5 @@ build/layout/bg_core.gds: layout/bg_core.tcl layout/bg_core_rhigh.py
 	  || { cat build/layout/bg_core_rhigh.log; exit 1; }
 
 # The layout's picture for the datasheet (committed, under 300 kB).
-docs/plots/bg_core_layout.png: build/layout/bg_core.gds layout/bg_core_png.py
+doc/plots/bg_core_layout.png: build/layout/bg_core.gds layout/bg_core_png.py
 	$(BG_CORE_PYTHON) layout/bg_core_png.py $< $@

@@ -1,6 +1,6 @@
 """Draws the bg_core layout to a small PNG with the kit's layer colours.
 
-    $PYTHON_EXE layout/bg_core_png.py build/layout/bg_core.gds docs/plots/bg_core_layout.png
+    $PYTHON_EXE layout/bg_core_png.py build/layout/bg_core.gds doc/plots/bg_core_layout.png
 """
 import os
 import sys

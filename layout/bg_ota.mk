@@ -11,5 +11,5 @@ build/layout/bg_ota.gds: layout/bg_ota.tcl
 	test -s $@ || { tail -20 build/layout/bg_ota.log; exit 1; }
 
 # The layout's picture for the datasheet (committed, under 300 kB).
-docs/plots/bg_ota_layout.png: build/layout/bg_ota.gds layout/bg_ota_png.py
+doc/plots/bg_ota_layout.png: build/layout/bg_ota.gds layout/bg_ota_png.py
 	$(BG_OTA_PYTHON) layout/bg_ota_png.py $< $@

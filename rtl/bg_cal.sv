@@ -5,13 +5,13 @@
 //   rst_n low (asynchronous): cal = pre = cmp_clk = 0, trim = 100000, done = flag = 0.
 //   rst_n high is released through two flops; ok is synchronised through two flops.
 //   N_WAIT clocks after the synchronised ok is seen high: cal = 1, then 2 clocks.
-//   Six steps, MSB first, K = 2 clocks each; t0 = the step's rising edge, T = 1 clock:
+//   Six steps, MSB first, K = 3 clocks each; t0 = the step's rising edge, T = 1 clock:
 //     t0         trial bit set, pre = 1
-//     t0 + T/2   pre = 0                      (falling edge)
-//     t0 + 3T/2  cmp_clk = 1                  (falling edge; the comparator decides)
-//     t0 + 2T    cmp sampled: bit kept if cmp = 0, cleared if cmp = 1 (code too high);
-//                cmp_clk = 0; next step's trial bit and pre pulse
-//   so out integrates for 1 clock between pre falling and cmp_clk rising.
+//     t0 + T     pre = 0
+//     t0 + 5T/2  cmp_clk = 1                  (falling edge; the comparator decides)
+//     t0 + 3T    cmp sampled: bit kept if cmp = 0, cleared if cmp = 1 (code too high);
+//                cmp_clk = 0; next step's trial bit and pre
+//   so out is preset for 1 clock and integrates for 1.5 clocks before cmp_clk rises.
 //   After the sixth decision cal = 0; N_SETTLE clocks later done = 1, flag = 1 if the
 //   code ended at 000000 or 111111 (offset beyond reach), and the clock is gated off.
 //   A new rst_n low restarts from mid-code. If the synchronised ok falls at any time before
@@ -83,15 +83,15 @@ module bg_cal #(
     if (!rst_s_n) ok_q <= 2'b00;
     else          ok_q <= {ok_q[0], ok};
 
-  // SAR state. pre_p is high in a step's first clock, cc_p in its second; the falling-edge
-  // copies pre_n and cc_n cut pre to the first half clock and start cmp_clk half a clock
-  // into the second. Each output is an AND of one rising-edge and one falling-edge flop,
-  // which never change at the same time, so pre and cmp_clk are glitch-free.
+  // SAR state. pre is high in a step's first clock, mid in its second, cc_p in its third; the
+  // falling-edge copy cc_n starts cmp_clk half a clock into the third. cmp_clk is an AND of
+  // one rising-edge and one falling-edge flop, which never change at the same time, so it is
+  // glitch-free; pre comes straight from a flop.
   state_t        st;
   logic [CW-1:0] cnt;
   logic [5:0]    m;       // one-hot: bit under trial
-  logic          pre_p, cc_p;
-  logic          pre_n, cc_n;
+  logic          mid, cc_p;
+  logic          cc_n;
 
   always_ff @(posedge gclk or negedge rst_s_n)
     if (!rst_s_n) begin
@@ -100,7 +100,8 @@ module bg_cal #(
       m     <= 6'b100000;
       trim  <= 6'b100000;
       cal   <= 1'b0;
-      pre_p <= 1'b0;
+      pre   <= 1'b0;
+      mid   <= 1'b0;
       cc_p  <= 1'b0;
       done  <= 1'b0;
       flag  <= 1'b0;
@@ -112,7 +113,8 @@ module bg_cal #(
       m     <= 6'b100000;
       trim  <= 6'b100000;
       cal   <= 1'b0;
-      pre_p <= 1'b0;
+      pre   <= 1'b0;
+      mid   <= 1'b0;
       cc_p  <= 1'b0;
     end else begin
       case (st)
@@ -133,14 +135,17 @@ module bg_cal #(
           if (cnt == CW'(1)) begin
             st    <= S_STEP;
             trim  <= trim | m;    // MSB trial (already set by reset)
-            pre_p <= 1'b1;
+            pre   <= 1'b1;
           end else begin
             cnt <= cnt + 1'b1;
           end
         S_STEP:
-          if (!cc_p) begin        // end of the step's first clock
-            pre_p <= 1'b0;
-            cc_p  <= 1'b1;
+          if (pre) begin          // end of the step's first clock
+            pre <= 1'b0;
+            mid <= 1'b1;
+          end else if (mid) begin // end of its second
+            mid  <= 1'b0;
+            cc_p <= 1'b1;
           end else begin          // end of the step: decide
             cc_p <= 1'b0;
             if (m[0]) begin
@@ -151,7 +156,7 @@ module bg_cal #(
             end else begin
               trim  <= (cmp ? (trim & ~m) : trim) | (m >> 1);
               m     <= m >> 1;
-              pre_p <= 1'b1;
+              pre   <= 1'b1;
             end
           end
         S_SETTLE:
@@ -168,14 +173,11 @@ module bg_cal #(
 
   always_ff @(negedge gclk or negedge rst_s_n)
     if (!rst_s_n) begin
-      pre_n <= 1'b0;
-      cc_n  <= 1'b0;
+      cc_n <= 1'b0;
     end else begin
-      pre_n <= pre_p;
-      cc_n  <= cc_p;
+      cc_n <= cc_p;
     end
 
-  assign pre     = pre_p & ~pre_n;
   assign cmp_clk = cc_p & cc_n;
 
 endmodule

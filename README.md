@@ -4,28 +4,32 @@ A self-calibrating bandgap voltage reference for a low-power radio SoC on IHP SG
 class V_REF (about 1.02 V) held within 80 ppm/C at every corner, from 1.71 to 1.89 V over
 -20 to 85 C, driving a 2 pF reference-buffer input. Its error amplifier trims its own offset at
 power-up with a 6-bit successive-approximation search, and it draws about 4.5 µA once
-calibrated. This is the first cut: every block is transistors (schematic), calibrating at
-every corner; the model, the logic's own bench and flow, and the layout are still open
-(`signoff/pending`).
+calibrated. Every block is transistors; the core (bg_core) and the error amplifier with its
+trim DAC (bg_ota) are drawn, DRC and LVS clean, and simulated extracted. The model, the
+logic's own bench and flow, and the datasheet's model curves are still open (`signoff/pending`).
 
 ## Block diagram
 
 ```
 VDDA ─┬──────────┬──────────┬──────────┐
-      P0(diode)  P1         P2         P3          bg_core: npn13G2 8 : 64 : 8 units,
-      │ vg ──────┴──────────┴──────────┘           R2 (8 rhigh units), R3 (60 units), Cc
-      Mx ◀─ vn   │ v1       │ v2       │ vref ──▶ VREF (2 pF)
+      P0(diode)  P1 x2      P2 x2      P3 x2       bg_core (drawn): npn13G2 8 : 64 : 8 units in a
+      │ vg ──────┴──────────┴──────────┘           9x9 common centroid with a dummy ring, R2 8 and
+      Mx ◀─ vn   │ v1       │ v2       │ vref ──▶ VREF (2 pF)   R3 60 rhigh units, Cc 8.2 pF
       │     Cc   Q1 x8      R2         R3
       │          │          Q2 x64     Q3 x8
 VSSA ─┴──────────┴──────────┴──────────┘
  v1 ─ inp ─┐  SA: v2 to inn (cal = 0)   SB: inp to inn (cal = 1)
- v2 ─ inn ─┴▶ bg_ota (5T, PMOS pair, tail and 6-bit DAC from vg) ─ out
-              out ─ SO ─▶ vn (cal = 0)     out ─ SP ─▶ vr on Cr (pre)   vn ─ SR ─▶ vr (cal = 0)
+ v2 ─ inn ─┴▶ bg_ota (drawn: 5T, PMOS pair in weak inversion, tail from vg, 6-bit DAC,
+              half-LSB unit on out while cal = 1) ─ out
+ bg_trimref: the DAC's unit current, idac ∝ V_REF / R_D (rhigh), so the trim voltage is flat
+ bg_calswitch: out ─ SO ─▶ vn (cal = 0)   vn ─ SR ─▶ vr on Cr (cal = 0)
+               out ─ SP ─▶ vf, a follower of vr that runs while cal = 1 (preset before each decision)
  bg_comparator (StrongARM): out against vr, clocked by cmp_clk ─▶ q (VDDD)
- bg_startup: lifts vn until the mirror carries ~1/3 of its current; ok (VDDD) = released and V_REF up
+ bg_startup: load with its gate on V_REF against a copy of the mirror's current: fires from
+             zero, lets go with a tenfold margin; ok (VDDD) = released and VDDA - V_REF in range
  bg_levelshift x9: trim[5:0], cal, pre, cmp_clk from VDDD to VDDA; rest low without VDDD
 VDDD ─ bg_cal (SystemVerilog SAR, run in ngspice by d_cosim and Verilator) ◀─ q, ok
-       clk 1 MHz, rst_n ─▶ trim[5:0] cal pre cmp_clk, done, flag
+       clk 1 MHz, rst_n ─▶ trim[5:0] cal pre cmp_clk, done, flag; restarts if ok falls
 ```
 
 ## Results

@@ -127,3 +127,79 @@ scratch benches were block decks run by hand with the kit's models and are not k
 - Cause: n1 is pulled up only by the weak MP1 and lagged the ramp.
 - Fix: Cn1, a 3x3 um MIM from vdda to n1.
 - Run: scratch level-shifter ramp bench, mos_sf at 1.89 V and 85 C.
+
+## Start-up that never let go at slow_cold_high (bg_startup, fourth cut)
+- Symptom: `startup` at slow_cold_high (ss, 1.89 V, -20 C): 826 nA drawn by the start-up
+  (limit 100), ok never rose; the tc sweep fired it again at -20 C (DR-13).
+- Cause: the load was a PMOS with its gate at vssa, whose current grows with VDDA, against
+  four times a 1/64 copy of the core current: the margin was 1.04 at slow_cold, 1.71 V.
+- Fix: the load's gate is V_REF. With the core off it is fully on, so the zero state fires
+  whatever rshunt does (DR-24); once V_REF is up it carries about a nA, so the pull-down (four
+  units of a 1/48 copy of the mirror unit) wins by 14 to 450 times over the five corners. A
+  hysteresis unit adds pull-down once released. ok is a VDDA-domain NOR of su and a supply
+  check (V_SG = VDDA - V_REF against a copy of the core current), shifted down to VDDD by two
+  inverters, so it rests low while either supply is short.
+- Run: `startup` at the five corners (release_margin 13.7 to 448, i_startup_na 15.6 to 47.4).
+  A first cut of this design with a 1/24 copy drew 95 nA at fast_hot, and with a 0.3/40 um
+  load its margin was 6.8 there; the copy was halved and the load made 0.3/80 um.
+
+## The operating point failed with the larger mirror (bg_core, all DC benches)
+- Symptom: `loop` at tt: gmin stepping, source stepping and the transient operating point all
+  failed ('timestep too small' in Q1) once P0 and Mx carried 1.5 uA in three units each.
+- Cause: not found. With P0 and Mx at one unit each every corner converged; two or three units
+  each failed at tt from the same starting guesses. `.option noopiter` converged at tt but not
+  at slow_cold and fast_hot, and at slow_cold_high it settled at another V_REF (1.055 V).
+- Fix: P0 and Mx one unit each (0.5 uA), and vg's pole kept above the crossover by a larger Cc.
+- Run: scratch decks of the whole analog part at tt (operating point with the benches'
+  nodesets), varying the sizes one at a time; `loop` at the five corners.
+
+## Phase margin of 50 degrees with the larger mirror (bg_core)
+- Symptom: `loop`: 50.4 deg at fast_hot_low and 51.4 deg at fast_hot (limit 55), vg's pole
+  1.7 times the crossover.
+- Cause: four times the gate area on vg (mirror units 6/12 um against 2/4 um) at the same P0
+  current (DR-26).
+- Fix: Cc from 3.5 to 8.2 pF (74 x 74 um): 64.9 to 68.5 deg. vg's pole is still only 2.8 to
+  3.3 times the crossover, short of the four asked (listed in `signoff/pending`).
+- Run: `loop` at the five corners.
+
+## The decide bench judged the wrong zero after the half-LSB shift (decide bench)
+- Symptom: by construction, not run: with the half-LSB unit on out during calibration, the
+  zero of a decision at code 100000 is half an LSB (about 0.18 mV) from the closed-loop offset
+  at that code, more than the bench's +-0.1 mV.
+- Fix: the bench takes the zero as the mean of the closed-loop offsets at codes 32 and 31.
+- Run: `decide` at tt: 0 wrong of 4 at +-0.1 mV.
+
+## Layout: contact overlaps, metal areas and a notch (bg_core)
+- Symptom: `signoff run signoff/bg_core.toml --only drc`: 142 Cnt.c and 90 Cnt.g2, one M2.d at
+  the vg track, one M1.b at Mx's source stubs.
+- Cause: tie contacts painted without their Activ and implant margin; a lone via2 under a via3
+  left a 0.09 um2 Metal2 scrap; a notch against the inset tie's Metal1.
+- Fix: the diffusion painted around each contact with a 0.12 um inset, the via2 removed,
+  Metal1 over the whole tie.
+- Run: the same command, then `signoff run signoff/bg_core.toml`.
+
+## Layout: Cc's bottom plate open after the size change (bg_core)
+- Symptom: `signoff run signoff/bg_core.toml`: LVS found a net of its own on Cc's bottom plate,
+  and DRC one M3.d (0.144 um2) at Mx's gate via.
+- Cause: the 74 um Cc reached past the end of the vssa bus, so its strap landed on nothing;
+  with one Mx unit the gate's Metal3 stub was 0.4 um long.
+- Fix: the bus runs under the strap whatever the size; the stub is at least 0.6 um long.
+- Run: the same command: SIGNOFF PASS.
+
+## Layout: first DRC and LVS of the amplifier (bg_ota)
+- Symptom: `signoff run signoff/bg_ota.toml --only drc,lvs`: 26 violations in NW.e1, M1.d,
+  M2.c1, M2.d, M3.d and M1.b; LVS refused the ideal wire capacitors of the schematic.
+- Cause: well margin round the tie, small metal on unused gate contacts, line ends without
+  their end cap, 0.3 um pads in via stacks, a notch at the load dummies; the estimated wire
+  loads stand for the wiring that the drawn block now has.
+- Fix: the margins and pads sized to the rules; the wire loads dropped from the drawn blocks'
+  schematics.
+- Run: the same command, then `signoff run signoff/bg_ota.toml`: SIGNOFF PASS.
+
+## Spacing measurement blind between two wide lines (tools/layout_rules.py)
+- Symptom: `python3 -m pytest -q tests/test_layout_rules.py`: 6 failures; two 0.31 um Metal1
+  lines 0.21 um apart gave no violation.
+- Cause: KLayout's separation check shields by default, and the metal's edges lie on the
+  edges of its own wide part, so the measurement between two wide lines was blocked.
+- Fix: the check of the metal against its wide part runs with shielding off.
+- Run: the same command: 45 passed.
