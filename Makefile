@@ -32,13 +32,14 @@ layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
 
 # The generated netlists equal what their scripts type out.
 netlists:
-	$(PYTHON) tools/gen_core.py | diff -q - ip/bg_core.spice
-	$(PYTHON) tools/gen_ota.py | diff -q - ip/bg_ota.spice
+	$(PYTHON) ip/gen_core.py | diff -q - ip/bg_core.spice
+	$(PYTHON) ip/gen_ota.py | diff -q - ip/bg_ota.spice
 
-powerup: $(COSIM)
+powerup: $(COSIM) layout
 	signoff sim signoff/bandgap.toml powerup --corner tt --samples 0 --at vdd=1.8 --out build/main
 
-test: $(COSIM) netlists
+test: $(COSIM) netlists layout
+	$(PYTHON) -m pip install -q --disable-pip-version-check pytest numpy scipy klayout
 	$(PYTHON) -m pytest -q tests
 
 signoff: $(COSIM) layout
@@ -84,6 +85,7 @@ mismatch-corners: $(COSIM) layout
 	done
 
 # The datasheet's curve of V_REF against temperature at the five corners (doc/plots).
-plots: $(COSIM)
+plots: $(COSIM) layout
+	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
 	for c in $(CORNERS5); do signoff sim signoff/bandgap.toml tc --corner $$c --out build/plots/tc_$$c || exit 1; done
 	$(PYTHON) tools/plots.py doc/plots/vref_tc.png $(foreach c,$(CORNERS5),$(c)=build/plots/tc_$(c)/spec/tc/$(c)/tc_sweep.txt)

@@ -1,6 +1,6 @@
 # bg_core layout, drawn by Magic from the kit's device generators (make build/layout/bg_core.gds)
 
-# sizes of tools/gen_core.py (um)
+# sizes of ip/gen_core.py (um)
 set PW 6.0
 set PL 12.0
 set NW 4.0

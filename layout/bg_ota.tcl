@@ -1,7 +1,7 @@
 # bg_ota layout: the kit's device generators, placed and routed by hand.
 # magic -dnull -noconsole -rcfile $MAGICRC layout/bg_ota.tcl OUT.gds
 
-# unit sizes (um), as in tools/gen_ota.py
+# unit sizes (um), as in ip/gen_ota.py
 set PAIR_W 10.0
 set PAIR_L 2.0
 set TAIL_W 6.0

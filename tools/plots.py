@@ -28,7 +28,7 @@ def main():
         axes.plot(temps, [v * 1e3 for v in volts], marker=".", label=f"{corner}: {tc:.1f} ppm/C")
     axes.set_xlabel("temperature (C)")
     axes.set_ylabel("V_REF (mV)")
-    axes.set_title("V_REF after calibration, schematic (tc bench)")
+    axes.set_title("V_REF after calibration, core and OTA extracted (tc bench)")
     axes.grid(True, alpha=0.3)
     axes.legend(fontsize=8)
     figure.tight_layout()

@@ -64,29 +64,36 @@ Last whole sign-off run: `signoff run signoff/bandgap.toml` inside `bash .ci/run
 
 ## Two commands
 
-On a fresh machine of this kind (Debian 13 with the kit under $PDK_ROOT, ngspice, Verilator
-and `signoff` on PATH), from the repository's root:
+On a fresh machine of this kind (Debian 13 with the kit under $PDK_ROOT, ngspice, Verilator,
+Magic, KLayout and `signoff` on PATH), from the repository's root:
 
 ```
-make          # builds the logic's co-simulation library from source and runs the main job:
-              # a power-up with calibration at typical, printing V_REF, the trim code and the ready time
-bash .ci/run  # installs what the tests use, builds, runs the whole sign-off and the tests (make test)
+make          # builds the logic's co-simulation library and the drawn blocks from source, then the
+              # main job: a power-up with calibration at typical, printing V_REF, the code and the ready time
+make test     # installs pytest, numpy, scipy and klayout with pip, then the project's tests
 ```
 
-`make test` alone runs the project's own tests (pytest: the benches' measurements; the
-generated netlists against their scripts).
+`make test` runs pytest: the benches' measurements, the project's own LU.b and wide-metal
+spacing measurement (`tools/layout_rules.py`) on layouts made by the tests, and the generated
+netlists against their scripts. `bash .ci/run` is the whole of CI: it installs, builds, runs
+the layout rules on both drawn blocks, `signoff run` on every configuration in `signoff/`,
+prints `signoff/pending` and runs `make test`.
 
 ## Sign-off
 
 The project needs the `signoff` command (`signoff help`), the project's tested sign-off tool;
-the project writes no check of its own in its place. Its configuration is
-`signoff/bandgap.toml`, which includes the locked limits `signoff/bandgap.limits.toml`.
+the project writes no check of its own in its place. Its configurations are
+`signoff/bandgap.toml` (the whole reference, every row of the specification; it includes the
+locked `signoff/bandgap.limits.toml`), and `signoff/bg_core.toml` and `signoff/bg_ota.toml`
+(the drawn blocks: DRC, LVS, extraction and one row each, with their locked limits).
 Its last line is the verdict, and only **SIGNOFF PASS** is signed off; SIGNOFF OPEN means that
 everything that failed is listed in `signoff/pending` with its reason.
 
 ## Files
 
-`ip/` circuits (one leaf a file; `bg_analog` and `bg` wire them) · `rtl/` calibration logic ·
-`benches/` decks and the tc command bench · `tools/` netlist generators · `tests/` pytest,
-`tests/cases/` · `signoff/` configuration and open items · `docs/` datasheet, design review
-table, design failures.
+`ip/` circuits (one leaf a file; `bg_analog` and `bg` wire them; `ip/gen_core.py` and
+`ip/gen_ota.py` type out the two regular ones) · `rtl/` calibration logic · `layout/` Magic
+Tcl scripts of the drawn blocks · `benches/` decks, the tc command bench and the crossing
+configuration · `tools/` layout-rule measurement, plots · `tests/` pytest,
+`tests/cases/`, `tests/faults/` (planted faults) · `signoff/` configurations and open items ·
+`doc/` datasheet, design review table (`design_review.rst`), design failures, plots.

@@ -1,10 +1,14 @@
-# rudder-bandgap datasheet (first cut, schematic)
+# rudder-bandgap datasheet
 
 Self-calibrating bandgap voltage reference for a low-power radio SoC on IHP SG13G2
-(ihp-sg13g2 0.3.0). Every figure below names the run that made it and comes from the
-**schematic** (transistor netlists with junction areas and estimated wire loads; nothing is
-drawn or extracted yet). Runs are `signoff sim signoff/bandgap.toml BENCH --corner C`, or the
-whole `signoff run signoff/bandgap.toml` where the README says so.
+(ihp-sg13g2 0.3.0). At power-up its error amplifier trims its own offset with a 6-bit
+successive-approximation search, then the loop closes and the logic stops its clock. Every
+figure below names the run that made it and says where it comes from: **extracted** means
+that bg_core and bg_ota are simulated from their drawn layouts (capacitance extracted) with the
+other leaves as schematics; **schematic** means transistor netlists with junction areas and
+estimated wire loads. Runs are `signoff sim signoff/bandgap.toml BENCH --corner C`, or the
+whole `signoff run signoff/bandgap.toml` where this sheet says so. The Python model of V_REF
+is not built yet, so no figure here comes from a model.
 
 ## Pins
 
@@ -22,62 +26,100 @@ whole `signoff run signoff/bandgap.toml` where the README says so.
 ## Operation
 
 Core: V_REF = V_BE3 + (R3/R2)·ΔV_BE with ΔV_BE = n_F·(kT/q)·ln(64/8) across R2, Q1 : Q2 : Q3 =
-8 : 64 : 8 npn13G2 units, R3/R2 = 60 : 8 rhigh units. The error amplifier (PMOS-input 5T, weak
-inversion) holds v1 = v2 through Mx and the diode P0, which set the mirror's gate vg. The
-start-up block lifts vn until the mirror carries about a third of its running current, then
-lets go; ok (VDDD) rises once it has let go and V_REF is above ~0.5 V.
+8 : 64 : 8 npn13G2 units, R3/R2 = 60 : 8 rhigh units. The error amplifier (PMOS-input 5T in
+weak inversion) holds v1 = v2 through Mx and the diode P0, which set the mirror's gate vg; Cc
+(8.2 pF on vn) sets the loop's dominant pole and holds the core's bias while the loop is open.
+The trim DAC's unit current is a copy of V_REF/R_D with R_D of the same rhigh as R2
+(bg_trimref), so the trim voltage I_D·n·R2/ln 8 hardly moves with temperature.
+
+The start-up block fires by default: its load is a PMOS whose gate is V_REF, fully on while the
+core is off. It lifts vn until a copy of the mirror's current pulls its node down, which
+happens with a margin of 14 to 450 (release_margin, startup bench) over the load once V_REF is
+up. ok (VDDD) rises once the start-up has let go and VDDA - V_REF is large enough for the
+amplifier and the mirror; it rests low while either supply is missing.
 
 ### Calibration sequence (bg_cal, 1 MHz)
+
+```
+clk      _|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_|‾|_ ...
+rst_n    __|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+ok       ______|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+cal      ______________|‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾|______
+pre      ________________|‾‾|_____|‾‾|_____ ... ______    (1 clock each step)
+cmp_clk  _____________________|‾|______|‾| ... ______    (last half of each step)
+done     ______________________________________|‾‾‾‾‾
+          reset  wait 16   2   6 steps x 3 clocks   16
+```
 
 1. rst_n low: cal = pre = cmp_clk = 0, trim = 100000, done = flag = 0; the core starts alone.
 2. rst_n's release passes two flops; the logic waits for ok (two flops), then 16 clocks.
 3. cal = 1: SO and SR open (vn holds on Cc, vr holds the closed-loop output level on Cr), SA
-   opens and SB shorts the amplifier's inputs at v1. Two clocks.
-4. Six steps, MSB first, two clocks each: the trial bit is set and pre presets the output to vr
-   for half a clock; the output then integrates the residual for one clock (1 µs); cmp_clk
-   rises and the StrongARM compares the output against vr; at the next rising edge the bit is
-   kept if q = 0 and cleared if q = 1.
+   opens and SB shorts the amplifier's inputs at v1; one extra DAC unit sinks from the output
+   (half an LSB), so the search rounds to the nearest code. Two clocks.
+4. Six steps, MSB first, three clocks each: the trial bit is set and pre presets the output to
+   a follower of vr for one clock; the output then integrates the residual for 1.5 µs; cmp_clk
+   rises and the StrongARM compares the output against vr; at the step's end the bit is kept
+   if q = 0 and cleared if q = 1.
 5. cal = 0: the loop closes with the new code. 16 clocks later done = 1 and the logic gates its
    own clock; flag marks an end code.
-6. A new rst_n low restarts from mid-code: V_REF moves by up to the trim's reach (about ±100 mV
-   at V_REF for ±13 mV input-referred) until done rises again, about 53 µs after the release.
+6. If ok falls before done, the search is abandoned and starts again from mid-code once ok is
+   back. A new rst_n low restarts from mid-code: V_REF moves by up to the trim's reach (about
+   ±80 mV at V_REF for ±10 mV input-referred) until done rises again, about 60 µs later.
 
-Timeline at tt (powerup, tt): done 52.5 µs after rst_n's release, V_REF within 1 mV of its
-final value by then.
-The integration time is 1 µs, not the 1.5 µs of the plan's first outline: the logic presets for
-the first half of a step's first clock and decides half a clock before the step ends.
+## Figures at the five corners
 
-## Figures at the three corners (schematic)
+From the whole `signoff run signoff/bandgap.toml` inside `bash .ci/run` on a clean clone
+(2026-12-25), **extracted** (bg_core and bg_ota from their layouts, the other leaves as
+schematics). The ready time comes from the runs at 1.71 V; the others from the corner's own
+supply. Over 20 fixed-seed mismatch samples at tt (same run): residual offset 9 to 256 µV
+(limit 1000), V_REF 1.0023 to 1.0352 V, TC 3.3 to 75.4 ppm/C (limit 80; nine samples above
+the plan's aim of 40).
 
-From the last whole `signoff run signoff/bandgap.toml` (2026-12-25) unless the run column
-names another; `startup` from `signoff sim ... startup` after its currents were averaged.
+| Figure | tt | slow_cold | fast_hot | slow_cold_high | fast_hot_low | Limit | Run |
+|---|---|---|---|---|---|---|---|
+| V_REF after calibration (V) | 1.0215 | 1.0237 | 1.0228 | 1.0238 | 1.0067 | 1.00-1.30 | powerup |
+| Trim code found | 32 | 32 | 32 | 32 | 32 |  | powerup |
+| Residual offset, nominal (µV) | 15.7 | 14.2 | 20.2 | 13.7 | 16.5 | ≤ 350 (project), ≤ 1000 | powerup |
+| Ready time from release at 1.71 V (µs) | 61.5 | 64.5 | 57.5 | 64.5 | 59.5 | ≤ 100 | powerup |
+| VDDA current after calibration (µA) | 4.64 | 2.83 | 8.42 | 2.84 | 5.08 | ≤ 8 at tt only | powerup |
+| TC, box -20..85 C, after a DC trim search (ppm/C) | 7.5 | 1.0 | 2.6 | 0.6 | 49.2 | ≤ 80 (30 stretch at tt) | tc |
+| PSRR at 10 kHz (dB) | 47.6 | 51.2 | 50.0 | 44.5 | 46.5 | ≥ 30 | psrr |
+| Phase margin, 2 pF load (deg) | 67.0 | 70.7 | 64.1 | 69.7 | 63.3 | ≥ 55 | loop |
+| Loop crossover (kHz) | 70 | 51 | 98 | 51 | 77 |  | loop |
+| vg's pole over the crossover | 3.19 | 3.75 | 2.79 | 3.71 | 2.70 | ≥ 4 (project, open) | loop |
+| OTA gain at the running point (dB) | 60.8 | 62.0 | 59.1 | 62.0 | 59.2 | ≥ 60 (project, open) | loop |
+| Trim reach above zero (mV) | 10.1 | 9.8 | 10.8 | 9.7 | 9.7 | ≥ 8 | trim |
+| Trim reach below zero (mV) | 12.9 | 14.1 | 12.7 | 13.8 | 11.4 | ≥ 8 | trim |
+| Trim LSB, input-referred (mV) | 0.350 | 0.347 | 0.365 | 0.344 | 0.329 |  | trim |
+| V_REF step drift -20..85 C (µV/LSB) | 2.0 | 9.2 | 23.3 | 7.3 | 27.3 | ≤ 100 (project) | trim |
+| Start-up current, settled (nA) | 25.7 | 15.8 | 47.4 | 17.4 | 27.1 | < 100 | startup |
+| Start-up release margin | 29 | 448 | 14 | 18 | 25 | ≥ 10 (project) | startup |
+| Output noise at 1 kHz, .noise estimate (µV/√Hz) | 0.93 | 0.96 | 0.91 | 0.95 | 1.03 | ≤ 1.5 (stretch) | noise |
 
-| Figure | tt | slow_cold | fast_hot | Limit | Run |
-|---|---|---|---|---|---|
-| V_REF after calibration | 1.0211 V | 1.0205 V | 1.0223 V | 1.00-1.30 V | powerup |
-| Trim code found | 32 | 31 | 32 | | powerup |
-| Residual offset, nominal / worst of 20 samples (tt) | 30.5 / 456.5 µV | 384 µV | 42.7 µV | ≤ 1000 µV | powerup |
-| Ready time from release at 1.71 V | 50.5 µs | 50.5 µs | 50.5 µs | ≤ 100 µs | powerup |
-| VDDA current after calibration | 4.51 µA | 2.71 µA | 8.22 µA | ≤ 8 µA at tt only | powerup |
-| TC, box -20..85 C, after a DC trim search | 10.1 ppm/C | 3.3 ppm/C | 5.1 ppm/C | ≤ 80 (30 stretch at tt) | tc |
-| PSRR at 10 kHz | 51.5 dB | 47.5 dB | 54.1 dB | ≥ 30 dB | psrr |
-| Phase margin, 2 pF load | 79.7° | 83.0° | 78.3° | ≥ 55° | loop |
-| OTA gain at the running point | 53.4 dB | 54.1 dB | 52.3 dB | DR-3 asks 60 dB (open) | loop (an earlier run) |
-| Trim reach +/- (input-referred) | +13.2/-12.9 mV | +11.5/-10.8 mV | +16.1/-15.2 mV | ≥ ±8 mV | trim |
-| Start-up current, settled | 55.5 nA | 43.6 nA | 72.2 nA | < 100 nA | startup |
-| Output noise at 1 kHz (.noise estimate) | 1.69 µV/√Hz | 1.67 µV/√Hz | 1.70 µV/√Hz | 1.5 (stretch) | noise |
+![V_REF against temperature at the five corners](plots/vref_tc.png)
 
-![V_REF against temperature at the three corners](plots/vref_tc.png)
+The curves are the tc bench at each corner (code held after its DC trim search), from the
+whole run named above. The noise is an estimate from .noise with the loop closed: ngspice has
+no periodic noise analysis and its devices are silent in transient.
 
-The curve: `make plots` (the tc bench at each corner, code held after its DC trim search).
+## Area
 
-The noise is an estimate from .noise with the loop closed: ngspice has no periodic noise
-analysis and its devices are silent in transient. The trim law is a copy of the core's PTAT
-current in this first cut, so the trim voltage grows with temperature (DR-4, open).
+| Block | Area | Source |
+|---|---|---|
+| bg_core | 18,118 µm² (164 × 110 µm) | drawn, `signoff run signoff/bg_core.toml` (bg_core.area_um2) |
+| bg_ota | 8,872 µm² (107 × 83 µm) | drawn, `signoff run signoff/bg_ota.toml` (bg_ota.area_um2) |
+| bg_trimref | ~24,000 µm² | estimate: R_D's 57 rhigh units of 2 × 200 µm with spacing, 0.5 pF MIM, 14 MOS |
+| bg_calswitch | ~1,400 µm² | estimate: Cr 36 × 36 µm MIM, follower 2 × 32 µm² pair |
+| bg_comparator, bg_startup, 9 × bg_levelshift | ~1,500 µm² | estimate from device areas, twice for routing |
+| Whole (estimate) | ~55,000 µm² | sum, before top-level routing; the 2 pF load is the user's |
 
-## Area (estimate, not drawn)
+## Integration
 
-Sum of device areas from the netlists, before routing and spacing: Cc 1600 µm² (40×40 µm
-MIM), Cr 1296 µm², the 2 pF load is the user's; 120 npn13G2 units (80 active, 40 dummies),
-68 rhigh units of 2×10 µm (1360 µm²), the OTA pair 2×80 µm². A drawn area will be reported with
-the layout; it is not built yet.
+- Supply order is free: with VDDD absent the level shifters rest low, so the loop stays closed,
+  and ok stays low until VDDA is in range; with VDDA absent ok is held low in the VDDD domain.
+- Release rst_n at any time; the logic waits for ok. Keep the clock running until done.
+- A clock stopped during the search leaves cal = 1 and vn drifting on Cc until the clock
+  returns or rst_n is pulsed (no guard is built).
+- To recalibrate (for example after a large temperature change), pulse rst_n: V_REF is not
+  valid until done rises again.
+- Load V_REF with a gate only (2 pF): any DC current from V_REF adds to R3's branch.

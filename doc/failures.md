@@ -203,3 +203,56 @@ scratch benches were block decks run by hand with the kit's models and are not k
   edges of its own wide part, so the measurement between two wide lines was blocked.
 - Fix: the check of the metal against its wide part runs with shielding off.
 - Run: the same command: 45 passed.
+
+## Wrong decisions at slow_cold after the preset from a rail (decide bench, two-clock steps)
+- Symptom: `decide` at slow_cold, +-0.1 mV: 2 wrong of 4 (+0.1 mV after the low rail read as 0,
+  -0.1 mV after the high rail read as 1); slow_cold_high 1 wrong; tt, fast_hot, fast_hot_low 0.
+- Cause: the preset lasted half a clock; at slow_cold the follower had not brought out back to
+  vr from a rail by its end (out ended about 8 mV above vr after the low rail, 0.5 mV after the
+  high one), and 1 us of integration did not outweigh it.
+- Fix: three-clock SAR steps: preset for a whole clock, then 1.5 us of integration before
+  cmp_clk rises (the plan's 1.5 us).
+- Run: `decide` at the five corners: 0 wrong of 4 everywhere.
+
+## 'timestep too small' in the decide bench at slow_cold
+- Symptom: `decide` at slow_cold: the transient stopped at 28.6 us in an HBT of the core.
+- Cause: the bench ran trapezoidal integration with the default tolerances, as the power-up
+  decks did before they were mended (above).
+- Fix: the power-up decks' option line (gear, abstol=1e-13, chgtol=1e-16).
+- Run: `decide` at slow_cold.
+
+## ok never rose at the crossing ss, rhigh bcs, HBT wcs, -20 C, 1.71 V (bg_startup supply check)
+- Symptom: `make crossings`, startup: ok low to the end of both ramps, so the logic would never
+  calibrate; every locked corner passed.
+- Cause: the supply check (a 4/2 um PMOS at V_SG = VDDA - V_REF against a copy of the core
+  current) needs VDDA - V_REF above about a PMOS threshold; with slow MOS at -20 C and the
+  high core current of low-resistance rhigh, 0.675 V was not enough.
+- Fix: the check's PMOS 20/1 um (ten times the W/L): ok rose at 14 us on the fast ramp. On the
+  200 us ramp ok now rises at VDDA 1.37 V at tt and 1.24 V at fast_hot (listed in
+  `signoff/pending`).
+- Run: `signoff sim benches/crossings.toml startup --corner ss_resbcs_hbtwcs_cold_low`;
+  `startup` at tt, slow_cold and fast_hot.
+
+## The operating point failed with a wide output pair (bg_trimref)
+- Symptom: `trim` at tt and every DC bench: 'Transient op failed', the HBTs' temperature
+  limiting function received NaN; full nodesets from a converged transient did not help.
+- Cause: the pass and output PMOS were 2 x 8/8 um. With their gate near ground during gmin
+  stepping they push tens of uA into the DAC's diodes, and the solution diverges.
+- Fix: 2 x 2/16 um each; `trim` at tt then converged in 22 s.
+- Run: scratch copies of the trim deck at tt (signoff-like headers).
+
+## Trim reach drifting 3.4 % at fast_hot with the pure V_REF/R_D law (bg_trimref)
+- Symptom: trim_drift_pct 3.40 at fast_hot (limit 3).
+- Cause: the OTA pair's weak-inversion slope n rises about 2.5 % from -20 to 85 C, and the
+  trim voltage is I_D·n·R2/ln 8.
+- Fix: one more unit (Ms) sinks about a tenth of I_D, PTAT, from idac: 0.16 to 0.95 % over
+  the five corners.
+- Run: `trim` at the five corners.
+
+## Slow settling of the trim reference at power-up (bg_trimref)
+- Symptom: with a 2 pF Miller capacitor, I_D took 72 us to settle within 1 % at slow_cold.
+- Cause: the amplifier's output slews at its tail current (nA) into the Miller capacitor.
+- Fix, partial: a 0.5/40 um pair in moderate inversion with 0.5 pF: 64 us at slow_cold, 45 us
+  at tt, against V_REF's 25 to 29 us, so the first decisions can see I_D up to about 10 % high
+  (listed in `signoff/pending`).
+- Run: scratch power-up transient of core, amplifier and trim reference at slow_cold and tt.
