@@ -66,7 +66,7 @@ unless marked extracted (bg_core and bg_ota drawn, capacitance extracted, the re
      - medium
      - Power-up runs cut to what the rows need; long sweeps are make targets.
      - Wall time of `.ci/run` on a clean clone.
-     - CI_TIME_TEXT.
+     - Missed: 3845 s for the whole of CI on a clean clone (3745 s the main sign-off), against the 30-minute aim; listed in `signoff/pending` (ci_time).
    * - DR-9
      - The TC budget counted the wrong terms; crossings not run.
      - medium
@@ -186,7 +186,7 @@ unless marked extracted (bg_core and bg_ota drawn, capacitance extracted, the re
      - medium
      - Power-up to 114 us with a 250 ns step limit; one extracted powerup timed first.
      - Wall time of `.ci/run`.
-     - CI_TIME_TEXT
+     - Missed: 3845 s for the whole of CI on a clean clone (3745 s the main sign-off), against the 30-minute aim; listed in `signoff/pending` (ci_time)
    * - DR-28
      - A trim voltage flat only within 10 % leaves up to 29 ppm/C.
      - medium

@@ -3,7 +3,7 @@
 A self-calibrating bandgap voltage reference for a low-power radio SoC on IHP SG13G2: a 1.2 V
 class V_REF (about 1.02 V) held within 80 ppm/C at every corner, from 1.71 to 1.89 V over
 -20 to 85 C, driving a 2 pF reference-buffer input. Its error amplifier trims its own offset at
-power-up with a 6-bit successive-approximation search, and it draws about 4.5 µA once
+power-up with a 6-bit successive-approximation search, and it draws about 4.6 µA once
 calibrated. Every block is transistors; the core (bg_core) and the error amplifier with its
 trim DAC (bg_ota) are drawn, DRC and LVS clean, and simulated extracted. The model, the
 logic's own bench and flow, and the datasheet's model curves are still open (`signoff/pending`).
@@ -34,33 +34,66 @@ VDDD ─ bg_cal (SystemVerilog SAR, run in ngspice by d_cosim and Verilator) ◀
 
 ## Results
 
-Last whole sign-off run: `signoff run signoff/bandgap.toml` inside `bash .ci/run` on a clean clone with an empty HOME, 2026-12-25, this tree: verdict **SIGNOFF OPEN** (every failing item is in `signoff/pending`), 733 s for the sign-off and 742 s for the whole of CI on 8 cores. Every figure comes from the **schematic** (transistor netlists with junction areas and estimated wire loads; nothing is drawn yet). Corners: tt (1.8 V, 27 C), slow_cold (ss, 1.71 V, -20 C, res/cap/hbt wcs), fast_hot (ff, 1.89 V, 85 C, bcs); 20 fixed-seed mismatch samples at tt for the residual offset. "Not measured" rows have no bench yet (the model, the logic's bench and flow); the decide row misses once at slow_cold and is open.
+Last whole sign-off: `bash .ci/run` on a clean clone of commit 411b5dc with an empty HOME on 8
+cores, 2026-12-25. The circuits, benches and configurations are the same as in this tree, apart
+from the benches' time limits, comments and documents. It took 3845 s in all, 3745 s of
+it `signoff run signoff/bandgap.toml`. Against CI's 30-minute aim this is an open item (DR-27).
+
+Verdicts:
+- `signoff/bandgap.toml`: **SIGNOFF OPEN**. Every failing item is in `signoff/pending`.
+- `signoff/bg_core.toml`: **SIGNOFF PASS**.
+- `signoff/bg_ota.toml`: **SIGNOFF PASS**.
+
+Where the figures come from:
+- bg_core and bg_ota are simulated from their drawn layouts (**extracted**, capacitance only). bg_trimref, bg_calswitch, bg_comparator, bg_startup and bg_levelshift are **schematic**, with junction areas and estimated wire loads.
+- The residual_offset, function_mismatch and tc_mismatch rows run 20 fixed-seed mismatch samples at tt.
+- No figure comes from a model. The model, the logic's bench and its flow are not built, and those rows are "not measured".
 
 | Row | Limit | Worst | Where | Range | Status |
 |---|---|---|---|---|---|
-| Powers up, calibrates and holds V_REF in the 1.2 V class window, typical corner | at least 1, at most 1.3 V | 1.0211 V | tt |  | met on the schematic |
-| Powers up, calibrates and holds V_REF in the 1.2 V class window | at least 1, at most 1.3 V | 1.0205 V | slow_cold | 1.0205 to 1.0223 | met on the schematic |
-| Temperature coefficient of V_REF, box method, -20 to 85 C, after calibration | at most 80 ppm/C | 10.125 ppm/C | tt | 3.318 to 10.125 | met on the schematic |
-| Input-referred residual offset of the error amplifier after calibration, every mismatch sample | at most 1000 uV | 456.5 uV | tt sample 15 | 12.2 to 456.5 | met on the schematic |
-| Calibration done and V_REF within 1 mV of its final value, from power-on release at 1.71 V | at most 100 us | 50.504 us | slow_cold vdd=1.71 |  | met on the schematic |
-| PSRR from VDDA to V_REF at 10 kHz, 2 pF load | at least 30 dB | 47.452 dB | slow_cold | 47.452 to 54.085 | met on the schematic |
-| Phase margin of the reference loop with the 2 pF load | at least 55 deg | 78.252 deg | fast_hot | 78.252 to 82.955 | met on the schematic |
-| VDDA current after calibration, clock stopped, 1.8 V and 27 C | at most 8 uA | 4.5107 uA | tt |  | met on the schematic |
-| The core starts from zero on fast and slow supply ramps, V_REF reaching the 1.2 V class window | at least 1, at most 1.3 V | 1.0211 V | tt | 1.0211 to 1.0234 | met on the schematic |
-| Current drawn by the start-up circuit once the core has settled | at most 100 nA | 72.183 nA | fast_hot | 43.634 to 72.183 | met on the schematic |
-| Trim DAC reach below zero, input-referred, magnitude | at least 8 mV | 10.792 mV | slow_cold | 10.792 to 15.212 | met on the schematic |
-| Trim DAC reach above zero, input-referred | at least 8 mV | 11.485 mV | slow_cold | 11.485 to 16.07 | met on the schematic |
-| Largest difference of the model's V_REF against the transistors' over -20 to 85 C | at most 1000 uV | — | — |  | not measured |
-| Temperature coefficient of V_REF at the typical corner, after calibration | at most 30 ppm/C | 10.125 ppm/C | tt |  | met on the schematic (stretch) |
-| Output noise density of V_REF at 1 kHz, estimated from .noise | at most 1.5 uV/rtHz | 1.7023 uV/rtHz | fast_hot | 1.6715 to 1.7023 | missed on the schematic (stretch) |
-| Self-checking bench of the calibration logic around the model of the analog side: failed checks | at most 0  | — | — |  | not measured |
-| Outputs of the calibration logic that are unknown after reset, in Icarus | at most 0  | — | — |  | not measured |
-| Worst setup slack of the routed logic at the slow corner, 5% derate | at least 0 ns | — | — |  | not measured |
-| Worst hold slack of the routed logic at the fast corner, 5% derate | at least 0 ns | — | — |  | not measured |
-| Routing and DRC violations of the routed logic | at most 0  | — | — |  | not measured |
-| Wrong decisions of the comparator after the output is preset from either rail, +-0.3 mV input residual (DR-2) | at most 0  | 1 | slow_cold | 0 to 1 | missed on the schematic |
-| Tail node above the OTA output at the running point, closed loop (DR-3) | at least 0.15 V | 0.61911 V | fast_hot | 0.61911 to 0.73924 | met on the schematic |
-| Calibrates, with V_REF in the 1.2 V class window, when VDDA ramps over 200 us after the logic's release (DR-7) | at least 1, at most 1.3 V | 1.0742 V | tt |  | met on the schematic |
+| Powers up, calibrates and holds V_REF in the 1.2 V class window, typical corner | at least 1 V, at most 1.3 V | 1.02153 V | tt |  | met |
+| Powers up, calibrates and holds V_REF in the 1.2 V class window | at least 1 V, at most 1.3 V | 1.00669 V | fast_hot_low | 1.0067 to 1.0238 | met |
+| Temperature coefficient of V_REF, box method, -20 to 85 C, after calibration | at most 80 ppm/C | 49.248 ppm/C | fast_hot_low | 0.648 to 49.248 | met |
+| Input-referred residual offset of the error amplifier after calibration, every mismatch sample | at most 1000 uV | 256 uV | tt sample 9 | 9 to 256 | met |
+| Calibration done and V_REF within 1 mV of its final value, from power-on release at 1.71 V | at most 100 us | 64.504 us | slow_cold vdd=1.71 | 57.503 to 64.504 | met |
+| PSRR from VDDA to V_REF at 10 kHz, 2 pF load | at least 30 dB | 44.50619 dB | slow_cold_high | 44.506 to 51.191 | met |
+| Phase margin of the reference loop with the 2 pF load | at least 55 deg | 63.2781 deg | fast_hot_low | 63.278 to 70.667 | met |
+| VDDA current after calibration, clock stopped, 1.8 V and 27 C | at most 8 uA | 4.64371 uA | tt |  | met |
+| The core starts from zero on fast and slow supply ramps, V_REF reaching the 1.2 V class window | at least 1 V, at most 1.3 V | 1.0067 V | fast_hot_low | 1.0067 to 1.0238 | met |
+| Current drawn by the start-up circuit once the core has settled | at most 100 nA | 47.4011 nA | fast_hot | 15.777 to 47.401 | met |
+| Trim DAC reach below zero, input-referred, magnitude | at least 8 mV | 11.4081 mV | fast_hot_low | 11.408 to 14.061 | met |
+| Trim DAC reach above zero, input-referred | at least 8 mV | 9.67145 mV | slow_cold_high | 9.6715 to 10.822 | met |
+| Largest difference of the model's V_REF against the transistors' over -20 to 85 C | at most 1000 uV | — | — |  | not measured (not built) |
+| Self-checking bench of the calibration logic around the model of the analog side: failed checks | at most 0 | — | — |  | not measured (not built) |
+| Outputs of the calibration logic that are unknown after reset, in Icarus | at most 0 | — | — |  | not measured (not built) |
+| Worst setup slack of the routed logic at the slow corner, 5% derate | at least 0 ns | — | — |  | not measured (not built) |
+| Worst hold slack of the routed logic at the fast corner, 5% derate | at least 0 ns | — | — |  | not measured (not built) |
+| Routing and DRC violations of the routed logic | at most 0 | — | — |  | not measured (not built) |
+| Wrong decisions of the comparator after the output is preset from either rail, +-0.1 mV input residual (DR-2, DR-21, DR-25) | at most 0 | 0 | tt | 0 to 0 | met |
+| Tail node above the OTA output at the running point, closed loop (DR-3) | at least 0.15 V | 0.523903 V | fast_hot_low | 0.5239 to 0.74605 | met |
+| Calibrates, with V_REF in the 1.2 V class window, when VDDA ramps over 200 us after the logic's release (DR-7) | at least 1 V, at most 1.3 V | 1.02153 V | tt |  | met |
+| Input-referred residual offset after calibration when VDDA ramps over 200 us after the logic's release (DR-19) | at most 1000 uV | 15.3 uV | tt |  | met |
+| Input-referred residual offset after calibration when rst_n is released at 1 us, before VDDA rises (DR-14) | at most 1000 uV | 14.1 uV | slow_cold |  | met |
+| V_REF in the 1.2 V class window after calibration when rst_n is released at 1 us, before VDDA rises (DR-14) | at least 1 V, at most 1.3 V | 1.0237 V | slow_cold |  | met |
+| Input-referred residual offset after calibration without mismatch: at most half an LSB (0.25 mV at fast_hot) plus 0.1 mV (DR-16) | at most 350 uV | 20.2 uV | fast_hot | 13.7 to 20.2 | met |
+| V_REF after power-up and calibration in the 1.2 V class window, every mismatch sample (DR-15) | at least 1 V, at most 1.3 V | 1.00229 V | tt sample 7 | 1.0023 to 1.0352 | met |
+| Temperature coefficient of V_REF, box method, -20 to 85 C, after calibration, every mismatch sample (DR-20) | at most 80 ppm/C | 75.403 ppm/C | tt sample 6 | 3.337 to 75.403 | met |
+| V_REF at the calibration temperature in the tc bench, every mismatch sample (DR-15, DR-20) | at least 1 V, at most 1.3 V | 1.00232 V | tt sample 6 | 1.0023 to 1.0418 | met |
+| Largest current that the start-up drives into vn over -20 to 85 C from the running state (DR-13) | at most 1 nA | 0.0002283 nA | fast_hot | 4.319e-05 to 0.0002283 | met |
+| Change of V_REF's step per trim code between -20 and 85 C (DR-4, DR-28) | at most 100 uV | 27.2555 uV | fast_hot_low | 2.0036 to 27.256 | met |
+| Change of the trim DAC's input-referred span between -20 and 85 C, share of its span at 27 C (DR-4, DR-28) | at most 3 % | 0.951633 % | fast_hot_low | 0.15513 to 0.95163 | met |
+| Pole of the mirror gate vg over the loop's unity-gain frequency (DR-26) | at least 4 | 2.7039 | fast_hot_low | 2.7039 to 3.7462, | missed |
+| Open-loop gain of the error amplifier at the running point, closed loop (DR-3) | at least 60 dB | 59.09089 dB | fast_hot | 59.091 to 62.009, | missed |
+
+Drawn blocks (`signoff run signoff/bg_core.toml` and `signoff/bg_ota.toml` in the same CI run, three corners, extracted):
+
+| Block | DRC | LVS | Area | Row on the block alone |
+|---|---|---|---|---|
+| bg_core | 0 errors | match | 18,118 µm² | ΔV_BE / (kT/q ln 8) at equal branch currents: 1.015 to 1.033 (0.97 to 1.05) |
+| bg_ota | 0 errors | match | 8,872 µm² | open-loop gain at mid-code: 59.5 to 62.3 dB (at least 55) |
+
+The project's own LU.b and wide-metal spacing measurement (`make layout-rules`, in CI) reports 0
+violations on both layouts.
 
 ## Two commands
 

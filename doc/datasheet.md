@@ -111,7 +111,7 @@ no periodic noise analysis and its devices are silent in transient.
 | bg_trimref | ~24,000 µm² | estimate: R_D's 57 rhigh units of 2 × 200 µm with spacing, 0.5 pF MIM, 14 MOS |
 | bg_calswitch | ~1,400 µm² | estimate: Cr 36 × 36 µm MIM, follower 2 × 32 µm² pair |
 | bg_comparator, bg_startup, 9 × bg_levelshift | ~1,500 µm² | estimate from device areas, twice for routing |
-| Whole (estimate) | ~55,000 µm² | sum, before top-level routing; the 2 pF load is the user's |
+| Whole (estimate) | ~54,000 µm² | sum, before top-level routing; the 2 pF load is the user's |
 
 ## Integration
 
