@@ -82,8 +82,8 @@ Where the figures come from:
 | Largest current that the start-up drives into vn over -20 to 85 C from the running state (DR-13) | at most 1 nA | 0.0002283 nA | fast_hot | 4.319e-05 to 0.0002283 | met |
 | Change of V_REF's step per trim code between -20 and 85 C (DR-4, DR-28) | at most 100 uV | 27.2555 uV | fast_hot_low | 2.0036 to 27.256 | met |
 | Change of the trim DAC's input-referred span between -20 and 85 C, share of its span at 27 C (DR-4, DR-28) | at most 3 % | 0.951633 % | fast_hot_low | 0.15513 to 0.95163 | met |
-| Pole of the mirror gate vg over the loop's unity-gain frequency (DR-26) | at least 4 | 2.7039 | fast_hot_low | 2.7039 to 3.7462, | missed |
-| Open-loop gain of the error amplifier at the running point, closed loop (DR-3) | at least 60 dB | 59.09089 dB | fast_hot | 59.091 to 62.009, | missed |
+| Pole of the mirror gate vg over the loop's unity-gain frequency (DR-26) | at least 4 | 2.7039 | fast_hot_low | 2.7039 to 3.7462 | missed (listed) |
+| Open-loop gain of the error amplifier at the running point, closed loop (DR-3) | at least 60 dB | 59.09089 dB | fast_hot | 59.091 to 62.009 | missed (listed) |
 
 Drawn blocks (`signoff run signoff/bg_core.toml` and `signoff/bg_ota.toml` in the same CI run, three corners, extracted):
 
