@@ -20,7 +20,7 @@ xtr vdda vssa vg vref idac bg_trimref
 xsw vdda vssa vg cala calab prea preab v2 v1 inn out vns vr bg_calswitch
 * comparator: out against the held closed-loop level vr, clocked by cmpclk (VDDA level)
 xcmp vdda vddd vssa out vr clka q bg_comparator
-* start-up: senses the core current through vn, pulls vg; ok at VDDD
+* start-up: senses the mirror's current through vg, lifts vn while starting; ok at VDDD
 xsu vddsu vddd vssa vg vref vn ok bg_startup
 * level shifters, one a bit
 xls5 vddd vdda vssa trim5 ta5 tab5 bg_levelshift

@@ -17,7 +17,7 @@ XSB inp cal inn vssa sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u 
 XSO out calb vn vssa sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * SR: vr follows vn in normal operation; opens with cal, so vr keeps the closed-loop level
 XSR vn calb vr vssa sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* SP: presets out to vf for half a clock before each decision; twice SPd, whose source and
+* SP: presets out to vf for one clock before each decision; twice SPd, whose source and
 * drain both sit on out, so SPd takes back the half of SP's channel that goes to out (DR-22)
 XSP out pre vf vssa sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSPd out preb out vssa sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

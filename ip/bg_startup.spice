@@ -1,6 +1,6 @@
 * bg_startup: start-up of the reference core and its ok flag (IHP SG13G2). Hand-written.
 * su high means starting: Mpu lifts vn (Mx's gate), so Mx, P0, the mirror and the OTA's tail
-* conduct and the OTA takes vn over. su is the node between the load Mld and the pull-down Msn,
+* conduct and the OTA takes vn over. su is the node between the load Mld and the pull-down Nsn,
 * a 4x NMOS copy of a PMOS copy of the mirror. Mld's gate is V_REF: with the core off it is fully
 * on (V_SG = VDDA), so the zero state always fires; as V_REF rises it fades to nA, so the running
 * state sees the pull-down's ~40 nA against a few nA of load and never fires (DR-13, DR-24).
