@@ -49,7 +49,9 @@ clean:
 	rm -rf build spec
 
 # Runs outside CI, each recorded in doc/design_review.rst with its result (misses too). Logs
-# and figures go to build/records/.
+# and figures go to build/records/, one NAME.txt (what signoff sim printed) and one NAME/
+# (its runs) for each record; the records are independent, so `make -j4 dr-runs` runs them
+# side by side (signoff sim runs a bench's mismatch samples side by side itself).
 #   make dr-runs           supply order both ways (DR-6) at slow_cold and fast_hot, the 200 us
 #                          VDDA ramp (DR-7, DR-19) at every corner, a 1 ms ramp at tt, the
 #                          early release (DR-14) at tt, and the start-up from zero with rshunt
@@ -60,16 +62,24 @@ clean:
 CORNERS5 := tt slow_cold fast_hot slow_cold_high fast_hot_low
 REC := build/records
 SIM := signoff sim signoff/bandgap.toml
-dr-runs: $(COSIM) layout
+
+# $(call record,NAME,BENCH,CORNER,OPTIONS): the rule of one record
+define record
+$(REC)/$(1).txt: $(COSIM) layout
 	mkdir -p $(REC)
-	for c in slow_cold fast_hot; do \
-	  $(SIM) powerup_vdda_first --corner $$c --out $(REC)/vdda_first_$$c > $(REC)/vdda_first_$$c.txt || exit 1; \
-	  $(SIM) powerup_vddd_first --corner $$c --out $(REC)/vddd_first_$$c > $(REC)/vddd_first_$$c.txt || exit 1; \
-	done
-	for c in $(CORNERS5); do $(SIM) powerup_slow_vdda --corner $$c --out $(REC)/slow_vdda_$$c > $(REC)/slow_vdda_$$c.txt || exit 1; done
-	$(SIM) powerup_1ms_vdda --corner tt --out $(REC)/vdda_1ms_tt > $(REC)/vdda_1ms_tt.txt
-	$(SIM) powerup_early_release --corner tt --out $(REC)/early_release_tt > $(REC)/early_release_tt.txt
-	$(SIM) startup_no_rshunt --corner slow_cold_high --out $(REC)/startup_no_rshunt > $(REC)/startup_no_rshunt.txt
+	$(SIM) $(2) --corner $(3) $(4) --out $(REC)/$(1) > $(REC)/$(1).part || echo "signoff sim exited non-zero" >> $(REC)/$(1).part
+	mv $(REC)/$(1).part $$@
+endef
+
+DR_RUNS :=
+$(foreach c,slow_cold fast_hot,$(eval $(call record,vdda_first_$(c),powerup_vdda_first,$(c),--samples 0))$(eval DR_RUNS += vdda_first_$(c)))
+$(foreach c,slow_cold fast_hot,$(eval $(call record,vddd_first_$(c),powerup_vddd_first,$(c),--samples 0))$(eval DR_RUNS += vddd_first_$(c)))
+$(foreach c,$(CORNERS5),$(eval $(call record,slow_vdda_$(c),powerup_slow_vdda,$(c),--samples 0))$(eval DR_RUNS += slow_vdda_$(c)))
+$(eval $(call record,vdda_1ms_tt,powerup_1ms_vdda,tt,--samples 0))
+$(eval $(call record,early_release_tt,powerup_early_release,tt,--samples 0))
+$(eval $(call record,startup_no_rshunt,startup_no_rshunt,slow_cold_high,--samples 0))
+DR_RUNS += vdda_1ms_tt early_release_tt startup_no_rshunt
+dr-runs: $(DR_RUNS:%=$(REC)/%.txt)
 
 crossings: $(COSIM) layout
 	mkdir -p $(REC)
@@ -77,12 +87,10 @@ crossings: $(COSIM) layout
 	  signoff sim benches/crossings.toml $$b --corner ss_resbcs_hbtwcs_cold_low --out $(REC)/crossing_$$b > $(REC)/crossing_$$b.txt || exit 1; \
 	done
 
-mismatch-corners: $(COSIM) layout
-	mkdir -p $(REC)
-	for c in slow_cold fast_hot; do \
-	  $(SIM) powerup --corner $$c --samples 10 --out $(REC)/mm_powerup_$$c > $(REC)/mm_powerup_$$c.txt || exit 1; \
-	  $(SIM) tc --corner $$c --samples 20 --out $(REC)/mm_tc_$$c > $(REC)/mm_tc_$$c.txt || exit 1; \
-	done
+MM_RUNS :=
+$(foreach c,slow_cold fast_hot,$(eval $(call record,mm_powerup_$(c),powerup,$(c),--samples 10))$(eval MM_RUNS += mm_powerup_$(c)))
+$(foreach c,slow_cold fast_hot,$(eval $(call record,mm_tc_$(c),tc,$(c),--samples 20))$(eval MM_RUNS += mm_tc_$(c)))
+mismatch-corners: $(MM_RUNS:%=$(REC)/%.txt)
 
 # The datasheet's curve of V_REF against temperature at the five corners (doc/plots).
 plots: $(COSIM) layout

@@ -7,12 +7,16 @@
 * release until done is high and V_REF stays within 1 mV of that final value. A run in which
 * done never rises prints vref_v, vos_res_uv and idd_ua as failed, and one in which V_REF is
 * still outside the band at the end prints t_ready_us as failed.
-* Prints: vref_v, t_ready_us, t_done_us, vos_res_uv, idd_ua, trim_code, flag.
+* Prints: vref_v, t_ready_us, t_done_us, vos_res_uv, idd_ua, trim_code, flag, vr_walk_mv
+* and vn_step_mv (DR-18).
 .include $ROOT/ip/bg.spice
 * gear integration with tight current and charge tolerances (1e-13 A, 1e-16 C, against nA
-* currents and fF nodes): with the defaults, 2 to 6 power-ups in 27 stopped on 'timestep too
-* small' as the comparator regenerated; with these, none of 27 (Design failures)
-.option method=gear abstol=1e-13 chgtol=1e-16
+* currents and fF nodes): with ngspice's defaults, 2 to 6 power-ups in 27 stopped on 'timestep
+* too small' as the comparator regenerated; with these, none of 27 (Design failures). The
+* relative tolerance is the default 1e-3 here, not the sign-off's 1e-4: at tt it gave the same
+* code, residual (15.7 uV) and ready time in less than half the time steps; the final V_REF's
+* operating point below is taken at 1e-4.
+.option method=gear abstol=1e-13 chgtol=1e-16 reltol=1e-3
 .param vdd=1.8 vddd=1.2 hold=0 c5=1 c4=0 c3=0 c2=0 c1=0 c0=0
 .param trel=12u tstop=114u tva0=0.1n tva=10u tdd0=0 tdd=10u
 * the run's length and the window of the settled figures, for the control block
@@ -49,16 +53,19 @@ cho ok 0 10f
 vdda vdda 0 pwl 0 0 {tva0} 0 {tva0+tva} {vdd}
 vddd vddd 0 pwl 0 0 {tdd0} 0 {tdd0+tdd} {vddd}
 xlog vddd 0 clkp rstp q ok t5 t4 t3 t2 t1 t0 cal pre cmpclk done flag bg_logic
-* clock and reset through 1 kOhm, 1 ns edges, at VDDD levels
-vclk clks 0 pulse(0 {vddd} 0.5u 1n 1n 0.499u 1u)
-rclk clks clkp 1k
-cclk clkp 0 10f
+* 1 MHz clock with 1 ns edges, straight into the logic's input bridge: the analog half never
+* sees the clock, and a 1 kOhm / 10 fF route here cost about a quarter of the run's time steps
+* in a trial at tt (a 10 ps time constant at every edge). A digital clock (d_osc) ran ahead of the co-simulated logic
+* whenever a time step was rejected ('XSPICE time is behind vtime'), and 3 of 17 runs
+* stopped (Design failures). Reset through 1 kOhm, at VDDD levels.
+vclk clkp 0 pulse(0 {vddd} 0.5u 1n 1n 0.499u 1u)
 vrst rsts 0 pwl 0 0 {trel} 0 {trel+1n} {vddd}
 rrst rsts rstp 1k
 crst rstp 0 10f
 .endif
 .control
 save vref done flag v(vddd) v(xana.xa.cala) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(xana.xa.v1) v(xana.xa.v2) i(vdda)
++ v(xana.xa.vr) v(xana.vn)
 let twin = tstop - 10u
 tran 20n $&tstop 0 250n
 let n = length(time) - 1
@@ -100,6 +107,27 @@ end
 echo "vref_v = $fv"
 echo "vos_res_uv = $fo"
 echo "idd_ua = $fi"
+* DR-18: the walk of the held level vr over the last calibration (cal high, VDDA levels) and
+* the step of vn as the loop closes (20 ns before cal falls to 100 ns after it, before the
+* loop itself moves vn); a part that never calibrated prints neither
+set fw = failed
+set fs = failed
+if dn
+  meas tran tcal1 when v(xana.xa.cala)=0.9 rise=last
+  meas tran tcal0 when v(xana.xa.cala)=0.9 fall=last
+  meas tran vr_hi max v(xana.xa.vr) from=$&tcal1 to=$&tcal0
+  meas tran vr_lo min v(xana.xa.vr) from=$&tcal1 to=$&tcal0
+  let tvn0 = tcal0 - 20n
+  let tvn1 = tcal0 + 100n
+  meas tran vn_b find v(xana.vn) at=$&tvn0
+  meas tran vn_a find v(xana.vn) at=$&tvn1
+  let vrw = (vr_hi - vr_lo)*1e3
+  let vns = (vn_a - vn_b)*1e3
+  set fw = "$&vrw"
+  set fs = "$&vns"
+end
+echo "vr_walk_mv = $fw"
+echo "vn_step_mv = $fs"
 * the final V_REF: a DC operating point with the found code held
 alterparam hold=1
 alterparam c5=$&b5
@@ -109,6 +137,7 @@ alterparam c2=$&b2
 alterparam c1=$&b1
 alterparam c0=$&b0
 reset
+option reltol=1e-4
 op
 let vfin = v(vref)
 echo "vref_final_v = $&vfin"

@@ -256,3 +256,28 @@ scratch benches were block decks run by hand with the kit's models and are not k
   at tt, against V_REF's 25 to 29 us, so the first decisions can see I_D up to about 10 % high
   (listed in `signoff/pending`).
 - Run: scratch power-up transient of core, amplifier and trim reference at slow_cold and tt.
+
+## The power-up transient cost 10 CPU-minutes with the drawn blocks (CI time, DR-27)
+- Symptom: the whole of CI took 3845 s on 8 cores; each extracted power-up ran about 680 s
+  (24,000 accepted time steps in 114 us), 31 of them in the main sign-off.
+- Cause: ngspice's `rusage` on the tt deck: the device load took 300 of 384 s, so the cost is
+  time steps, not the matrix. The charge tolerance of 1e-16 C (kept: it is the fix above for
+  the HBTs' convergence) shortens every step; on top of it, the clock reached the logic's input
+  bridge through a 1 kOhm / 10 fF route, whose 10 ps time constant at each of the 228 clock
+  edges cost about a quarter of the steps in a trial at tt (no analog block sees the clock).
+- Tries, each on the tt deck of the last CI run, then on the 21 power-ups at tt (nominal and
+  20 samples) through `signoff sim signoff/bandgap.toml powerup --corner tt`:
+  1. the default charge tolerance (1e-14 C): 2.5 times fewer steps, but the run stopped at
+     46.5 us ('timestep too small' in the comparator's ckb), and again with abstol 1e-13,
+     itl4 = 40 or chgtol 1e-15 (at 40.0 to 46.5 us, in the core's Q3 or ckb).
+  2. the clock as a digital node from a d_osc, with the default relative tolerance 1e-3:
+     14,110 steps at tt (1e-4) and 6,919 (1e-3), but 3 of the first 17 runs at tt stopped
+     ('timestep too small' in Q3). The logs show why: 'XSPICE time is behind vtime' after
+     rejected steps, i.e. the co-simulated logic ran ahead of the analog time, which it
+     cannot take back.
+  3. the analog clock straight into the bridge, with relative tolerance 1e-3 in the
+     transient and 1e-4 for the final operating point: see the run below.
+- Fix: try 3; chgtol stays 1e-16 and abstol 1e-13.
+- Run: `signoff sim signoff/bandgap.toml powerup --corner tt` (22 runs: nominal, 20 samples and
+  1.71 V): none stopped, each code and residual equal to the last CI run's (9 to 256 uV), about
+  250 s a run with eight side by side, against about 680 s in that CI run.
