@@ -68,7 +68,10 @@ cw_clka clka 0 5f
 cq q 0 10f
 cok ok 0 10f
 xcl vref 0 cap_cmim w=36.5u l=36.5u
-.nodeset v(vn)=0.7 v(vg)=0.9 v(v1)=0.6 v(vref)=1.0
+* starting guesses near the running point, as benches/nodeset_xana.inc gives bg_analog (with
+* four of them only, the operating point at fast_hot failed once the input pair was 3 um long)
+.nodeset v(vn)=0.77 v(vg)=0.88 v(v1)=0.61 v(v2)=0.61 v(vref)=1.02
+.nodeset v(out)=0.77 v(xota.d1)=0.76 v(xota.tail)=1.4 v(xsu.su)=0 v(idac)=0.48
 .control
 * the zero of a decision at code 100000: during calibration the half-LSB unit makes the DAC
 * read as code 31.5, so the amplifier's offset there is the mean of codes 32 and 31, closed loop

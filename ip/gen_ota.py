@@ -6,7 +6,7 @@ the netlist; the sizes and their reasons are here and beside the devices in
 the output. Run: `python3 ip/gen_ota.py > ip/bg_ota.spice`.
 """
 
-PAIR_W, PAIR_L = "10u", "2u"     # input pair unit; 4 a side in common centroid: W*L = 80 um2 -> sigma(V_OS) ~0.5 mV, weak inversion
+PAIR_W, PAIR_L = "10u", "3u"     # input pair unit; 4 a side in common centroid: W*L = 120 um2 a side -> sigma(V_T) ~0.4 mV a side, weak inversion; L 3 um for gain (DR-3: 59.1 dB at fast_hot with 2 um, 60.2 dB with 3 um)
 N_PAIR = 4
 TAIL_W, TAIL_L = "6u", "12u"     # tail: two units of the core's PMOS mirror unit from vbp = vg -> 1 uA
 LOAD_W, LOAD_L = "4u", "16u"     # NMOS mirror load, the unit of the core's Mx: 64 um2 for low flicker (DR-23), long L for gain (DR-3)

@@ -3,7 +3,7 @@
 
 # unit sizes (um), as in ip/gen_ota.py
 set PAIR_W 10.0
-set PAIR_L 2.0
+set PAIR_L 3.0
 set TAIL_W 6.0
 set TAIL_L 12.0
 set LOAD_W 4.0

@@ -123,3 +123,8 @@ no periodic noise analysis and its devices are silent in transient.
 - To recalibrate (for example after a large temperature change), pulse rst_n: V_REF is not
   valid until done rises again.
 - Load V_REF with a gate only (2 pF): any DC current from V_REF adds to R3's branch.
+- A part whose offset lies beyond the trim's reach ends the search at code 0 or 63 with
+  flag = 1. At code 0 a part without offset sits at 0.918 V (tt), 0.911 V (slow_cold) and
+  0.916 V (fast_hot_low), below the 1.2 V class window, on both the 1 us and the 200 us VDDA
+  ramps (scratch copy of the startup deck with the code held at 000000, schematic leaves); it
+  did not fall to the 0.71 V operating point that a DC search once found there.

@@ -281,3 +281,19 @@ scratch benches were block decks run by hand with the kit's models and are not k
 - Run: `signoff sim signoff/bandgap.toml powerup --corner tt` (22 runs: nominal, 20 samples and
   1.71 V): none stopped, each code and residual equal to the last CI run's (9 to 256 uV), about
   250 s a run with eight side by side, against about 680 s in that CI run.
+
+## ok high while the loop is out of regulation on a 1 ms VDDA ramp (bg_startup supply check, open)
+- Symptom: `make dr-runs`, powerup_1ms_vdda at tt: the search ran with cal high from 607.5 to
+  627.5 us, at VDDA 1.09 to 1.13 V, and ended at code 31 with a residual of 366 uV (code 32
+  and 15.7 uV at full supply); V_REF 1.0187 V, ready at 821 us. Within the specification's
+  1000 uV, but not calibrated as at full supply.
+- Cause: a scratch copy of the start-up deck with the logic held and VDDA ramping 0 to 1.8 V in
+  1 ms: on a slow ramp the core sits at V_REF 0.66 to 0.8 V with v1 - v2 at 27 to 43 mV (the
+  OTA's tail out of saturation) over a range of VDDA, and there VDDA - V_REF passes the check's
+  0.4 V while the check's own reference current, a copy of the core's, is small: ok is high at
+  VDDA 1.2 to 1.4 V (tt), 1.3 to 1.6 V (slow_cold; also for a spell near 0.9 V) and 1.0 to
+  1.2 V (fast_hot_low) before the loop regulates (1.5, 1.7 and 1.3 V). On the 200 us ramps the
+  core comes up faster than the check and every corner calibrates as at full supply.
+- Fix: not built. ok should follow the loop itself: the OTA's tail saturated and v1 = v2
+  (listed in `signoff/pending`, supply_check).
+- Run: `make dr-runs` (vdda_1ms_tt); the scratch ramp at tt, slow_cold and fast_hot_low.
