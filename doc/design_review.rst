@@ -24,67 +24,67 @@ unless marked extracted (bg_core and bg_ota drawn, capacitance extracted, the re
      - high
      - Release follows the core's own current against a load on V_REF (fourth cut, DR-13, DR-24).
      - `startup` at the five corners: release margin, time to 1 %.
-     - Met: V_REF 1.0067 to 1.0238 V on both ramps at the five corners, release margin 13.7 to 448 (whole run); the crossing ss/rhigh bcs/HBT wcs/-20 C/1.71 V: 1.0349 V, margin 972 (`make crossings`).
+     - Met: V_REF 1.0067 to 1.0238 V on both ramps at the five corners, release margin 13.7 to 448 (whole run); the crossing ss/rhigh bcs/HBT wcs/-20 C/1.71 V: 1.0348 V on both ramps, margin 971 (`make crossings` on commit 839116b).
    * - DR-2
      - Two-clock SAR steps could not resolve small residuals (1.2 to 1.5 mV left).
      - high
      - Output preset before each decision (now from a follower of vr, DR-25).
      - `decide` at the five corners at +-0.1 mV; residual_offset over 20 samples at tt.
-     - Met: 0 wrong of 4 at +-0.1 mV at the five corners (decide, three-clock steps, whole run); residual offset 9 to 256 uV over the 20 samples at tt (limit 1000).
+     - Met: 0 wrong of 4 at +-0.1 mV at the five corners (decide, three-clock steps, whole run); residual offset 1.4 to 244 uV over the 20 samples at tt (limit 1000); with 10 samples (`make mismatch-corners` on commit 839116b) 4.2 to 161 uV at fast_hot and 13 to 319 uV at slow_cold, where sample 4's transient stopped ('timestep too small', listed in `signoff/pending`, mm_slow_cold_stop).
    * - DR-3
      - The 5T's output could not reach vg; gain at the running point.
      - high
-     - The OTA drives Mx into the diode P0; loads grown to 4/16 um for the gain.
+     - The OTA drives Mx into the diode P0; loads grown to 4/16 um and the input pair to 10/3 um for the gain.
      - `loop`: ota_headroom and ota_gain rows at the five corners.
-     - Headroom met: 0.52 to 0.75 V (limit 0.15). Gain 59.1 to 62.0 dB: short of 60 dB at the two fast corners, listed in `signoff/pending`.
+     - Met: headroom 0.54 to 0.76 V (limit 0.15), gain 60.2 to 63.2 dB (limit 60), extracted. Line regulation 0.15 mV from 1.89 to 1.71 V at fast_hot, 0.06 mV at slow_cold (final V_REF at code 32).
    * - DR-4
      - A PTAT trim leaves ~45 ppm/C on a 2 mV part.
      - high
      - Flat law: unit current from V_REF/R_D (bg_trimref, R_D of 2 um rhigh like R2) with a PTAT trim of a tenth for the pair's slope.
      - trim bench drift figures; tc_mismatch row.
-     - Met: trim step drift 2.0 to 27.3 uV per LSB, reach drift 0.16 to 0.95 % over the five corners; tc_mismatch 3.3 to 75.4 ppm/C over the 20 samples at tt (limit 80, met).
+     - Met: trim step drift 5.2 to 66.8 uV per LSB (limit 100), reach drift 0.27 to 2.20 % (limit 3) over the five corners, with the 3 um input pair (2.0 to 27.3 and 0.16 to 0.95 % with the 2 um pair; the PTAT tenth was not tuned again); tc_mismatch 2.7 to 70.5 ppm/C over the 20 samples at tt (limit 80, met).
    * - DR-5
      - Trim reach at slow_cold under 8 mV with the PTAT law.
      - medium
      - Reach set for every corner; trim bench takes vbp from bg_core.
      - `trim` at the five corners (trim_neg, trim_pos rows).
-     - Met: reach +9.7 to +10.8 / -11.4 to -14.1 mV over the five corners (limit 8), LSB 0.33 to 0.37 mV.
+     - Met: reach +10.3 to +11.9 / -12.2 to -15.0 mV over the five corners (limit 8), LSB 0.35 to 0.40 mV.
    * - DR-6
      - VDDA before VDDD left the level shifters random; cal could open the loop.
      - medium
      - Shifters rest low without VDDD.
      - `make dr-runs`: powerup_vdda_first and powerup_vddd_first at slow_cold and fast_hot.
-     - Not run yet for this design (`make dr-runs`); the shifters are unchanged from the first cut, where VDDA first at tt held cal at 0.19 V at most.
+     - Met (`make dr-runs` on commit 839116b): VDDA first and VDDD first at slow_cold and fast_hot each calibrated to code 32 with a residual of 12.7 to 17.9 uV and V_REF 1.0229 to 1.0237 V; while VDDD was below 0.5 V, cal (VDDA levels) stayed at 0.23 V at most (VDDA first, slow_cold), under the switches' threshold.
    * - DR-7
      - Calibration started on a bare timer with VDDA still ramping.
      - high
      - ok gates the wait; ok now also needs VDDA - V_REF in range (DR-19).
      - `powerup_slow_vdda` at tt in CI (calibrates_slow_vdda, residual_slow_vdda).
-     - Met at tt in a run before CI (powerup_slow_vdda: code 32, residual 15.3 uV, V_REF 1.0215 V); judged in CI by calibrates_slow_vdda and residual_slow_vdda.
+     - Met: at tt in CI (residual 13.8 uV, V_REF 1.0215 V); at the five corners (`make dr-runs` on commit 839116b) code 32, residual 12.0 to 17.9 uV, ready 174.5 to 223.5 us after release. Not met on a 1 ms ramp: see DR-19.
    * - DR-8
      - CI time was not budgeted.
      - medium
      - Power-up runs cut to what the rows need; long sweeps are make targets.
      - Wall time of `.ci/run` on a clean clone.
-     - Missed: 3845 s for the whole of CI on a clean clone (3745 s the main sign-off), against the 30-minute aim; listed in `signoff/pending` (ci_time).
+     - Missed: 2137 s for the whole of CI on a clean clone (2061 s the main sign-off), against the 30-minute aim (3845 s before the power-up transient was made cheaper); listed in `signoff/pending` (ci_time).
    * - DR-9
      - The TC budget counted the wrong terms; crossings not run.
      - medium
      - Budget rewritten; the two failing crossings are locked corners; the third is `make crossings`.
      - `tc` at the five corners; `make crossings`.
-     - TC 0.6 to 49.2 ppm/C at the five corners; crossing ss/rhigh bcs/HBT wcs/-20 C/1.71 V: 44.0 ppm/C, trim +10.9/-15.8 mV, phase margin 72.9 deg, PSRR 57.0 dB, start-up 1.0349 V (`make crossings`, extracted core and OTA).
+     - TC 0.7 to 49.2 ppm/C at the five corners; crossing ss/rhigh bcs/HBT wcs/-20 C/1.71 V: 44.1 ppm/C, trim +12.0/-17.4 mV (step drift 77.6 uV per LSB, reach drift 2.46 %), phase margin 74.2 deg, PSRR 68.7 dB at 10 kHz, OTA gain 63.3 dB, start-up 1.0348 V (`make crossings` on commit 839116b, extracted core and OTA).
    * - DR-10
      - HBT mismatch unbudgeted: one Q1 unit against eight Q2 gives 10.6 % ratio sigma.
      - high
      - Q1 : Q2 : Q3 = 8 : 64 : 8 units in a 9 x 9 common-centroid array with a dummy ring, drawn.
      - tc_mismatch and function_mismatch rows; bg_core LVS.
-     - bg_core drawn: LVS match; function_mismatch Met: V_REF 1.0023 to 1.0352 V over the 20 samples at tt (powerup), 1.0023 to 1.0381 V in the tc bench; tc_mismatch 3.3 to 75.4 ppm/C over the 20 samples at tt (limit 80, met).
+     - bg_core drawn: LVS match; function_mismatch Met: V_REF 1.0035 to 1.0364 V over the 20 samples at tt (powerup), 1.0031 to 1.0417 V in the tc bench; tc_mismatch 2.7 to 70.5 ppm/C over the 20 samples at tt (limit 80, met).
    * - DR-11
      - Current into vn is an untrimmed offset (~70 uV a nA).
      - low
      - Start-up's Mpu off once released; leakage only.
      - `startup` (i_into_vn) and `tc` (vn_current_tc row).
-     - Met: 0.0009 nA into vn once settled (startup, tt); at most 0.0002 nA over the tc sweeps (vn_current_tc).
+     - Met: 0.0008 nA into vn once settled (startup, tt); at most 0.0002 nA over the tc sweeps (vn_current_tc).
    * - DR-12
      - A rst_n glitch recalibrates with the loop closed; a stopped clock leaves cal = 1.
      - low
@@ -101,26 +101,26 @@ unless marked extracted (bg_core and bg_ota drawn, capacitance extracted, the re
      - The start-up never let go at slow_cold_high (826 nA), and fired again at -20 C in the tc sweep.
      - high
      - Load on V_REF's gate, pull-down from a 1/48 copy of the mirror, hysteresis unit.
-     - `startup` at the five corners (startup, startup_current, startup_margin rows); `tc` (vn_current_tc).
-     - Met: start-up current 15.8 to 47.4 nA (limit 100), release margin 13.7 to 448 (limit 10), at most 0.0002 nA into vn over the tc sweeps. The 20-sample start-up run at slow_cold_high is not in CI and was not run.
+     - `startup` at the five corners (startup, startup_current, startup_margin rows) and with 20 samples at slow_cold_high (startup_mismatch, startup_margin_mismatch rows); `tc` (vn_current_tc).
+     - Met: start-up current 15.8 to 47.4 nA (limit 100), release margin 13.7 to 448 (limit 10), at most 0.0002 nA into vn over the tc sweeps; over 20 samples at slow_cold_high V_REF 1.0016 to 1.0534 V on both ramps, release margin 13.5 to 28.1.
    * - DR-14
      - ok glitched while VDDD ramped with VDDA absent; the logic calibrated at VDDA = 0.044 V.
      - high
      - ok made in the VDDA domain and shifted down by two inverters; the logic restarts when ok falls before done.
      - `powerup_early_release` at slow_cold in CI; 1 ms ramp at tt (`make dr-runs`).
-     - Met at slow_cold in a run before CI (powerup_early_release: code 32, residual 14.1 uV, V_REF 1.0237 V); judged in CI by residual_early_release and vref_early_release. The 1 ms ramp was not run (`make dr-runs`).
+     - Met: at slow_cold in CI (residual 12.8 uV, V_REF 1.0237 V) and at tt (`make dr-runs` on commit 839116b: code 32, residual 14.0 uV). Not met on a 1 ms ramp at tt (rst_n at 12 us): the search ran at VDDA 1.08 to 1.12 V and ended at code 51, residual 6.8 mV, V_REF 1.0758 V (DR-19; the first cut calibrated at 0.85 V).
    * - DR-15
      - V_REF's spread over mismatch reached the window's floor (0.994 V).
      - high
      - Mirror units four times larger (6/12 um) (V_REF not raised).
      - function_mismatch and tc_mismatch_vref rows (20 samples at tt).
-     - Met: V_REF 1.0023 to 1.0352 V over the 20 samples at tt (powerup), 1.0023 to 1.0381 V in the tc bench.
+     - Met at tt: V_REF 1.0035 to 1.0364 V over the 20 samples (powerup), 1.0031 to 1.0417 V in the tc bench. Missed at fast_hot (`make mismatch-corners` on commit 839116b): one tc sample at 0.99997 V, 33 uV under the floor (powerup's 10 samples there 1.0025 to 1.0337 V; slow_cold 1.0075 to 1.0411 V); listed in `signoff/pending` (mm_fast_hot_vref).
    * - DR-16
      - The search truncated: residual 0 to a whole LSB.
      - medium
      - One half-LSB unit sinks from the output during calibration, so the search rounds.
      - residual_nominal row (powerup at the five corners).
-     - Met: nominal residual 13.7 to 20.2 uV at the five corners (limit 350 uV).
+     - Met: nominal residual 12.3 to 18.2 uV at the five corners (limit 300 uV: half the largest LSB, 0.40 mV at fast_hot, plus 0.1 mV).
    * - DR-17
      - Kickback and preset charge on the integrating output (~-55 uV threshold).
      - medium
@@ -131,20 +131,20 @@ unless marked extracted (bg_core and bg_ota drawn, capacitance extracted, the re
      - vr walked 47 to 72 mV during calibration.
      - medium
      - Preset from a follower of vr; Cr carries only gates.
-     - `powerup` (vr's walk is not printed yet).
-     - Not printed: powerup does not yet print vr's walk or vn's step at loop close (open).
+     - `powerup` at the five corners prints vr_walk_mv and vn_step_mv.
+     - Met: vr walks 2.9 to 6.7 mV over the calibration (47 to 72 mV in the first cut) and vn steps 0.38 to 1.09 mV as the loop closes.
    * - DR-19
      - Calibration at partial VDDA (code 48 against 32).
      - high
      - ok also needs VDDA - V_REF above ~0.45 V (supply check in bg_startup).
      - `powerup_slow_vdda` at tt in CI (residual_slow_vdda row); 1 ms ramp (`make dr-runs`).
-     - Met at tt in a run before CI (powerup_slow_vdda: code 32, residual 15.3 uV, V_REF 1.0215 V); judged in CI by calibrates_slow_vdda and residual_slow_vdda; on a 200 us ramp ok now rises at VDDA 1.37 V (tt) and 1.24 V (fast_hot), listed in `signoff/pending`.
+     - Met on 200 us ramps: at tt in CI (residual 13.8 uV) and at the five corners (`make dr-runs`, code 32, 12.0 to 17.9 uV). Missed on a 1 ms ramp at tt: code 51, residual 6.8 mV, V_REF 1.0758 V (`make dr-runs` on commit 839116b): the check's threshold and its reference current both fall with VDDA, so ok rises while the loop is out of regulation. Open (high), listed in `signoff/pending` (supply_check) with the fix planned: ok from the loop in regulation; the datasheet asks for rst_n after VDDA on slow ramps meanwhile.
    * - DR-20
      - TC over mismatch: 5 of 9 samples over 80 ppm/C.
      - high
      - Flat trim law (DR-4) and mirror units four times larger; DR-13 fixed.
-     - tc_mismatch row (20 samples at tt); `make mismatch-corners`.
-     - 3.3 to 75.4 ppm/C over the 20 samples at tt (limit 80, met) (aim 40 ppm/C not met, listed); slow_cold and fast_hot with 20 samples not run (`make mismatch-corners`).
+     - tc_mismatch row (20 samples at tt); `make mismatch-corners` (20 samples at slow_cold and fast_hot).
+     - 2.7 to 70.5 ppm/C over the 20 samples at tt (limit 80, met; nine above the aim of 40 ppm/C, listed); 3.7 to 62.7 ppm/C at slow_cold and 1.6 to 66.4 ppm/C at fast_hot over 20 samples each (`make mismatch-corners` on commit 839116b).
    * - DR-21
      - The decide bench ramped its residual with the loop closed.
      - low
@@ -162,13 +162,13 @@ unless marked extracted (bg_core and bg_ota drawn, capacitance extracted, the re
      - stretch
      - Loads 2/4 to 4/16 um, mirror 2/4 to 6/12 um.
      - `noise` at the five corners (noise_1k).
-     - Met: 0.91 to 1.03 uV/rtHz at 1 kHz (stretch 1.5).
+     - Met: 0.89 to 1.02 uV/rtHz at 1 kHz (stretch 1.5).
    * - DR-24
      - Two copies of the core current cannot see the zero state; rshunt can fake a start.
      - high
      - The load's gate is V_REF: fully on at zero, so the zero state always fires.
      - `startup` at the five corners; `startup_no_rshunt` at slow_cold_high (`make dr-runs`).
-     - Met: the zero state fires at every corner; with rshunt at 1e15 at slow_cold_high V_REF reached 1.0238 V on both ramps (startup_no_rshunt, run before the supply check was widened).
+     - Met: the zero state fires at every corner; with rshunt at 1e15 at slow_cold_high V_REF reached 1.0238 V on both ramps, release margin 18.4 (startup_no_rshunt, `make dr-runs` on commit 839116b).
    * - DR-25
      - A preset from its own capacitor leaves the last decision's level.
      - medium
@@ -180,16 +180,16 @@ unless marked extracted (bg_core and bg_ota drawn, capacitance extracted, the re
      - medium
      - Cc 3.5 to 8.2 pF (P0 at two or three units failed the operating point).
      - `loop` at the five corners: vg_pole_ratio and phase_margin rows.
-     - Missed: ratio 2.70 to 3.75 (limit 4), phase margin 63.3 to 70.7 deg (limit 55); listed with three attempts.
+     - Missed: ratio 2.88 to 3.96 (limit 4), phase margin 64.3 to 71.3 deg (limit 55); listed with three attempts.
    * - DR-27
      - CI time at five corners with extracted blocks.
      - medium
-     - Power-up to 114 us with a 250 ns step limit; one extracted powerup timed first.
+     - Power-up to 114 us with a 250 ns step limit; one extracted powerup timed first; the clock straight into the logic's bridge and the default relative tolerance in the transient (Design failures).
      - Wall time of `.ci/run`.
-     - Missed: 3845 s for the whole of CI on a clean clone (3745 s the main sign-off), against the 30-minute aim; listed in `signoff/pending` (ci_time)
+     - Missed: 2137 s for the whole of CI on a clean clone (2061 s the main sign-off), against the 30-minute aim; listed in `signoff/pending` (ci_time)
    * - DR-28
      - A trim voltage flat only within 10 % leaves up to 29 ppm/C.
      - medium
      - Flat within 3 %: the trim reference's PTAT tenth (Ms) cancels the pair's slope.
      - `trim` at the five corners (drift figures).
-     - Met: 2.0 to 27.3 uV per LSB (limit 100), 0.16 to 0.95 % (limit 3).
+     - Met: 5.2 to 66.8 uV per LSB (limit 100), 0.27 to 2.20 % (limit 3) with the 3 um input pair.

@@ -34,10 +34,12 @@ VDDD ─ bg_cal (SystemVerilog SAR, run in ngspice by d_cosim and Verilator) ◀
 
 ## Results
 
-Last whole sign-off: `bash .ci/run` on a clean clone of commit 411b5dc with an empty HOME on 8
-cores, 2026-12-25. The circuits, benches and configurations are the same as in this tree, apart
-from the benches' time limits, comments and documents. It took 3845 s in all, 3745 s of
-it `signoff run signoff/bandgap.toml`. Against CI's 30-minute aim this is an open item (DR-27).
+Last whole sign-off: `bash .ci/run` on a clean clone of commit 839116b with an empty HOME on 8
+cores, 2026-12-25. It took 2137 s in all, 2061 s of it `signoff run signoff/bandgap.toml`.
+Against CI's 30-minute aim this is an open item (DR-27, listed in `signoff/pending`). After that
+commit, documents changed, and the project's residual_nominal row was tightened from 350 to
+300 uV (half the largest LSB, now 0.40 mV at fast_hot, plus 0.1 mV); its figure in that run
+was 18.2 uV at most.
 
 Verdicts:
 - `signoff/bandgap.toml`: **SIGNOFF OPEN**. Every failing item is in `signoff/pending`.
@@ -46,23 +48,23 @@ Verdicts:
 
 Where the figures come from:
 - bg_core and bg_ota are simulated from their drawn layouts (**extracted**, capacitance only). bg_trimref, bg_calswitch, bg_comparator, bg_startup and bg_levelshift are **schematic**, with junction areas and estimated wire loads.
-- The residual_offset, function_mismatch and tc_mismatch rows run 20 fixed-seed mismatch samples at tt.
+- The residual_offset, function_mismatch and tc_mismatch rows run 20 fixed-seed mismatch samples at tt; the start-up mismatch rows run 20 at slow_cold_high.
 - No figure comes from a model. The model, the logic's bench and its flow are not built, and those rows are "not measured".
 
 | Row | Limit | Worst | Where | Range | Status |
 |---|---|---|---|---|---|
-| Powers up, calibrates and holds V_REF in the 1.2 V class window, typical corner | at least 1 V, at most 1.3 V | 1.02153 V | tt |  | met |
-| Powers up, calibrates and holds V_REF in the 1.2 V class window | at least 1 V, at most 1.3 V | 1.00669 V | fast_hot_low | 1.0067 to 1.0238 | met |
-| Temperature coefficient of V_REF, box method, -20 to 85 C, after calibration | at most 80 ppm/C | 49.248 ppm/C | fast_hot_low | 0.648 to 49.248 | met |
-| Input-referred residual offset of the error amplifier after calibration, every mismatch sample | at most 1000 uV | 256 uV | tt sample 9 | 9 to 256 | met |
-| Calibration done and V_REF within 1 mV of its final value, from power-on release at 1.71 V | at most 100 us | 64.504 us | slow_cold vdd=1.71 | 57.503 to 64.504 | met |
-| PSRR from VDDA to V_REF at 10 kHz, 2 pF load | at least 30 dB | 44.50619 dB | slow_cold_high | 44.506 to 51.191 | met |
-| Phase margin of the reference loop with the 2 pF load | at least 55 deg | 63.2781 deg | fast_hot_low | 63.278 to 70.667 | met |
-| VDDA current after calibration, clock stopped, 1.8 V and 27 C | at most 8 uA | 4.64371 uA | tt |  | met |
-| The core starts from zero on fast and slow supply ramps, V_REF reaching the 1.2 V class window | at least 1 V, at most 1.3 V | 1.0067 V | fast_hot_low | 1.0067 to 1.0238 | met |
-| Current drawn by the start-up circuit once the core has settled | at most 100 nA | 47.4011 nA | fast_hot | 15.777 to 47.401 | met |
-| Trim DAC reach below zero, input-referred, magnitude | at least 8 mV | 11.4081 mV | fast_hot_low | 11.408 to 14.061 | met |
-| Trim DAC reach above zero, input-referred | at least 8 mV | 9.67145 mV | slow_cold_high | 9.6715 to 10.822 | met |
+| Powers up, calibrates and holds V_REF in the 1.2 V class window, typical corner | at least 1 V, at most 1.3 V | 1.02154 V | tt |  | met |
+| Powers up, calibrates and holds V_REF in the 1.2 V class window | at least 1 V, at most 1.3 V | 1.00671 V | fast_hot_low | 1.0067 to 1.0238 | met |
+| Temperature coefficient of V_REF, box method, -20 to 85 C, after calibration | at most 80 ppm/C | 49.21 ppm/C | fast_hot_low | 0.665 to 49.21 | met |
+| Input-referred residual offset of the error amplifier after calibration, every mismatch sample | at most 1000 uV | 244.2 uV | tt sample 9 | 1.4 to 244.2 | met |
+| Calibration done and V_REF within 1 mV of its final value, from power-on release at 1.71 V | at most 100 us | 65.5278 us | slow_cold vdd=1.71 | 57.504 to 65.528 | met |
+| PSRR from VDDA to V_REF at 10 kHz, 2 pF load | at least 30 dB | 48.55705 dB | slow_cold_high | 48.557 to 59.325 | met |
+| Phase margin of the reference loop with the 2 pF load | at least 55 deg | 64.3374 deg | fast_hot_low | 64.337 to 71.309 | met |
+| VDDA current after calibration, clock stopped, 1.8 V and 27 C | at most 8 uA | 4.64373 uA | tt |  | met |
+| The core starts from zero on fast and slow supply ramps, V_REF reaching the 1.2 V class window | at least 1 V, at most 1.3 V | 1.00671 V | fast_hot_low | 1.0067 to 1.0238 | met |
+| Current drawn by the start-up circuit once the core has settled | at most 100 nA | 47.3998 nA | fast_hot | 15.781 to 47.4 | met |
+| Trim DAC reach below zero, input-referred, magnitude | at least 8 mV | 12.2333 mV | fast_hot_low | 12.233 to 15.038 | met |
+| Trim DAC reach above zero, input-referred | at least 8 mV | 10.3035 mV | slow_cold_high | 10.303 to 11.912 | met |
 | Largest difference of the model's V_REF against the transistors' over -20 to 85 C | at most 1000 uV | — | — |  | not measured (not built) |
 | Self-checking bench of the calibration logic around the model of the analog side: failed checks | at most 0 | — | — |  | not measured (not built) |
 | Outputs of the calibration logic that are unknown after reset, in Icarus | at most 0 | — | — |  | not measured (not built) |
@@ -70,27 +72,30 @@ Where the figures come from:
 | Worst hold slack of the routed logic at the fast corner, 5% derate | at least 0 ns | — | — |  | not measured (not built) |
 | Routing and DRC violations of the routed logic | at most 0 | — | — |  | not measured (not built) |
 | Wrong decisions of the comparator after the output is preset from either rail, +-0.1 mV input residual (DR-2, DR-21, DR-25) | at most 0 | 0 | tt | 0 to 0 | met |
-| Tail node above the OTA output at the running point, closed loop (DR-3) | at least 0.15 V | 0.523903 V | fast_hot_low | 0.5239 to 0.74605 | met |
-| Calibrates, with V_REF in the 1.2 V class window, when VDDA ramps over 200 us after the logic's release (DR-7) | at least 1 V, at most 1.3 V | 1.02153 V | tt |  | met |
-| Input-referred residual offset after calibration when VDDA ramps over 200 us after the logic's release (DR-19) | at most 1000 uV | 15.3 uV | tt |  | met |
-| Input-referred residual offset after calibration when rst_n is released at 1 us, before VDDA rises (DR-14) | at most 1000 uV | 14.1 uV | slow_cold |  | met |
-| V_REF in the 1.2 V class window after calibration when rst_n is released at 1 us, before VDDA rises (DR-14) | at least 1 V, at most 1.3 V | 1.0237 V | slow_cold |  | met |
-| Input-referred residual offset after calibration without mismatch: at most half an LSB (0.25 mV at fast_hot) plus 0.1 mV (DR-16) | at most 350 uV | 20.2 uV | fast_hot | 13.7 to 20.2 | met |
-| V_REF after power-up and calibration in the 1.2 V class window, every mismatch sample (DR-15) | at least 1 V, at most 1.3 V | 1.00229 V | tt sample 7 | 1.0023 to 1.0352 | met |
-| Temperature coefficient of V_REF, box method, -20 to 85 C, after calibration, every mismatch sample (DR-20) | at most 80 ppm/C | 75.403 ppm/C | tt sample 6 | 3.337 to 75.403 | met |
-| V_REF at the calibration temperature in the tc bench, every mismatch sample (DR-15, DR-20) | at least 1 V, at most 1.3 V | 1.00232 V | tt sample 6 | 1.0023 to 1.0418 | met |
+| Tail node above the OTA output at the running point, closed loop (DR-3) | at least 0.15 V | 0.541952 V | fast_hot_low | 0.54195 to 0.75934 | met |
+| Calibrates, with V_REF in the 1.2 V class window, when VDDA ramps over 200 us after the logic's release (DR-7) | at least 1 V, at most 1.3 V | 1.02154 V | tt |  | met |
+| Input-referred residual offset after calibration when VDDA ramps over 200 us after the logic's release (DR-19) | at most 1000 uV | 13.8 uV | tt |  | met |
+| Input-referred residual offset after calibration when rst_n is released at 1 us, before VDDA rises (DR-14) | at most 1000 uV | 12.8 uV | slow_cold |  | met |
+| V_REF in the 1.2 V class window after calibration when rst_n is released at 1 us, before VDDA rises (DR-14) | at least 1 V, at most 1.3 V | 1.02371 V | slow_cold |  | met |
+| Input-referred residual offset after calibration without mismatch: at most half the largest LSB (0.2 mV, fast_hot) plus 0.1 mV (DR-16) | at most 300 uV | 18.2 uV | fast_hot | 12.3 to 18.2 | met |
+| V_REF after power-up and calibration in the 1.2 V class window, every mismatch sample (DR-15) | at least 1 V, at most 1.3 V | 1.00355 V | tt sample 7 | 1.0035 to 1.0364 | met |
+| Temperature coefficient of V_REF, box method, -20 to 85 C, after calibration, every mismatch sample (DR-20) | at most 80 ppm/C | 70.483 ppm/C | tt sample 6 | 2.679 to 70.483 | met |
+| V_REF at the calibration temperature in the tc bench, every mismatch sample (DR-15, DR-20) | at least 1 V, at most 1.3 V | 1.00309 V | tt sample 6 | 1.0031 to 1.0417 | met |
 | Largest current that the start-up drives into vn over -20 to 85 C from the running state (DR-13) | at most 1 nA | 0.0002283 nA | fast_hot | 4.319e-05 to 0.0002283 | met |
-| Change of V_REF's step per trim code between -20 and 85 C (DR-4, DR-28) | at most 100 uV | 27.2555 uV | fast_hot_low | 2.0036 to 27.256 | met |
-| Change of the trim DAC's input-referred span between -20 and 85 C, share of its span at 27 C (DR-4, DR-28) | at most 3 % | 0.951633 % | fast_hot_low | 0.15513 to 0.95163 | met |
-| Pole of the mirror gate vg over the loop's unity-gain frequency (DR-26) | at least 4 | 2.7039 | fast_hot_low | 2.7039 to 3.7462 | missed (listed) |
-| Open-loop gain of the error amplifier at the running point, closed loop (DR-3) | at least 60 dB | 59.09089 dB | fast_hot | 59.091 to 62.009 | missed (listed) |
+| Start-up release margin: the pull-down's reach over the always-on load's current at the running point, both ramps (DR-24) | at least 10 | 13.7386 | fast_hot | 13.739 to 447.78 | met |
+| The core starts from zero on both ramps with V_REF in the 1.2 V class window, every mismatch sample, at the slow, cold, high-supply crossing (DR-13) | at least 1 V, at most 1.3 V | 1.00158 V | slow_cold_high sample 1 | 1.0016 to 1.0534 | met |
+| Start-up release margin, every mismatch sample, at the slow, cold, high-supply crossing (DR-13, DR-24) | at least 10 | 13.4692 | slow_cold_high sample 1 | 13.469 to 28.122 | met |
+| Change of V_REF's step per trim code between -20 and 85 C (DR-4, DR-28) | at most 100 uV | 66.8218 uV | fast_hot | 5.1776 to 66.822 | met |
+| Change of the trim DAC's input-referred span between -20 and 85 C, share of its span at 27 C (DR-4, DR-28) | at most 3 % | 2.2044 % | fast_hot | 0.27162 to 2.2044 | met |
+| Pole of the mirror gate vg over the loop's unity-gain frequency (DR-26) | at least 4 | 2.87943 | fast_hot_low | 2.8794 to 3.9594 | missed (listed) |
+| Open-loop gain of the error amplifier at the running point, closed loop (DR-3) | at least 60 dB | 60.15604 dB | fast_hot | 60.156 to 63.175 | met |
 
 Drawn blocks (`signoff run signoff/bg_core.toml` and `signoff/bg_ota.toml` in the same CI run, three corners, extracted):
 
 | Block | DRC | LVS | Area | Row on the block alone |
 |---|---|---|---|---|
 | bg_core | 0 errors | match | 18,118 µm² | ΔV_BE / (kT/q ln 8) at equal branch currents: 1.015 to 1.033 (0.97 to 1.05) |
-| bg_ota | 0 errors | match | 8,872 µm² | open-loop gain at mid-code: 59.5 to 62.3 dB (at least 55) |
+| bg_ota | 0 errors | match | 8,872 µm² | open-loop gain at mid-code: 60.7 to 63.4 dB (at least 55) |
 
 The project's own LU.b and wide-metal spacing measurement (`make layout-rules`, in CI) reports 0
 violations on both layouts.
@@ -111,6 +116,12 @@ spacing measurement (`tools/layout_rules.py`) on layouts made by the tests, and 
 netlists against their scripts. `bash .ci/run` is the whole of CI: it installs, builds, runs
 the layout rules on both drawn blocks, `signoff run` on every configuration in `signoff/`,
 prints `signoff/pending` and runs `make test`.
+
+Longer runs stay outside CI as make targets, with their results (misses too) in
+`doc/design_review.rst`: `make -j4 dr-runs` (supply order, slow VDDA ramps at every corner, a
+1 ms ramp, an early release, the start-up without rshunt), `make mismatch-corners` (mismatch at
+slow_cold and fast_hot), `make crossings` (the short benches at a crossing of the ranges) and
+`make plots` (the datasheet's curves).
 
 ## Sign-off
 

@@ -68,33 +68,46 @@ done     ______________________________________|‾‾‾‾‾
 
 ## Figures at the five corners
 
-From the whole `signoff run signoff/bandgap.toml` inside `bash .ci/run` on a clean clone
-(2026-12-25), **extracted** (bg_core and bg_ota from their layouts, the other leaves as
-schematics). The ready time comes from the runs at 1.71 V; the others from the corner's own
-supply. Over 20 fixed-seed mismatch samples at tt (same run): residual offset 9 to 256 µV
-(limit 1000), V_REF 1.0023 to 1.0352 V, TC 3.3 to 75.4 ppm/C (limit 80; nine samples above
-the plan's aim of 40).
+From the whole `signoff run signoff/bandgap.toml` inside `bash .ci/run` on a clean clone of
+commit 839116b (2026-12-25), **extracted** (bg_core and bg_ota from their layouts, the other
+leaves as schematics). The ready time comes from the runs at 1.71 V; the others from the
+corner's own supply. Over 20 fixed-seed mismatch samples at tt (same run): residual offset 1.4
+to 244 µV (limit 1000), V_REF 1.0035 to 1.0364 V, TC 2.7 to 70.5 ppm/C (limit 80; nine
+samples above the plan's aim of 40). Over 20 samples at slow_cold_high the core started on
+both ramps with V_REF 1.0016 to 1.0534 V and a release margin of 13.5 or more.
+
+Line regulation (same run, final V_REF at the found code, code 32 in each): 0.15 mV from 1.89
+to 1.71 V at fast_hot (0.8 mV/V), 0.06 mV at slow_cold (1.89 to 1.71 V, from slow_cold_high
+and its 1.71 V point), 0.05 mV at tt (1.8 to 1.71 V); PSRR at 100 Hz 61.5 to 71.0 dB.
+
+Outside CI (`make mismatch-corners` on commit 839116b, extracted): powerup with 10 samples at
+fast_hot: residual 4.2 to 161 µV, V_REF 1.0025 to 1.0337 V; at slow_cold: residual 13 to
+319 µV, V_REF 1.0076 to 1.0319 V over nine samples, the tenth's transient stopped ('timestep
+too small', an open item). tc with 20 samples: 3.7 to 62.7 ppm/C at slow_cold, 1.6 to
+66.4 ppm/C at fast_hot, where one sample's V_REF is 0.99997 V, 33 µV under the 1.2 V class
+window's floor (an open item).
 
 | Figure | tt | slow_cold | fast_hot | slow_cold_high | fast_hot_low | Limit | Run |
 |---|---|---|---|---|---|---|---|
-| V_REF after calibration (V) | 1.0215 | 1.0237 | 1.0228 | 1.0238 | 1.0067 | 1.00-1.30 | powerup |
+| V_REF after calibration (V) | 1.0215 | 1.0237 | 1.0229 | 1.0238 | 1.0067 | 1.00-1.30 | powerup |
 | Trim code found | 32 | 32 | 32 | 32 | 32 |  | powerup |
-| Residual offset, nominal (µV) | 15.7 | 14.2 | 20.2 | 13.7 | 16.5 | ≤ 350 (project), ≤ 1000 | powerup |
-| Ready time from release at 1.71 V (µs) | 61.5 | 64.5 | 57.5 | 64.5 | 59.5 | ≤ 100 | powerup |
+| Residual offset, nominal (µV) | 14.1 | 12.9 | 18.2 | 12.3 | 14.8 | ≤ 300 (project), ≤ 1000 | powerup |
 | VDDA current after calibration (µA) | 4.64 | 2.83 | 8.42 | 2.84 | 5.08 | ≤ 8 at tt only | powerup |
-| TC, box -20..85 C, after a DC trim search (ppm/C) | 7.5 | 1.0 | 2.6 | 0.6 | 49.2 | ≤ 80 (30 stretch at tt) | tc |
-| PSRR at 10 kHz (dB) | 47.6 | 51.2 | 50.0 | 44.5 | 46.5 | ≥ 30 | psrr |
-| Phase margin, 2 pF load (deg) | 67.0 | 70.7 | 64.1 | 69.7 | 63.3 | ≥ 55 | loop |
-| Loop crossover (kHz) | 70 | 51 | 98 | 51 | 77 |  | loop |
-| vg's pole over the crossover | 3.19 | 3.75 | 2.79 | 3.71 | 2.70 | ≥ 4 (project, open) | loop |
-| OTA gain at the running point (dB) | 60.8 | 62.0 | 59.1 | 62.0 | 59.2 | ≥ 60 (project, open) | loop |
-| Trim reach above zero (mV) | 10.1 | 9.8 | 10.8 | 9.7 | 9.7 | ≥ 8 | trim |
-| Trim reach below zero (mV) | 12.9 | 14.1 | 12.7 | 13.8 | 11.4 | ≥ 8 | trim |
-| Trim LSB, input-referred (mV) | 0.350 | 0.347 | 0.365 | 0.344 | 0.329 |  | trim |
-| V_REF step drift -20..85 C (µV/LSB) | 2.0 | 9.2 | 23.3 | 7.3 | 27.3 | ≤ 100 (project) | trim |
+| vr's walk over the calibration (mV) | 4.3 | 2.9 | 6.7 | 3.3 | 5.3 |  | powerup |
+| vn's step as the loop closes (mV) | 0.73 | 0.38 | 1.09 | 0.58 | 0.90 |  | powerup |
+| TC, box -20..85 C, after a DC trim search (ppm/C) | 7.5 | 1.0 | 2.6 | 0.7 | 49.2 | ≤ 80 (30 stretch at tt) | tc |
+| PSRR at 10 kHz (dB) | 52.4 | 59.3 | 54.0 | 48.6 | 51.3 | ≥ 30 | psrr |
+| Phase margin, 2 pF load (deg) | 68.0 | 71.3 | 65.6 | 70.5 | 64.3 | ≥ 55 | loop |
+| Loop crossover (kHz) | 66 | 48 | 90 | 48 | 73 |  | loop |
+| vg's pole over the crossover | 3.40 | 3.96 | 3.03 | 3.93 | 2.88 | ≥ 4 (project, open) | loop |
+| OTA gain at the running point (dB) | 61.9 | 63.1 | 60.2 | 63.2 | 60.4 | ≥ 60 (project) | loop |
+| Trim reach above zero (mV) | 10.9 | 10.4 | 11.9 | 10.3 | 10.5 | ≥ 8 | trim |
+| Trim reach below zero (mV) | 13.9 | 15.0 | 13.9 | 14.8 | 12.2 | ≥ 8 | trim |
+| Trim LSB, input-referred (mV) | 0.377 | 0.369 | 0.401 | 0.366 | 0.353 |  | trim |
+| V_REF step drift -20..85 C (µV/LSB) | 40.9 | 26.3 | 66.8 | 28.1 | 5.2 | ≤ 100 (project) | trim |
 | Start-up current, settled (nA) | 25.7 | 15.8 | 47.4 | 17.4 | 27.1 | < 100 | startup |
 | Start-up release margin | 29 | 448 | 14 | 18 | 25 | ≥ 10 (project) | startup |
-| Output noise at 1 kHz, .noise estimate (µV/√Hz) | 0.93 | 0.96 | 0.91 | 0.95 | 1.03 | ≤ 1.5 (stretch) | noise |
+| Output noise at 1 kHz, .noise estimate (µV/√Hz) | 0.91 | 0.94 | 0.89 | 0.93 | 1.02 | ≤ 1.5 (stretch) | noise |
 
 ![V_REF against temperature at the five corners](plots/vref_tc.png)
 
@@ -117,7 +130,11 @@ no periodic noise analysis and its devices are silent in transient.
 
 - Supply order is free: with VDDD absent the level shifters rest low, so the loop stays closed,
   and ok stays low until VDDA is in range; with VDDA absent ok is held low in the VDDD domain.
-- Release rst_n at any time; the logic waits for ok. Keep the clock running until done.
+- Release rst_n at any time on a VDDA ramp of 200 µs or less; the logic waits for ok. On a
+  slower VDDA ramp release rst_n only once VDDA is in its range (1.71 V or more): ok can rise
+  while the loop is still out of regulation, and on a 1 ms ramp with rst_n released at 12 µs
+  the search ran at VDDA 1.08 to 1.12 V and left a 6.8 mV residual (`make dr-runs`,
+  vdda_1ms_tt; an open item). Keep the clock running until done.
 - A clock stopped during the search leaves cal = 1 and vn drifting on Cc until the clock
   returns or rst_n is pulsed (no guard is built).
 - To recalibrate (for example after a large temperature change), pulse rst_n: V_REF is not

@@ -283,11 +283,12 @@ scratch benches were block decks run by hand with the kit's models and are not k
   250 s a run with eight side by side, against about 680 s in that CI run.
 
 ## ok high while the loop is out of regulation on a 1 ms VDDA ramp (bg_startup supply check, open)
-- Symptom: `make dr-runs`, powerup_1ms_vdda at tt: the search ran with cal high from 607.5 to
-  627.5 us, at VDDA 1.09 to 1.13 V, and ended at code 31 with a residual of 366 uV (code 32
-  and 15.7 uV at full supply); V_REF 1.0187 V, ready at 821 us. Within the specification's
-  1000 uV, but not calibrated as at full supply.
-- Cause: a scratch copy of the start-up deck with the logic held and VDDA ramping 0 to 1.8 V in
+- Symptom: `make dr-runs`, powerup_1ms_vdda at tt. On commit 494a9f7 (2 um input pair) the
+  search ran with cal high from 607.5 to 627.5 us, at VDDA 1.09 to 1.13 V, and ended at code
+  31 with a residual of 366 uV (code 32 and 15.7 uV at full supply). On commit 839116b (3 um
+  pair) it ran from 599.5 to 619.5 us, at VDDA 1.08 to 1.12 V, and ended at code 51 with a
+  residual of 6.8 mV and V_REF at 1.0758 V: past the specification's 1000 uV.
+- Cause: a scratch copy of the start-up deck (2 um pair) with the logic held and VDDA ramping 0 to 1.8 V in
   1 ms: on a slow ramp the core sits at V_REF 0.66 to 0.8 V with v1 - v2 at 27 to 43 mV (the
   OTA's tail out of saturation) over a range of VDDA, and there VDDA - V_REF passes the check's
   0.4 V while the check's own reference current, a copy of the core's, is small: ok is high at
@@ -297,3 +298,34 @@ scratch benches were block decks run by hand with the kit's models and are not k
 - Fix: not built. ok should follow the loop itself: the OTA's tail saturated and v1 = v2
   (listed in `signoff/pending`, supply_check).
 - Run: `make dr-runs` (vdda_1ms_tt); the scratch ramp at tt, slow_cold and fast_hot_low.
+
+## OTA gain under 60 dB at the fast corners (bg_ota, DR-3)
+- Symptom: the loop bench's ota_gain row (the plan's 60 dB): 59.09 dB at fast_hot and
+  59.24 dB at fast_hot_low in the last CI run, with the loads at 4/16 um (2/4 um in the first
+  cut gave 52 to 54 dB).
+- Cause: the input pair's output conductance: at 2 um its channel is the shortest device on
+  the output node.
+- Fix: the pair 10/3 um (four units a side, common centroid as before; the drawn block keeps its
+  outline, 8,872 um2): 60.16 dB at fast_hot and 60.38 dB at fast_hot_low, 61.9 to 63.2 dB at
+  the other corners; bg_ota alone at mid-code 60.7 to 63.4 dB (was 59.5 to 62.3). With it
+  the trim's step drift at fast_hot_low fell from 27.3 to 5.2 uV per LSB (why was not looked
+  into).
+- Run: `loop` at the five corners and `trim` at fast_hot_low, extracted;
+  `signoff run signoff/bg_ota.toml`.
+
+## The decide bench's operating point failed at fast_hot (3 um input pair)
+- Symptom: `decide` at fast_hot: gmin stepping, source stepping and the transient operating
+  point failed ('timestep too small' in an HBT of Q3) once the input pair was 3 um long.
+- Cause: the bench gave starting guesses for four nodes only (vn, vg, v1, V_REF), fewer than
+  the other benches (benches/nodeset_xana.inc).
+- Fix: the same nine guesses as the other benches, under the bench's own node names.
+- Run: `decide` at the five corners: 0 wrong of 4 at each.
+
+## A mismatch sample's power-up stopped at slow_cold (powerup bench, open)
+- Symptom: `make mismatch-corners` on commit 839116b: powerup at slow_cold, sample 4, stopped
+  at 54.1 us with 'timestep too small' in an HBT of the core (code 36 at the time); the other
+  nine samples calibrated. The same mismatch set on commit 494a9f7 (2 um input pair, same
+  transient options) ran all ten.
+- Cause: not found; the same kind of stop as in 'A mismatch sample's transient stopped' above.
+- Fix: none yet (listed in `signoff/pending`, mm_slow_cold_stop).
+- Run: `make mismatch-corners`.
