@@ -95,5 +95,5 @@ mismatch-corners: $(MM_RUNS:%=$(REC)/%.txt)
 # The datasheet's curve of V_REF against temperature at the five corners (doc/plots).
 plots: $(COSIM) layout
 	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
-	for c in $(CORNERS5); do signoff sim signoff/bandgap.toml tc --corner $$c --out build/plots/tc_$$c || exit 1; done
+	for c in $(CORNERS5); do signoff sim signoff/bandgap.toml tc --corner $$c --samples 0 --out build/plots/tc_$$c || exit 1; done
 	$(PYTHON) tools/plots.py doc/plots/vref_tc.png $(foreach c,$(CORNERS5),$(c)=build/plots/tc_$(c)/spec/tc/$(c)/tc_sweep.txt)

@@ -36,7 +36,8 @@ The start-up block fires by default: its load is a PMOS whose gate is V_REF, ful
 core is off. It lifts vn until a copy of the mirror's current pulls its node down, which
 happens with a margin of 14 to 450 (release_margin, startup bench) over the load once V_REF is
 up. ok (VDDD) rises once the start-up has let go and VDDA - V_REF is large enough for the
-amplifier and the mirror; it rests low while either supply is missing.
+amplifier and the mirror; it rests low while either supply is missing. On VDDA ramps slower
+than 200 µs it can rise before the loop regulates (see Integration; an open item).
 
 ### Calibration sequence (bg_cal, 1 MHz)
 
@@ -111,8 +112,8 @@ window's floor (an open item).
 
 ![V_REF against temperature at the five corners](plots/vref_tc.png)
 
-The curves are the tc bench at each corner (code held after its DC trim search), from the
-whole run named above. The noise is an estimate from .noise with the loop closed: ngspice has
+The curves are the tc bench at each corner (code held after its DC trim search), drawn by
+`make plots` on the circuits of commit 839116b, extracted; their TCs equal the whole run's. The noise is an estimate from .noise with the loop closed: ngspice has
 no periodic noise analysis and its devices are silent in transient.
 
 ## Area
