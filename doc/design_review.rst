@@ -66,7 +66,7 @@ unless marked extracted (bg_core and bg_ota drawn, capacitance extracted, the re
      - medium
      - Power-up runs cut to what the rows need; long sweeps are make targets.
      - Wall time of `.ci/run` on a clean clone.
-     - Missed: 2137 s for the whole of CI on a clean clone (2061 s the main sign-off), against the 30-minute aim (3845 s before the power-up transient was made cheaper); listed in `signoff/pending` (ci_time).
+     - Missed: 1946 s for the whole of CI on a clean clone of commit ace6e61 (1879 s the main sign-off; 2137 s on commit 839116b), against the 30-minute aim (3845 s before the power-up transient was made cheaper); listed in `signoff/pending` (ci_time).
    * - DR-9
      - The TC budget counted the wrong terms; crossings not run.
      - medium
@@ -186,7 +186,7 @@ unless marked extracted (bg_core and bg_ota drawn, capacitance extracted, the re
      - medium
      - Power-up to 114 us with a 250 ns step limit; one extracted powerup timed first; the clock straight into the logic's bridge and the default relative tolerance in the transient (Design failures).
      - Wall time of `.ci/run`.
-     - Missed: 2137 s for the whole of CI on a clean clone (2061 s the main sign-off), against the 30-minute aim; listed in `signoff/pending` (ci_time)
+     - Missed: 1946 s for the whole of CI on a clean clone of commit ace6e61 (1879 s the main sign-off; 2137 s on commit 839116b), against the 30-minute aim; listed in `signoff/pending` (ci_time)
    * - DR-28
      - A trim voltage flat only within 10 % leaves up to 29 ppm/C.
      - medium

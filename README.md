@@ -34,12 +34,12 @@ VDDD ─ bg_cal (SystemVerilog SAR, run in ngspice by d_cosim and Verilator) ◀
 
 ## Results
 
-Last whole sign-off: `bash .ci/run` on a clean clone of commit 839116b with an empty HOME on 8
-cores, 2026-12-25. It took 2137 s in all, 2061 s of it `signoff run signoff/bandgap.toml`.
+Last whole sign-off: `bash .ci/run` on a clean clone of commit ace6e61 with an empty HOME on 8
+cores, 2026-12-25. It took 1946 s in all, 1879 s of it `signoff run signoff/bandgap.toml`.
 Against CI's 30-minute aim this is an open item (DR-27, listed in `signoff/pending`). After that
-commit, documents changed, and the project's residual_nominal row was tightened from 350 to
-300 uV (half the largest LSB, now 0.40 mV at fast_hot, plus 0.1 mV); its figure in that run
-was 18.2 uV at most.
+commit only documents and the wording of `signoff/pending` changed. The figures below are those
+of this run; an earlier run on commit 839116b (same circuits and benches) gave the same figures
+in 2137 s.
 
 Verdicts:
 - `signoff/bandgap.toml`: **SIGNOFF OPEN**. Every failing item is in `signoff/pending`.

@@ -70,7 +70,7 @@ done     ______________________________________|‾‾‾‾‾
 ## Figures at the five corners
 
 From the whole `signoff run signoff/bandgap.toml` inside `bash .ci/run` on a clean clone of
-commit 839116b (2026-12-25), **extracted** (bg_core and bg_ota from their layouts, the other
+commit 839116b (2026-12-25; the run on commit ace6e61 gave the same figures), **extracted** (bg_core and bg_ota from their layouts, the other
 leaves as schematics). The ready time comes from the runs at 1.71 V; the others from the
 corner's own supply. Over 20 fixed-seed mismatch samples at tt (same run): residual offset 1.4
 to 244 µV (limit 1000), V_REF 1.0035 to 1.0364 V, TC 2.7 to 70.5 ppm/C (limit 80; nine
