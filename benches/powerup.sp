@@ -12,10 +12,11 @@
 .include $ROOT/ip/bg.spice
 * gear integration with tight current and charge tolerances (1e-13 A, 1e-16 C, against nA
 * currents and fF nodes): with ngspice's defaults, 2 to 6 power-ups in 27 stopped on 'timestep
-* too small' as the comparator regenerated; with these, none of 27 (Design failures). The
-* relative tolerance is the default 1e-3 here, not the sign-off's 1e-4: at tt it gave the same
-* code, residual (15.7 uV) and ready time in less than half the time steps; the final V_REF's
-* operating point below is taken at 1e-4.
+* too small' as the comparator regenerated; with these (and reltol 1e-4), none of 27 (Design
+* failures). The relative tolerance is the default 1e-3 here, not the sign-off's 1e-4: at tt it
+* gave the same code, residual (15.7 uV) and ready time in less than half the time steps, and
+* the 22 runs at tt the same codes and residuals; the final V_REF's operating point below is
+* taken at 1e-4. One of 10 mismatch samples at slow_cold still stopped (Design failures).
 .option method=gear abstol=1e-13 chgtol=1e-16 reltol=1e-3
 .param vdd=1.8 vddd=1.2 hold=0 c5=1 c4=0 c3=0 c2=0 c1=0 c0=0
 .param trel=12u tstop=114u tva0=0.1n tva=10u tdd0=0 tdd=10u
@@ -55,9 +56,9 @@ vddd vddd 0 pwl 0 0 {tdd0} 0 {tdd0+tdd} {vddd}
 xlog vddd 0 clkp rstp q ok t5 t4 t3 t2 t1 t0 cal pre cmpclk done flag bg_logic
 * 1 MHz clock with 1 ns edges, straight into the logic's input bridge: the analog half never
 * sees the clock, and a 1 kOhm / 10 fF route here cost about a quarter of the run's time steps
-* in a trial at tt (a 10 ps time constant at every edge). A digital clock (d_osc) ran ahead of the co-simulated logic
-* whenever a time step was rejected ('XSPICE time is behind vtime'), and 3 of 17 runs
-* stopped (Design failures). Reset through 1 kOhm, at VDDD levels.
+* in a trial at tt (a 10 ps time constant at every edge). A digital clock (d_osc) ran ahead of
+* the co-simulated logic whenever a time step was rejected ('XSPICE time is behind vtime'),
+* and 3 of 17 runs stopped (Design failures). Reset through 1 kOhm, at VDDD levels.
 vclk clkp 0 pulse(0 {vddd} 0.5u 1n 1n 0.499u 1u)
 vrst rsts 0 pwl 0 0 {trel} 0 {trel+1n} {vddd}
 rrst rsts rstp 1k

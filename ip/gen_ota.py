@@ -42,7 +42,8 @@ def main():
     w("* tail: 2 mirror units of the core's P0, 1 uA")
     w(mos("XMt1", "tail", "vbp", "vdda", "vdda", "pmos", TAIL_W, TAIL_L))
     w(mos("XMt2", "tail", "vbp", "vdda", "vdda", "pmos", TAIL_W, TAIL_L))
-    w(f"* input pair, {N_PAIR} units a side, weak inversion: V_SG ~0.6 V at 0.5 uA keeps the tail saturated at 1.71 V, -20 C")
+    w(f"* input pair, {N_PAIR} units a side, weak inversion: V_SG ~0.6 V at 0.5 uA keeps the tail saturated at 1.71 V, -20 C;")
+    w(f"* L = {PAIR_L} for the gain at the fast corners (DR-3: 59.1 dB at fast_hot with 2u)")
     for k in range(N_PAIR):
         w(mos(f"XM1{'abcdefgh'[k]}", "d1", "inp", "tail", "vdda", "pmos", PAIR_W, PAIR_L))
     for k in range(N_PAIR):

@@ -259,7 +259,7 @@ scratch benches were block decks run by hand with the kit's models and are not k
 
 ## The power-up transient cost 10 CPU-minutes with the drawn blocks (CI time, DR-27)
 - Symptom: the whole of CI took 3845 s on 8 cores; each extracted power-up ran about 680 s
-  (24,000 accepted time steps in 114 us), 31 of them in the main sign-off.
+  (24,000 accepted time steps in 114 us), 30 of them in the powerup bench alone.
 - Cause: ngspice's `rusage` on the tt deck: the device load took 300 of 384 s, so the cost is
   time steps, not the matrix. The charge tolerance of 1e-16 C (kept: it is the fix above for
   the HBTs' convergence) shortens every step; on top of it, the clock reached the logic's input
@@ -280,7 +280,8 @@ scratch benches were block decks run by hand with the kit's models and are not k
 - Fix: try 3; chgtol stays 1e-16 and abstol 1e-13.
 - Run: `signoff sim signoff/bandgap.toml powerup --corner tt` (22 runs: nominal, 20 samples and
   1.71 V): none stopped, each code and residual equal to the last CI run's (9 to 256 uV), about
-  250 s a run with eight side by side, against about 680 s in that CI run.
+  250 s a run with eight side by side, against about 680 s in that CI run. Later, one of 10
+  mismatch samples at slow_cold stopped with these options (below).
 
 ## ok high while the loop is out of regulation on a 1 ms VDDA ramp (bg_startup supply check, open)
 - Symptom: `make dr-runs`, powerup_1ms_vdda at tt. On commit 494a9f7 (2 um input pair) the
@@ -303,13 +304,15 @@ scratch benches were block decks run by hand with the kit's models and are not k
 - Symptom: the loop bench's ota_gain row (the plan's 60 dB): 59.09 dB at fast_hot and
   59.24 dB at fast_hot_low in the last CI run, with the loads at 4/16 um (2/4 um in the first
   cut gave 52 to 54 dB).
-- Cause: the input pair's output conductance: at 2 um its channel is the shortest device on
-  the output node.
+- Cause: the output conductance of the input pair, whose 2 um channel is far shorter than the
+  loads' 16 um (the gain rose by 1.1 dB when the pair alone was lengthened).
 - Fix: the pair 10/3 um (four units a side, common centroid as before; the drawn block keeps its
   outline, 8,872 um2): 60.16 dB at fast_hot and 60.38 dB at fast_hot_low, 61.9 to 63.2 dB at
   the other corners; bg_ota alone at mid-code 60.7 to 63.4 dB (was 59.5 to 62.3). With it
-  the trim's step drift at fast_hot_low fell from 27.3 to 5.2 uV per LSB (why was not looked
-  into).
+  the trim's step drift moved to 5.2 to 66.8 uV per LSB over the five corners (2.0 to 27.3
+  before; it fell at fast_hot_low and rose at the other four) and the reach drift to 0.27 to
+  2.20 % (0.16 to 0.95 before), within their limits of 100 uV and 3 %; the trim reference's
+  PTAT tenth was not tuned again, and why it moved was not looked into.
 - Run: `loop` at the five corners and `trim` at fast_hot_low, extracted;
   `signoff run signoff/bg_ota.toml`.
 
