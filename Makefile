@@ -53,9 +53,9 @@ clean:
 # (its runs) for each record; the records are independent, so `make -j4 dr-runs` runs them
 # side by side (signoff sim runs a bench's mismatch samples side by side itself).
 #   make dr-runs           supply order both ways (DR-6) at slow_cold and fast_hot, the 200 us
-#                          VDDA ramp (DR-7, DR-19) at every corner, a 1 ms ramp at tt, the
-#                          early release (DR-14) at tt, and the start-up from zero with rshunt
-#                          removed (DR-24) at slow_cold_high
+#                          VDDA ramp (DR-7, DR-19) at every corner, a 1 ms ramp (DR-19) at tt,
+#                          slow_cold and fast_hot_low, the early release (DR-14) at tt, and the
+#                          start-up from zero with rshunt removed (DR-24) at slow_cold_high
 #   make crossings         the short benches at the crossing ss, rhigh bcs, HBT wcs, -20 C, 1.71 V
 #                          (DR-6, DR-9), from benches/crossings.toml
 #   make mismatch-corners  powerup with 10 samples and tc with 20 samples at slow_cold and fast_hot
@@ -75,10 +75,10 @@ DR_RUNS :=
 $(foreach c,slow_cold fast_hot,$(eval $(call record,vdda_first_$(c),powerup_vdda_first,$(c),--samples 0))$(eval DR_RUNS += vdda_first_$(c)))
 $(foreach c,slow_cold fast_hot,$(eval $(call record,vddd_first_$(c),powerup_vddd_first,$(c),--samples 0))$(eval DR_RUNS += vddd_first_$(c)))
 $(foreach c,$(CORNERS5),$(eval $(call record,slow_vdda_$(c),powerup_slow_vdda,$(c),--samples 0))$(eval DR_RUNS += slow_vdda_$(c)))
-$(eval $(call record,vdda_1ms_tt,powerup_1ms_vdda,tt,--samples 0))
+$(foreach c,tt slow_cold fast_hot_low,$(eval $(call record,vdda_1ms_$(c),powerup_1ms_vdda,$(c),--samples 0))$(eval DR_RUNS += vdda_1ms_$(c)))
 $(eval $(call record,early_release_tt,powerup_early_release,tt,--samples 0))
 $(eval $(call record,startup_no_rshunt,startup_no_rshunt,slow_cold_high,--samples 0))
-DR_RUNS += vdda_1ms_tt early_release_tt startup_no_rshunt
+DR_RUNS += early_release_tt startup_no_rshunt
 dr-runs: $(DR_RUNS:%=$(REC)/%.txt)
 
 crossings: $(COSIM) layout

@@ -42,11 +42,11 @@ vdel inpx v1 pwl 0 {-vos} 10u {-vos}
 + 30u {-vos+dres} 30.001u {-vos+dbig} 36u {-vos+dbig} 36.001u {-vos-dres}
 + 40u {-vos-dres} 40.001u {-vos-dbig} 46u {-vos-dbig} 46.001u {-vos-dres}
 xcore vdda 0 vn vg v1 v2 vref bg_core
-xota vdda 0 vg idac inpx inn out cala calab ta5 ta4 ta3 ta2 ta1 ta0 tab5 tab4 tab3 tab2 tab1 tab0 bg_ota
+xota vdda 0 vg idac inpx inn out cala calab ta5 ta4 ta3 ta2 ta1 ta0 tab5 tab4 tab3 tab2 tab1 tab0 d1 bg_ota
 xtr vdda 0 vg vref idac bg_trimref
 xsw vdda 0 vg cala calab prea preab v2 v1 inn out vn vr bg_calswitch
 xcmp vdda vddd 0 out vr clka q bg_comparator
-xsu vdda vddd 0 vg vref vn ok bg_startup
+xsu vdda vddd 0 vg vref vn out d1 calab ok bg_startup
 xls5 vddd vdda 0 t5 ta5 tab5 bg_levelshift
 xls4 vddd vdda 0 t4 ta4 tab4 bg_levelshift
 xls3 vddd vdda 0 t3 ta3 tab3 bg_levelshift
@@ -71,7 +71,7 @@ xcl vref 0 cap_cmim w=36.5u l=36.5u
 * starting guesses near the running point, as benches/nodeset_xana.inc gives bg_analog (with
 * four of them only, the operating point at fast_hot failed once the input pair was 3 um long)
 .nodeset v(vn)=0.77 v(vg)=0.88 v(v1)=0.61 v(v2)=0.61 v(vref)=1.02
-.nodeset v(out)=0.77 v(xota.d1)=0.76 v(xota.tail)=1.4 v(xsu.su)=0 v(idac)=0.48
+.nodeset v(out)=0.77 v(d1)=0.76 v(xota.tail)=1.4 v(xsu.su)=0 v(idac)=0.48
 .control
 * the zero of a decision at code 100000: during calibration the half-LSB unit makes the DAC
 * read as code 31.5, so the amplifier's offset there is the mean of codes 32 and 31, closed loop

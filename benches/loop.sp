@@ -9,7 +9,7 @@
 .include $ROOT/ip/bg_analog.spice
 .include held_code.inc
 .nodeset v(vn)=0.77 v(xana.vg)=0.88 v(xana.v1)=0.61 v(xana.v2)=0.61 v(vref)=1.02
-.nodeset v(xana.out)=0.77 v(xana.xota.d1)=0.76 v(xana.xota.tail)=1.4 v(xana.xsu.su)=0 v(xana.idac)=0.48
+.nodeset v(xana.out)=0.77 v(xana.d1)=0.76 v(xana.xota.tail)=1.4 v(xana.xsu.su)=0 v(xana.idac)=0.48
 .param vdd=1.8 vddd=1.2
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}

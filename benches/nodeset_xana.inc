@@ -2,5 +2,5 @@
 * running point at the typical corner. The kit's HBTs stop ngspice's operating point from
 * zero ('timestep too small'); from here it converges at every corner tried.
 .nodeset v(xana.vn)=0.77 v(xana.xa.vg)=0.88 v(xana.xa.v1)=0.61 v(xana.xa.v2)=0.61 v(vref)=1.02
-.nodeset v(xana.xa.out)=0.77 v(xana.xa.xota.d1)=0.76 v(xana.xa.xota.tail)=1.4 v(xana.xa.xsu.su)=0
+.nodeset v(xana.xa.out)=0.77 v(xana.xa.d1)=0.76 v(xana.xa.xota.tail)=1.4 v(xana.xa.xsu.su)=0
 .nodeset v(xana.xa.idac)=0.48

@@ -46,8 +46,8 @@ xp0b vgx vgx vdda vdda sg13_hv_pmos w=6u l=12u ng=1 as=2.04p ad=2.04p ps=12.68u 
 xp0c vgx vgx vdda vdda sg13_hv_pmos w=6u l=12u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 * code 100000 (t5 = 1, tb4..tb0 = 1), cal = 0 (calb = 1)
-*    vdda vssa vbp idac inp inn out cal calb t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0
-xdut vdda 0 vbp idac inp inn out 0 vdda vdda 0 0 0 0 0 0 vdda vdda vdda vdda vdda bg_ota
+*    vdda vssa vbp idac inp inn out cal calb t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0 d1
+xdut vdda 0 vbp idac inp inn out 0 vdda vdda 0 0 0 0 0 0 vdda vdda vdda vdda vdda d1 bg_ota
 
 .nodeset v(out)=0.75 v(inn)=0.6 v(vcm)=0.6 v(vbp)=1.0 v(idac)=0.5 v(vgx)=1.0 v(vrep)=0.75
 .control

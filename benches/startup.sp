@@ -1,4 +1,7 @@
 * startup: the core starts from zero on a fast (1 us) and a slow (200 us) VDDA ramp
+* Each runs 44 us (fast) or 100 us (slow) past the ramp's end: V_REF was within 1 % of its end
+* value 24 us and 203 us from the start at the slowest corner (slow_cold); the sign-off runs this
+* deck 25 times, so its length counts in CI's time.
 * bg_analog_open with the logic held in reset (trim 100000, cal = pre = cmpclk = 0); VDDD is
 * up first. The start-up block's VDDA pin runs through the ammeter vsu.
 * Prints for each ramp (suffix _fast, _slow): V_REF at the end, the start-up block's current
@@ -11,7 +14,7 @@
 * printed once for each ramp, so both are judged.
 .include $ROOT/ip/bg_analog.spice
 .include held_code.inc
-.param vdd=1.8 vddd=1.2 tramp=1u tend=61u
+.param vdd=1.8 vddd=1.2 tramp=1u tend=45u
 vdda vdda 0 pwl 0 0 {tramp} {vdd}
 vddd vddd 0 {vddd}
 vsu vdda vddsu 0
@@ -24,18 +27,20 @@ xcl vref 0 cap_cmim w=36.5u l=36.5u
 esvg svg 0 xana.vg 0 1
 esvn svn 0 vn 0 1
 esvr svr 0 vref 0 1
+esvo svo 0 xana.out 0 1
+esvd svd 0 xana.d1 0 1
 vmvn svn svnm 0
-xsuc vdda vddd 0 svg svr svnm okc bg_startup
+xsuc vdda vddd 0 svg svr svnm svo svd vdda okc bg_startup
 cokc okc 0 10f
 .control
 save vref ok i(vdda) i(vsu) i(vmvn) @n.xsuc.xmld.nsg13_hv_pmos[ids] @n.xsuc.xmnd.nsg13_hv_nmos[ids]
 set ramps = ( fast slow )
 set tramps = ( 1u 200u )
-set tends = ( 61u 400u )
+set tends = ( 45u 300u )
 foreach k 1 2
   if $k eq 2
     alterparam tramp=200u
-    alterparam tend=400u
+    alterparam tend=300u
     reset
   end
   tran 50n $tends[$k] 0 200n

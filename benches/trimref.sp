@@ -29,20 +29,20 @@ vtb0 tb0 0 {(1-c0)*vdd}
 
 * core, amplifier and the block; vid measures I_D
 xcore vdda 0 vn vg v1 v2 vref bg_core
-xota vdda 0 vg idacd v1 v2 vn 0 vdda t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0 bg_ota
+xota vdda 0 vg idacd v1 v2 vn 0 vdda t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0 d1 bg_ota
 vid idac idacd 0
 * vstp: the step on the block's vref pin, zero at DC
 vstp vrefb vref pwl(0 0 50u 0 50.1u 5m)
 xtr vddt 0 vg vrefb idac bg_trimref
 xcl vref 0 cap_cmim w=36.5u l=36.5u
 vddd vddd 0 {vddd}
-xsu vdda vddd 0 vg vref vn ok bg_startup
+xsu vdda vddd 0 vg vref vn vn d1 vdda ok bg_startup
 cok ok 0 10f
 Cw_vn vn 0 10f
 Cw_vg vg 0 15f
 
 .nodeset v(vn)=0.77 v(vg)=0.88 v(v1)=0.61 v(v2)=0.61 v(vref)=1.02
-.nodeset v(xota.d1)=0.76 v(xota.tail)=1.4 v(xsu.su)=0 v(idac)=0.45
+.nodeset v(d1)=0.76 v(xota.tail)=1.4 v(xsu.su)=0 v(idac)=0.45
 .nodeset v(xtr.x)=1.02 v(xtr.g)={vdd-0.85} v(xtr.da)={vdd-0.7} v(xtr.sr)={vdd-0.25} v(xtr.so)={vdd-0.25}
 
 .control

@@ -13,15 +13,16 @@ xa vdda vddd vssa vref trim5 trim4 trim3 trim2 trim1 trim0 cal pre cmpclk q ok v
 * core: vn sets the current, vg is the mirror gate, v1/v2 the sensed nodes
 xcore vdda vssa vn vg v1 v2 vref bg_core
 * error amplifier: inp = v1 directly, inn through SA (v2) or SB (v1); tail from vg
-xota vdda vssa vg idac v1 inn out cala calab ta5 ta4 ta3 ta2 ta1 ta0 tab5 tab4 tab3 tab2 tab1 tab0 bg_ota
+xota vdda vssa vg idac v1 inn out cala calab ta5 ta4 ta3 ta2 ta1 ta0 tab5 tab4 tab3 tab2 tab1 tab0 d1 bg_ota
 * trim DAC's reference current
 xtr vdda vssa vg vref idac bg_trimref
 * calibration switches and the held level vr
 xsw vdda vssa vg cala calab prea preab v2 v1 inn out vns vr bg_calswitch
 * comparator: out against the held closed-loop level vr, clocked by cmpclk (VDDA level)
 xcmp vdda vddd vssa out vr clka q bg_comparator
-* start-up: senses the mirror's current through vg, lifts vn while starting; ok at VDDD
-xsu vddsu vddd vssa vg vref vn ok bg_startup
+* start-up: senses the mirror's current through vg, lifts vn while starting; ok at VDDD once the
+* loop regulates (the OTA's out at its diode node d1, DR-19)
+xsu vddsu vddd vssa vg vref vn out d1 calab ok bg_startup
 * level shifters, one a bit
 xls5 vddd vdda vssa trim5 ta5 tab5 bg_levelshift
 xls4 vddd vdda vssa trim4 ta4 tab4 bg_levelshift
@@ -39,6 +40,7 @@ Cw_v1 v1 vssa 10f
 Cw_v2 v2 vssa 10f
 Cw_inn inn vssa 5f
 Cw_out out vssa 10f
+Cw_d1 d1 vssa 10f
 Cw_vr vr vssa 5f
 Cw_clka clka vssa 5f
 .ends bg_analog_open

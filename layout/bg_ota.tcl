@@ -35,7 +35,7 @@ set SWITCHES {
 # channel rails, bottom up
 set RAILS {vdda out d1 s5 shalf sfix s0 s1 s2 s3 s4}
 
-set PORTS {vdda vssa vbp idac inp inn out cal calb t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0}
+set PORTS {vdda vssa vbp idac inp inn out cal calb t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0 d1}
 set out_gds [lindex $argv end]
 
 # ---- geometry helpers (um) ------------------------------------------------------------
@@ -230,7 +230,7 @@ for {set c 0} {$c < $DAC_COLS} {incr c} {
 
 # drain columns
 set RAILX(s5) [list $XR(s5)]
-set RAILX(d1) [list $XR(d1)]
+set RAILX(d1) [list $XR(d1) [expr {-$x_edge}]]
 set RAILX(out) [list $XR(out) $x_edge]
 set RAILX(vdda) [list $XR(vdda)]
 set BLOCKED {}
@@ -319,6 +319,8 @@ foreach net $RAILS {
 }
 foreach net {d1 out s5 vdda} { padvia 3 $XR($net) $YR($net) }
 pin out m3 [expr {$x_edge - 0.6}] [expr {$YR(out) - 0.15}] $x_edge [expr {$YR(out) + 0.15}]
+# d1 to the left edge, for the start-up block's regulation check
+pin d1 m3 [expr {-$x_edge}] [expr {$YR(d1) - 0.15}] [expr {-$x_edge + 0.6}] [expr {$YR(d1) + 0.15}]
 
 # ---- substrate ties --------------------------------------------------------------------
 foreach y [list $y_tapB $y_tapM $y_tapT] { tap_h p [expr {-$xtap - 0.18}] [expr {$xtap + 0.18}] $y }
