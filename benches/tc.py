@@ -42,6 +42,8 @@ cq q 0 10f
 cok ok 0 10f
 xcl vref 0 cap_cmim w=36.5u l=36.5u
 .include "{root}/benches/nodeset_xana.inc"
+* the digital supply as a number for the control block (the search sets the code with it)
+.csparam vdddc={{vddd}}
 .control
 {search}
 echo "vref_at_corner_v = $&v(vref)"
@@ -59,17 +61,23 @@ def search_lines():
     During calibration the half-LSB unit makes the DAC read as code c - 1/2, so a trial code c
     is judged by the mean of the closed-loop offsets at c and at c - 1 (bit k cleared, the
     bits below it set); the bit is cleared when that mean of v1 - v2 is negative.
+    The bits are set by altering the DC sources of the code (vs5..vs0) between operating points,
+    without a reset: each op starts from scratch all the same (ngspice's dynamic gmin stepping,
+    about 900 iterations here), and a reset would parse the whole deck again (about 2 s of the
+    6 s an op costs).
     """
+    def bit(k, on):
+        return f"alter @vs{k}[dc] = {'vdddc' if on else 0}"
     lines = []
     for k in range(5, -1, -1):
-        lines += [f"alterparam b{k}=1", "reset", "op", "let d = v(xana.xa.v1) - v(xana.xa.v2)", 'set dc = "$&d"']
-        lines += [f"alterparam b{k}=0"] + [f"alterparam b{j}=1" for j in range(k)]
-        lines += ["reset", "op", "let d = v(xana.xa.v1) - v(xana.xa.v2)", 'set dm = "$&d"']
-        lines += [f"alterparam b{j}=0" for j in range(k)] + [f"alterparam b{k}=1"]
+        lines += [bit(k, 1), "op", "let d = v(xana.xa.v1) - v(xana.xa.v2)", 'set dc = "$&d"']
+        lines += [bit(k, 0)] + [bit(j, 1) for j in range(k)]
+        lines += ["op", "let d = v(xana.xa.v1) - v(xana.xa.v2)", 'set dm = "$&d"']
+        lines += [bit(j, 0) for j in range(k)] + [bit(k, 1)]
         lines += ["let dh = (($dc) + ($dm))/2", "let dhu = dh*1e6", f"echo \"step_b{k}_d_uv = $&dhu\"",
-                  "if dh lt 0", f"  alterparam b{k}=0", f"  echo \"b{k} = 0\"", "else", f"  echo \"b{k} = 1\"", "end"]
+                  "if dh lt 0", f"  {bit(k, 0)}", f"  echo \"b{k} = 0\"", "else", f"  echo \"b{k} = 1\"", "end"]
     # the last decision may have cleared bit 0: simulate the final code once more
-    lines += ["reset", "op"]
+    lines += ["op"]
     return "\n".join(lines)
 
 

@@ -54,13 +54,13 @@ unless marked extracted (bg_core and bg_ota drawn, capacitance extracted, the re
      - medium
      - Shifters rest low without VDDD.
      - `make dr-runs`: powerup_vdda_first and powerup_vddd_first at slow_cold and fast_hot.
-     - Met (`make dr-runs` on commit 839116b): VDDA first and VDDD first at slow_cold and fast_hot each calibrated to code 32 with a residual of 12.7 to 17.9 uV and V_REF 1.0229 to 1.0237 V; while VDDD was below 0.5 V, cal (VDDA levels) stayed at 0.23 V at most (VDDA first, slow_cold), under the switches' threshold.
+     - Met (`make dr-runs` on commit 42cdd5f): VDDA first and VDDD first at slow_cold and fast_hot each calibrated to code 32 with a residual of 12.0 to 17.6 uV and V_REF 1.0229 to 1.0237 V; while VDDD was below 0.5 V, cal (VDDA levels) stayed at 0.23 V at most (VDDA first, slow_cold), under the switches' threshold.
    * - DR-7
      - Calibration started on a bare timer with VDDA still ramping.
      - high
-     - ok gates the wait; ok now also needs VDDA - V_REF in range (DR-19).
+     - ok gates the wait; ok now also needs VDDA - V_REF in range and the loop in regulation (DR-19).
      - `powerup_slow_vdda` at tt in CI (calibrates_slow_vdda, residual_slow_vdda).
-     - Met: at tt in CI (residual 13.8 uV, V_REF 1.0215 V); at the five corners (`make dr-runs` on commit 839116b) code 32, residual 12.0 to 17.9 uV, ready 174.5 to 223.5 us after release. Not met on a 1 ms ramp: see DR-19.
+     - Met: at tt in CI (the whole run); at four corners (`make dr-runs` on commit 42cdd5f) code 32, residual 12.0 to 17.5 uV, ready 191.5 to 246.5 us after release, and on 1 ms ramps (DR-19). At slow_cold_high the record's transient stopped at 209 us on 'timestep too small' in an HBT of the core (it calibrated to code 32, 12.0 uV, on commit 839116b); listed in `signoff/pending` (slow_vdda_sch_stop).
    * - DR-8
      - CI time was not budgeted.
      - medium
@@ -107,8 +107,8 @@ unless marked extracted (bg_core and bg_ota drawn, capacitance extracted, the re
      - ok glitched while VDDD ramped with VDDA absent; the logic calibrated at VDDA = 0.044 V.
      - high
      - ok made in the VDDA domain and shifted down by two inverters; the logic restarts when ok falls before done.
-     - `powerup_early_release` at slow_cold in CI; 1 ms ramp at tt (`make dr-runs`).
-     - Met: at slow_cold in CI (residual 12.8 uV, V_REF 1.0237 V) and at tt (`make dr-runs` on commit 839116b: code 32, residual 14.0 uV). Not met on a 1 ms ramp at tt (rst_n at 12 us): the search ran at VDDA 1.08 to 1.12 V and ended at code 51, residual 6.8 mV, V_REF 1.0758 V (DR-19; the first cut calibrated at 0.85 V).
+     - `powerup_early_release` at slow_cold in CI; early release at tt and 1 ms ramps at tt, slow_cold and fast_hot_low (`make dr-runs`).
+     - Met: at slow_cold in CI (the whole run); at tt (`make dr-runs` on commit 42cdd5f: code 32, residual 13.4 uV); on 1 ms ramps with rst_n at 12 us, code 32 at tt, slow_cold and fast_hot_low (DR-19; the first cut calibrated at 0.85 V).
    * - DR-15
      - V_REF's spread over mismatch reached the window's floor (0.994 V).
      - high
@@ -136,9 +136,9 @@ unless marked extracted (bg_core and bg_ota drawn, capacitance extracted, the re
    * - DR-19
      - Calibration at partial VDDA (code 48 against 32).
      - high
-     - ok also needs VDDA - V_REF above ~0.45 V (supply check in bg_startup).
-     - `powerup_slow_vdda` at tt in CI (residual_slow_vdda row); 1 ms ramp (`make dr-runs`).
-     - Met on 200 us ramps: at tt in CI (residual 13.8 uV) and at the five corners (`make dr-runs`, code 32, 12.0 to 17.9 uV). Missed on a 1 ms ramp at tt: code 51, residual 6.8 mV, V_REF 1.0758 V (`make dr-runs` on commit 839116b): the check's threshold and its reference current both fall with VDDA, so ok rises while the loop is out of regulation. Open (high), listed in `signoff/pending` (supply_check) with the fix planned: ok from the loop in regulation; the datasheet asks for rst_n after VDDA on slow ramps meanwhile.
+     - ok also needs VDDA - V_REF above ~0.45 V and the loop in regulation: bg_startup compares the OTA's output with its diode node d1 (a new port of bg_ota), and ok's VDDD-side input needs about two thresholds (Design failures).
+     - `powerup_slow_vdda` at tt in CI (residual_slow_vdda row); 200 us ramps at the five corners and 1 ms ramps at tt, slow_cold and fast_hot_low (`make dr-runs`).
+     - Met: 200 us ramps at tt in CI (the whole run) and at four corners (`make dr-runs` on commit 42cdd5f; code 32, 12.0 to 17.5 uV; slow_cold_high stopped, see DR-7). 1 ms ramps with rst_n at 12 us (`signoff sim` of powerup_1ms_vdda on commit 42cdd5f's circuit): code 32 at tt, slow_cold and fast_hot_low, residual 11.8 to 13.7 uV, V_REF 1.0067 to 1.0237 V, the search starting at VDDA 1.52, 1.67 and 1.33 V (code 51 and 6.8 mV at tt before the fix).
    * - DR-20
      - TC over mismatch: 5 of 9 samples over 80 ppm/C.
      - high
@@ -168,7 +168,7 @@ unless marked extracted (bg_core and bg_ota drawn, capacitance extracted, the re
      - high
      - The load's gate is V_REF: fully on at zero, so the zero state always fires.
      - `startup` at the five corners; `startup_no_rshunt` at slow_cold_high (`make dr-runs`).
-     - Met: the zero state fires at every corner; with rshunt at 1e15 at slow_cold_high V_REF reached 1.0238 V on both ramps, release margin 18.4 (startup_no_rshunt, `make dr-runs` on commit 839116b).
+     - Met: the zero state fires at every corner; with rshunt at 1e15 at slow_cold_high V_REF reached 1.0238 V on both ramps, release margin 18.4 (startup_no_rshunt, `make dr-runs` on commit 42cdd5f).
    * - DR-25
      - A preset from its own capacitor leaves the last decision's level.
      - medium

@@ -26,7 +26,8 @@ VSSA ─┴──────────┴──────────┴─
                out ─ SP ─▶ vf, a follower of vr that runs while cal = 1 (preset before each decision)
  bg_comparator (StrongARM): out against vr, clocked by cmp_clk ─▶ q (VDDD)
  bg_startup: load with its gate on V_REF against a copy of the mirror's current: fires from
-             zero, lets go with a tenfold margin; ok (VDDD) = released and VDDA - V_REF in range
+             zero, lets go with a tenfold margin; ok (VDDD) = released, VDDA - V_REF in range
+             and the loop in regulation (the OTA's out at its diode node d1)
  bg_levelshift x9: trim[5:0], cal, pre, cmp_clk from VDDD to VDDA; rest low without VDDD
 VDDD ─ bg_cal (SystemVerilog SAR, run in ngspice by d_cosim and Verilator) ◀─ q, ok
        clk 1 MHz, rst_n ─▶ trim[5:0] cal pre cmp_clk, done, flag; restarts if ok falls

@@ -35,9 +35,10 @@ The trim DAC's unit current is a copy of V_REF/R_D with R_D of the same rhigh as
 The start-up block fires by default: its load is a PMOS whose gate is V_REF, fully on while the
 core is off. It lifts vn until a copy of the mirror's current pulls its node down, which
 happens with a margin of 14 to 450 (release_margin, startup bench) over the load once V_REF is
-up. ok (VDDD) rises once the start-up has let go and VDDA - V_REF is large enough for the
-amplifier and the mirror; it rests low while either supply is missing. On VDDA ramps slower
-than 200 µs it can rise before the loop regulates (see Integration; an open item).
+up. ok (VDDD) rises once the start-up has let go, VDDA - V_REF is large enough for the
+amplifier and the mirror, and the loop regulates: the amplifier's output sits within about
+50 mV of its diode node, which a short supply pulls it away from (or starves). It rests low
+while either supply is missing.
 
 ### Calibration sequence (bg_cal, 1 MHz)
 
@@ -131,11 +132,12 @@ no periodic noise analysis and its devices are silent in transient.
 
 - Supply order is free: with VDDD absent the level shifters rest low, so the loop stays closed,
   and ok stays low until VDDA is in range; with VDDA absent ok is held low in the VDDD domain.
-- Release rst_n at any time on a VDDA ramp of 200 µs or less; the logic waits for ok. On a
-  slower VDDA ramp release rst_n only once VDDA is in its range (1.71 V or more): ok can rise
-  while the loop is still out of regulation, and on a 1 ms ramp with rst_n released at 12 µs
-  the search ran at VDDA 1.08 to 1.12 V and left a 6.8 mV residual (`make dr-runs`,
-  vdda_1ms_tt; an open item). Keep the clock running until done.
+- Release rst_n at any time; the logic waits for ok, and ok rises only once the reference loop
+  regulates (the error amplifier's output at its diode node, VDDA - V_REF in range). On 1 ms
+  VDDA ramps with rst_n released at 12 µs the search started at VDDA 1.52 V (tt), 1.67 V
+  (slow_cold) and 1.33 V (fast_hot_low) and ended at code 32 with 11.8 to 13.7 µV left, as at
+  full supply (`signoff sim … powerup_1ms_vdda`, schematic leaves with bg_core and bg_ota
+  extracted). Keep the clock running until done.
 - A clock stopped during the search leaves cal = 1 and vn drifting on Cc until the clock
   returns or rst_n is pulsed (no guard is built).
 - To recalibrate (for example after a large temperature change), pulse rst_n: V_REF is not

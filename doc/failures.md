@@ -283,7 +283,7 @@ scratch benches were block decks run by hand with the kit's models and are not k
   250 s a run with eight side by side, against about 680 s in that CI run. Later, one of 10
   mismatch samples at slow_cold stopped with these options (below).
 
-## ok high while the loop is out of regulation on a 1 ms VDDA ramp (bg_startup supply check, open)
+## ok high while the loop is out of regulation on a 1 ms VDDA ramp (bg_startup supply check)
 - Symptom: `make dr-runs`, powerup_1ms_vdda at tt. On commit 494a9f7 (2 um input pair) the
   search ran with cal high from 607.5 to 627.5 us, at VDDA 1.09 to 1.13 V, and ended at code
   31 with a residual of 366 uV (code 32 and 15.7 uV at full supply). On commit 839116b (3 um
@@ -296,9 +296,24 @@ scratch benches were block decks run by hand with the kit's models and are not k
   VDDA 1.2 to 1.4 V (tt), 1.3 to 1.6 V (slow_cold; also for a spell near 0.9 V) and 1.0 to
   1.2 V (fast_hot_low) before the loop regulates (1.5, 1.7 and 1.3 V). On the 200 us ramps the
   core comes up faster than the check and every corner calibrates as at full supply.
-- Fix: not built. ok should follow the loop itself: the OTA's tail saturated and v1 = v2
-  (listed in `signoff/pending`, supply_check).
-- Run: `make dr-runs` (vdda_1ms_tt); the scratch ramp at tt, slow_cold and fast_hot_low.
+- Fix: ok now also needs the loop in regulation. A scratch ramp with more nodes printed showed
+  that out of regulation the OTA's output sits far from its diode node d1 (out - d1 of 0.3 to
+  0.4 V, or d1 near 0 with the tail starved), against about 15 mV in regulation. bg_startup
+  compares the two with a pair of 1/2 um NMOS (out, 1 unit; d1, 8 units) on ~5 nA; d1 is a new
+  port of bg_ota, labelled on Metal3 in its layout (DRC and LVS clean). A first version of the pair,
+  with a PMOS pull-up against it, let ok rise with the tail starved (tt at VDDA 1.1 V, slow_cold
+  at 1.3 V); the pull-up is now a mirror of the d1 side, so a dead amplifier reads as out of
+  regulation. The same scratch ramp also showed ok high for 27 us at VDDA 0.58 to 0.63 V at
+  fast_hot_low (and at 0.6 to 0.8 V at tt in the old design), where the VDDA-side checks have no
+  current to decide with: the VDDD-side inverter of ok now has a diode in its pull-down, so okA
+  must pass about two thresholds. With the fix, ok rises once at VDDA 1.49 V (tt), 1.62 V
+  (slow_cold) and 1.30 V (fast_hot_low), with v1 - v2 under 0.5 mV each time. The check adds
+  7 to 25 nA to the start-up block's current (33 nA at tt, 60 nA at fast_hot; limit 100 nA).
+- Run: the scratch ramp (logic held) at tt, slow_cold and fast_hot_low, before and after;
+  `signoff sim signoff/bandgap.toml powerup_1ms_vdda --corner C --samples 0` at tt, slow_cold and
+  fast_hot_low on the final circuit (commit 42cdd5f's): code 32 at each, residual 13.1, 11.8 and
+  13.7 uV, V_REF 1.0215, 1.0237 and 1.0067 V, the search from 845, 975 and 777 us (VDDA 1.52,
+  1.67 and 1.33 V on ramps to 1.8, 1.71 and 1.71 V; the scratch ramps went to 1.8 V).
 
 ## OTA gain under 60 dB at the fast corners (bg_ota, DR-3)
 - Symptom: the loop bench's ota_gain row (the plan's 60 dB): 59.09 dB at fast_hot and
