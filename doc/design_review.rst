@@ -60,7 +60,7 @@ unless marked extracted (bg_core and bg_ota drawn, capacitance extracted, the re
      - high
      - ok gates the wait; ok now also needs VDDA - V_REF in range and the loop in regulation (DR-19).
      - `powerup_slow_vdda` at tt in CI (calibrates_slow_vdda, residual_slow_vdda).
-     - Met: at tt in CI (the whole run); at four corners (`make dr-runs` on commit 42cdd5f) code 32, residual 12.0 to 17.5 uV, ready 191.5 to 246.5 us after release, and on 1 ms ramps (DR-19). At slow_cold_high the record's transient stopped at 209 us on 'timestep too small' in an HBT of the core (it calibrated to code 32, 12.0 uV, on commit 839116b); listed in `signoff/pending` (slow_vdda_sch_stop).
+     - Met: at tt in CI (the whole run); at four corners (`make dr-runs` on commit 42cdd5f) code 32, residual 12.0 to 17.5 uV, ready 191.5 to 246.5 us after release, and on 1 ms ramps (DR-19). At slow_cold_high the record's transient stopped at 209 us on 'timestep too small' in an HBT of the core; a copy of its deck at a relative tolerance of 1e-4 calibrated (code 32, 11.2 uV); listed in `signoff/pending` (slow_vdda_sch_stop).
    * - DR-8
      - CI time was not budgeted.
      - medium

@@ -347,3 +347,14 @@ scratch benches were block decks run by hand with the kit's models and are not k
 - Cause: not found; the same kind of stop as in 'A mismatch sample's transient stopped' above.
 - Fix: none yet (listed in `signoff/pending`, mm_slow_cold_stop).
 - Run: `make mismatch-corners`.
+
+## The 200 us ramp's power-up stopped at slow_cold_high (powerup_slow_vdda record, open)
+- Symptom: `make dr-runs` on commit 42cdd5f: powerup_slow_vdda at slow_cold_high stopped at
+  209 us with 'timestep too small' in an HBT of the core, during the search. On commit 839116b
+  it had calibrated (code 32, 12.0 uV).
+- Cause: the transient's relative tolerance of 1e-3 (the power-up decks' choice for CI time): a
+  copy of the same run's deck at 1e-4 ran through to code 32, 11.2 uV, ready 222.5 us after
+  release. Why 1e-3 stops here and not on the other runs was not found.
+- Fix: none yet; the record stays a miss in `signoff/pending` (slow_vdda_sch_stop). Setting 1e-4
+  in the slow-ramp deck would add to CI's time, where that deck runs at tt.
+- Run: `make dr-runs`; the copy of its run.sp with reltol=1e-4, run by ngspice alone.
