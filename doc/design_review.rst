@@ -24,13 +24,13 @@ unless marked extracted (bg_core and bg_ota drawn, capacitance extracted, the re
      - high
      - Release follows the core's own current against a load on V_REF (fourth cut, DR-13, DR-24).
      - `startup` at the five corners: release margin, time to 1 %.
-     - Met: V_REF 1.0067 to 1.0238 V on both ramps at the five corners, release margin 13.7 to 448 (whole run); the crossing ss/rhigh bcs/HBT wcs/-20 C/1.71 V: 1.0348 V on both ramps, margin 971 (`make crossings` on commit 839116b).
+     - Met: V_REF 1.0067 to 1.0238 V on both ramps at the five corners, release margin 13.7 to 451 (whole run); the crossing ss/rhigh bcs/HBT wcs/-20 C/1.71 V: 1.0348 V on both ramps, margin 971 (`make crossings` on commit 839116b).
    * - DR-2
      - Two-clock SAR steps could not resolve small residuals (1.2 to 1.5 mV left).
      - high
      - Output preset before each decision (now from a follower of vr, DR-25).
      - `decide` at the five corners at +-0.1 mV; residual_offset over 20 samples at tt.
-     - Met: 0 wrong of 4 at +-0.1 mV at the five corners (decide, three-clock steps, whole run); residual offset 1.4 to 244 uV over the 20 samples at tt (limit 1000); with 10 samples (`make mismatch-corners` on commit 839116b) 4.2 to 161 uV at fast_hot and 13 to 319 uV at slow_cold, where sample 4's transient stopped ('timestep too small', listed in `signoff/pending`, mm_slow_cold_stop).
+     - Met: 0 wrong of 4 at +-0.1 mV at the five corners (decide, three-clock steps, whole run); residual offset 1.9 to 245 uV over the 20 samples at tt (limit 1000); with 10 samples (`make mismatch-corners` on commit 839116b) 4.2 to 161 uV at fast_hot and 13 to 319 uV at slow_cold, where sample 4's transient stopped ('timestep too small', listed in `signoff/pending`, mm_slow_cold_stop).
    * - DR-3
      - The 5T's output could not reach vg; gain at the running point.
      - high
@@ -66,7 +66,7 @@ unless marked extracted (bg_core and bg_ota drawn, capacitance extracted, the re
      - medium
      - Power-up runs cut to what the rows need; long sweeps are make targets.
      - Wall time of `.ci/run` on a clean clone.
-     - Missed: 1946 s for the whole of CI on a clean clone of commit ace6e61 (1879 s the main sign-off; 2137 s on commit 839116b), against the 30-minute aim (3845 s before the power-up transient was made cheaper); listed in `signoff/pending` (ci_time).
+     - Missed: 1977 s for the whole of CI on a clean clone of commit e31d842 (1915 s the main sign-off), against the 30-minute aim (1871 to 2137 s for the circuits before the regulation check; 3845 s before the power-up transient was made cheaper); listed in `signoff/pending` (ci_time).
    * - DR-9
      - The TC budget counted the wrong terms; crossings not run.
      - medium
@@ -78,7 +78,7 @@ unless marked extracted (bg_core and bg_ota drawn, capacitance extracted, the re
      - high
      - Q1 : Q2 : Q3 = 8 : 64 : 8 units in a 9 x 9 common-centroid array with a dummy ring, drawn.
      - tc_mismatch and function_mismatch rows; bg_core LVS.
-     - bg_core drawn: LVS match; function_mismatch Met: V_REF 1.0035 to 1.0364 V over the 20 samples at tt (powerup), 1.0031 to 1.0417 V in the tc bench; tc_mismatch 2.7 to 70.5 ppm/C over the 20 samples at tt (limit 80, met).
+     - bg_core drawn: LVS match; function_mismatch Met: V_REF 1.0036 to 1.0364 V over the 20 samples at tt (powerup), 1.0031 to 1.0417 V in the tc bench; tc_mismatch 2.7 to 70.5 ppm/C over the 20 samples at tt (limit 80, met).
    * - DR-11
      - Current into vn is an untrimmed offset (~70 uV a nA).
      - low
@@ -96,13 +96,13 @@ unless marked extracted (bg_core and bg_ota drawn, capacitance extracted, the re
      - medium
      - Final V_REF from a DC operating point with the found code held; t_ready_us fails if V_REF is off by 1 mV at the end; run to 114 us.
      - `powerup` at the five corners at 1.71 V.
-     - Met: t_ready_us 57.5 to 64.5 us at 1.71 V; the run ends at 114 us, past the 112 us the row allows, and t_ready_us fails if V_REF is off by 1 mV at the end.
+     - Met: t_ready_us 59.5 to 71.5 us at 1.71 V; the run ends at 114 us, past the 112 us the row allows, and t_ready_us fails if V_REF is off by 1 mV at the end.
    * - DR-13
      - The start-up never let go at slow_cold_high (826 nA), and fired again at -20 C in the tc sweep.
      - high
      - Load on V_REF's gate, pull-down from a 1/48 copy of the mirror, hysteresis unit.
      - `startup` at the five corners (startup, startup_current, startup_margin rows) and with 20 samples at slow_cold_high (startup_mismatch, startup_margin_mismatch rows); `tc` (vn_current_tc).
-     - Met: start-up current 15.8 to 47.4 nA (limit 100), release margin 13.7 to 448 (limit 10), at most 0.0002 nA into vn over the tc sweeps; over 20 samples at slow_cold_high V_REF 1.0016 to 1.0534 V on both ramps, release margin 13.5 to 28.1.
+     - Met: start-up current 20.6 to 60.4 nA (limit 100; the regulation check of DR-19 adds 5 to 13 nA), release margin 13.7 to 451 (limit 10), at most 0.0002 nA into vn over the tc sweeps; over 20 samples at slow_cold_high V_REF 1.0016 to 1.0534 V on both ramps, release margin 13.2 to 27.9.
    * - DR-14
      - ok glitched while VDDD ramped with VDDA absent; the logic calibrated at VDDA = 0.044 V.
      - high
@@ -114,13 +114,13 @@ unless marked extracted (bg_core and bg_ota drawn, capacitance extracted, the re
      - high
      - Mirror units four times larger (6/12 um) (V_REF not raised).
      - function_mismatch and tc_mismatch_vref rows (20 samples at tt).
-     - Met at tt: V_REF 1.0035 to 1.0364 V over the 20 samples (powerup), 1.0031 to 1.0417 V in the tc bench. Missed at fast_hot (`make mismatch-corners` on commit 839116b): one tc sample at 0.99997 V, 33 uV under the floor (powerup's 10 samples there 1.0025 to 1.0337 V; slow_cold 1.0075 to 1.0411 V); listed in `signoff/pending` (mm_fast_hot_vref).
+     - Met at tt: V_REF 1.0036 to 1.0364 V over the 20 samples (powerup), 1.0031 to 1.0417 V in the tc bench. Missed at fast_hot (`make mismatch-corners` on commit 839116b): one tc sample at 0.99997 V, 33 uV under the floor (powerup's 10 samples there 1.0025 to 1.0337 V; slow_cold 1.0075 to 1.0411 V); listed in `signoff/pending` (mm_fast_hot_vref).
    * - DR-16
      - The search truncated: residual 0 to a whole LSB.
      - medium
      - One half-LSB unit sinks from the output during calibration, so the search rounds.
      - residual_nominal row (powerup at the five corners).
-     - Met: nominal residual 12.3 to 18.2 uV at the five corners (limit 300 uV: half the largest LSB, 0.40 mV at fast_hot, plus 0.1 mV).
+     - Met: nominal residual 11.6 to 17.7 uV at the five corners (limit 300 uV: half the largest LSB, 0.40 mV at fast_hot, plus 0.1 mV).
    * - DR-17
      - Kickback and preset charge on the integrating output (~-55 uV threshold).
      - medium
@@ -180,13 +180,13 @@ unless marked extracted (bg_core and bg_ota drawn, capacitance extracted, the re
      - medium
      - Cc 3.5 to 8.2 pF (P0 at two or three units failed the operating point).
      - `loop` at the five corners: vg_pole_ratio and phase_margin rows.
-     - Missed: ratio 2.88 to 3.96 (limit 4), phase margin 64.3 to 71.3 deg (limit 55); listed with three attempts.
+     - Missed: ratio 2.88 to 3.96 (limit 4), phase margin 64.0 to 71.0 deg (limit 55); listed with three attempts.
    * - DR-27
      - CI time at five corners with extracted blocks.
      - medium
-     - Power-up to 114 us with a 250 ns step limit; one extracted powerup timed first; the clock straight into the logic's bridge and the default relative tolerance in the transient (Design failures).
+     - Power-up to 114 us with a 250 ns step limit; one extracted powerup timed first; the clock straight into the logic's bridge and the default relative tolerance in the transient; the start-up bench 44 and 100 us past its ramps; the tc search without a reset between operating points (Design failures).
      - Wall time of `.ci/run`.
-     - Missed: 1946 s for the whole of CI on a clean clone of commit ace6e61 (1879 s the main sign-off; 2137 s on commit 839116b), against the 30-minute aim; listed in `signoff/pending` (ci_time)
+     - Missed: 1977 s for the whole of CI on a clean clone of commit e31d842 (1915 s the main sign-off), against the 30-minute aim; listed in `signoff/pending` (ci_time) with its attempts.
    * - DR-28
      - A trim voltage flat only within 10 % leaves up to 29 ppm/C.
      - medium

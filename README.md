@@ -35,12 +35,10 @@ VDDD ─ bg_cal (SystemVerilog SAR, run in ngspice by d_cosim and Verilator) ◀
 
 ## Results
 
-Last whole sign-off: `bash .ci/run` on a clean clone of commit ace6e61 with an empty HOME on 8
-cores, 2026-12-25. It took 1946 s in all, 1879 s of it `signoff run signoff/bandgap.toml`.
-Against CI's 30-minute aim this is an open item (DR-27, listed in `signoff/pending`). After that
-commit only documents and the wording of `signoff/pending` changed. The figures below are those
-of this run; an earlier run on commit 839116b (same circuits and benches) gave the same figures
-in 2137 s.
+Last whole sign-off: `bash .ci/run` on a clean clone of commit e31d842 with an empty HOME on 8
+cores, 2026-12-25. It took 1977 s in all, 1915 s of it `signoff run signoff/bandgap.toml`.
+Against CI's 30-minute aim this is an open item (DR-27, listed in `signoff/pending`). The
+figures below are those of this run.
 
 Verdicts:
 - `signoff/bandgap.toml`: **SIGNOFF OPEN**. Every failing item is in `signoff/pending`.
@@ -56,16 +54,16 @@ Where the figures come from:
 |---|---|---|---|---|---|
 | Powers up, calibrates and holds V_REF in the 1.2 V class window, typical corner | at least 1 V, at most 1.3 V | 1.02154 V | tt |  | met |
 | Powers up, calibrates and holds V_REF in the 1.2 V class window | at least 1 V, at most 1.3 V | 1.00671 V | fast_hot_low | 1.0067 to 1.0238 | met |
-| Temperature coefficient of V_REF, box method, -20 to 85 C, after calibration | at most 80 ppm/C | 49.21 ppm/C | fast_hot_low | 0.665 to 49.21 | met |
-| Input-referred residual offset of the error amplifier after calibration, every mismatch sample | at most 1000 uV | 244.2 uV | tt sample 9 | 1.4 to 244.2 | met |
-| Calibration done and V_REF within 1 mV of its final value, from power-on release at 1.71 V | at most 100 us | 65.5278 us | slow_cold vdd=1.71 | 57.504 to 65.528 | met |
-| PSRR from VDDA to V_REF at 10 kHz, 2 pF load | at least 30 dB | 48.55705 dB | slow_cold_high | 48.557 to 59.325 | met |
-| Phase margin of the reference loop with the 2 pF load | at least 55 deg | 64.3374 deg | fast_hot_low | 64.337 to 71.309 | met |
-| VDDA current after calibration, clock stopped, 1.8 V and 27 C | at most 8 uA | 4.64373 uA | tt |  | met |
-| The core starts from zero on fast and slow supply ramps, V_REF reaching the 1.2 V class window | at least 1 V, at most 1.3 V | 1.00671 V | fast_hot_low | 1.0067 to 1.0238 | met |
-| Current drawn by the start-up circuit once the core has settled | at most 100 nA | 47.3998 nA | fast_hot | 15.781 to 47.4 | met |
-| Trim DAC reach below zero, input-referred, magnitude | at least 8 mV | 12.2333 mV | fast_hot_low | 12.233 to 15.038 | met |
-| Trim DAC reach above zero, input-referred | at least 8 mV | 10.3035 mV | slow_cold_high | 10.303 to 11.912 | met |
+| Temperature coefficient of V_REF, box method, -20 to 85 C, after calibration | at most 80 ppm/C | 49.219 ppm/C | fast_hot_low | 0.661 to 49.219 | met |
+| Input-referred residual offset of the error amplifier after calibration, every mismatch sample | at most 1000 uV | 244.8 uV | tt sample 9 | 1.9 to 244.8 | met |
+| Calibration done and V_REF within 1 mV of its final value, from power-on release at 1.71 V | at most 100 us | 71.5036 us | slow_cold vdd=1.71 | 59.504 to 71.504 | met |
+| PSRR from VDDA to V_REF at 10 kHz, 2 pF load | at least 30 dB | 48.90275 dB | slow_cold_high | 48.903 to 58.823 | met |
+| Phase margin of the reference loop with the 2 pF load | at least 55 deg | 63.9827 deg | fast_hot_low | 63.983 to 71 | met |
+| VDDA current after calibration, clock stopped, 1.8 V and 27 C | at most 8 uA | 4.65127 uA | tt |  | met |
+| The core starts from zero on fast and slow supply ramps, V_REF reaching the 1.2 V class window | at least 1 V, at most 1.3 V | 1.00671 V | fast_hot_low | 1.0067 to 1.0239 | met |
+| Current drawn by the start-up circuit once the core has settled | at most 100 nA | 60.3998 nA | fast_hot | 20.609 to 60.4 | met |
+| Trim DAC reach below zero, input-referred, magnitude | at least 8 mV | 12.2332 mV | fast_hot_low | 12.233 to 15.037 | met |
+| Trim DAC reach above zero, input-referred | at least 8 mV | 10.3034 mV | slow_cold_high | 10.303 to 11.912 | met |
 | Largest difference of the model's V_REF against the transistors' over -20 to 85 C | at most 1000 uV | — | — |  | not measured (not built) |
 | Self-checking bench of the calibration logic around the model of the analog side: failed checks | at most 0 | — | — |  | not measured (not built) |
 | Outputs of the calibration logic that are unknown after reset, in Icarus | at most 0 | — | — |  | not measured (not built) |
@@ -73,23 +71,23 @@ Where the figures come from:
 | Worst hold slack of the routed logic at the fast corner, 5% derate | at least 0 ns | — | — |  | not measured (not built) |
 | Routing and DRC violations of the routed logic | at most 0 | — | — |  | not measured (not built) |
 | Wrong decisions of the comparator after the output is preset from either rail, +-0.1 mV input residual (DR-2, DR-21, DR-25) | at most 0 | 0 | tt | 0 to 0 | met |
-| Tail node above the OTA output at the running point, closed loop (DR-3) | at least 0.15 V | 0.541952 V | fast_hot_low | 0.54195 to 0.75934 | met |
-| Calibrates, with V_REF in the 1.2 V class window, when VDDA ramps over 200 us after the logic's release (DR-7) | at least 1 V, at most 1.3 V | 1.02154 V | tt |  | met |
-| Input-referred residual offset after calibration when VDDA ramps over 200 us after the logic's release (DR-19) | at most 1000 uV | 13.8 uV | tt |  | met |
-| Input-referred residual offset after calibration when rst_n is released at 1 us, before VDDA rises (DR-14) | at most 1000 uV | 12.8 uV | slow_cold |  | met |
-| V_REF in the 1.2 V class window after calibration when rst_n is released at 1 us, before VDDA rises (DR-14) | at least 1 V, at most 1.3 V | 1.02371 V | slow_cold |  | met |
-| Input-referred residual offset after calibration without mismatch: at most half the largest LSB (0.2 mV, fast_hot) plus 0.1 mV (DR-16) | at most 300 uV | 18.2 uV | fast_hot | 12.3 to 18.2 | met |
-| V_REF after power-up and calibration in the 1.2 V class window, every mismatch sample (DR-15) | at least 1 V, at most 1.3 V | 1.00355 V | tt sample 7 | 1.0035 to 1.0364 | met |
-| Temperature coefficient of V_REF, box method, -20 to 85 C, after calibration, every mismatch sample (DR-20) | at most 80 ppm/C | 70.483 ppm/C | tt sample 6 | 2.679 to 70.483 | met |
+| Tail node above the OTA output at the running point, closed loop (DR-3) | at least 0.15 V | 0.541951 V | fast_hot_low | 0.54195 to 0.75934 | met |
+| Calibrates, with V_REF in the 1.2 V class window, when VDDA ramps over 200 us after the logic's release (DR-7) | at least 1 V, at most 1.3 V | 1.02155 V | tt |  | met |
+| Input-referred residual offset after calibration when VDDA ramps over 200 us after the logic's release (DR-19) | at most 1000 uV | 13.3 uV | tt |  | met |
+| Input-referred residual offset after calibration when rst_n is released at 1 us, before VDDA rises (DR-14) | at most 1000 uV | 12 uV | slow_cold |  | met |
+| V_REF in the 1.2 V class window after calibration when rst_n is released at 1 us, before VDDA rises (DR-14) | at least 1 V, at most 1.3 V | 1.02372 V | slow_cold |  | met |
+| Input-referred residual offset after calibration without mismatch: at most half the largest LSB (0.2 mV, fast_hot) plus 0.1 mV (DR-16) | at most 300 uV | 17.7 uV | fast_hot | 11.6 to 17.7 | met |
+| V_REF after power-up and calibration in the 1.2 V class window, every mismatch sample (DR-15) | at least 1 V, at most 1.3 V | 1.00356 V | tt sample 7 | 1.0036 to 1.0364 | met |
+| Temperature coefficient of V_REF, box method, -20 to 85 C, after calibration, every mismatch sample (DR-20) | at most 80 ppm/C | 70.491 ppm/C | tt sample 6 | 2.673 to 70.491 | met |
 | V_REF at the calibration temperature in the tc bench, every mismatch sample (DR-15, DR-20) | at least 1 V, at most 1.3 V | 1.00309 V | tt sample 6 | 1.0031 to 1.0417 | met |
 | Largest current that the start-up drives into vn over -20 to 85 C from the running state (DR-13) | at most 1 nA | 0.0002283 nA | fast_hot | 4.319e-05 to 0.0002283 | met |
-| Start-up release margin: the pull-down's reach over the always-on load's current at the running point, both ramps (DR-24) | at least 10 | 13.7386 | fast_hot | 13.739 to 447.78 | met |
-| The core starts from zero on both ramps with V_REF in the 1.2 V class window, every mismatch sample, at the slow, cold, high-supply crossing (DR-13) | at least 1 V, at most 1.3 V | 1.00158 V | slow_cold_high sample 1 | 1.0016 to 1.0534 | met |
-| Start-up release margin, every mismatch sample, at the slow, cold, high-supply crossing (DR-13, DR-24) | at least 10 | 13.4692 | slow_cold_high sample 1 | 13.469 to 28.122 | met |
-| Change of V_REF's step per trim code between -20 and 85 C (DR-4, DR-28) | at most 100 uV | 66.8218 uV | fast_hot | 5.1776 to 66.822 | met |
-| Change of the trim DAC's input-referred span between -20 and 85 C, share of its span at 27 C (DR-4, DR-28) | at most 3 % | 2.2044 % | fast_hot | 0.27162 to 2.2044 | met |
-| Pole of the mirror gate vg over the loop's unity-gain frequency (DR-26) | at least 4 | 2.87943 | fast_hot_low | 2.8794 to 3.9594 | missed (listed) |
-| Open-loop gain of the error amplifier at the running point, closed loop (DR-3) | at least 60 dB | 60.15604 dB | fast_hot | 60.156 to 63.175 | met |
+| Start-up release margin: the pull-down's reach over the always-on load's current at the running point, both ramps (DR-24) | at least 10 | 13.737 | fast_hot | 13.737 to 451.27 | met |
+| The core starts from zero on both ramps with V_REF in the 1.2 V class window, every mismatch sample, at the slow, cold, high-supply crossing (DR-13) | at least 1 V, at most 1.3 V | 1.00156 V | slow_cold_high sample 1 | 1.0016 to 1.0534 | met |
+| Start-up release margin, every mismatch sample, at the slow, cold, high-supply crossing (DR-13, DR-24) | at least 10 | 13.1874 | slow_cold_high sample 1 | 13.187 to 27.85 | met |
+| Change of V_REF's step per trim code between -20 and 85 C (DR-4, DR-28) | at most 100 uV | 66.8429 uV | fast_hot | 5.2029 to 66.843 | met |
+| Change of the trim DAC's input-referred span between -20 and 85 C, share of its span at 27 C (DR-4, DR-28) | at most 3 % | 2.20503 % | fast_hot | 0.27247 to 2.205 | met |
+| Pole of the mirror gate vg over the loop's unity-gain frequency (DR-26) | at least 4 | 2.88024 | fast_hot_low | 2.8802 to 3.9601 | missed (listed) |
+| Open-loop gain of the error amplifier at the running point, closed loop (DR-3) | at least 60 dB | 60.15544 dB | fast_hot | 60.155 to 63.173 | met |
 
 Drawn blocks (`signoff run signoff/bg_core.toml` and `signoff/bg_ota.toml` in the same CI run, three corners, extracted):
 

@@ -71,15 +71,15 @@ done     ______________________________________|‾‾‾‾‾
 ## Figures at the five corners
 
 From the whole `signoff run signoff/bandgap.toml` inside `bash .ci/run` on a clean clone of
-commit 839116b (2026-12-25; the run on commit ace6e61 gave the same figures), **extracted** (bg_core and bg_ota from their layouts, the other
+commit e31d842 (2026-12-25), **extracted** (bg_core and bg_ota from their layouts, the other
 leaves as schematics). The ready time comes from the runs at 1.71 V; the others from the
-corner's own supply. Over 20 fixed-seed mismatch samples at tt (same run): residual offset 1.4
-to 244 µV (limit 1000), V_REF 1.0035 to 1.0364 V, TC 2.7 to 70.5 ppm/C (limit 80; nine
+corner's own supply. Over 20 fixed-seed mismatch samples at tt (same run): residual offset 1.9
+to 245 µV (limit 1000), V_REF 1.0036 to 1.0364 V, TC 2.7 to 70.5 ppm/C (limit 80; nine
 samples above the plan's aim of 40). Over 20 samples at slow_cold_high the core started on
-both ramps with V_REF 1.0016 to 1.0534 V and a release margin of 13.5 or more.
+both ramps with V_REF 1.0016 to 1.0534 V and a release margin of 13.2 or more.
 
 Line regulation (same run, final V_REF at the found code, code 32 in each): 0.15 mV from 1.89
-to 1.71 V at fast_hot (0.8 mV/V), 0.06 mV at slow_cold (1.89 to 1.71 V, from slow_cold_high
+to 1.71 V at fast_hot (0.8 mV/V), 0.07 mV at slow_cold (1.89 to 1.71 V, from slow_cold_high
 and its 1.71 V point), 0.05 mV at tt (1.8 to 1.71 V); PSRR at 100 Hz 61.5 to 71.0 dB.
 
 Outside CI (`make mismatch-corners` on commit 839116b, extracted): powerup with 10 samples at
@@ -93,21 +93,21 @@ window's floor (an open item).
 |---|---|---|---|---|---|---|---|
 | V_REF after calibration (V) | 1.0215 | 1.0237 | 1.0229 | 1.0238 | 1.0067 | 1.00-1.30 | powerup |
 | Trim code found | 32 | 32 | 32 | 32 | 32 |  | powerup |
-| Residual offset, nominal (µV) | 14.1 | 12.9 | 18.2 | 12.3 | 14.8 | ≤ 300 (project), ≤ 1000 | powerup |
-| VDDA current after calibration (µA) | 4.64 | 2.83 | 8.42 | 2.84 | 5.08 | ≤ 8 at tt only | powerup |
-| vr's walk over the calibration (mV) | 4.3 | 2.9 | 6.7 | 3.3 | 5.3 |  | powerup |
-| vn's step as the loop closes (mV) | 0.73 | 0.38 | 1.09 | 0.58 | 0.90 |  | powerup |
+| Residual offset, nominal (µV) | 13.6 | 12.3 | 17.7 | 11.6 | 14.3 | ≤ 300 (project), ≤ 1000 | powerup |
+| VDDA current after calibration (µA) | 4.65 | 2.84 | 8.44 | 2.84 | 5.09 | ≤ 8 at tt only | powerup |
+| vr's walk over the calibration (mV) | 4.3 | 3.0 | 6.7 | 3.3 | 5.3 |  | powerup |
+| vn's step as the loop closes (mV) | 0.73 | 0.39 | 1.10 | 0.59 | 0.90 |  | powerup |
 | TC, box -20..85 C, after a DC trim search (ppm/C) | 7.5 | 1.0 | 2.6 | 0.7 | 49.2 | ≤ 80 (30 stretch at tt) | tc |
-| PSRR at 10 kHz (dB) | 52.4 | 59.3 | 54.0 | 48.6 | 51.3 | ≥ 30 | psrr |
-| Phase margin, 2 pF load (deg) | 68.0 | 71.3 | 65.6 | 70.5 | 64.3 | ≥ 55 | loop |
+| PSRR at 10 kHz (dB) | 52.9 | 58.8 | 54.4 | 48.9 | 51.7 | ≥ 30 | psrr |
+| Phase margin, 2 pF load (deg) | 67.7 | 71.0 | 65.3 | 70.2 | 64.0 | ≥ 55 | loop |
 | Loop crossover (kHz) | 66 | 48 | 90 | 48 | 73 |  | loop |
-| vg's pole over the crossover | 3.40 | 3.96 | 3.03 | 3.93 | 2.88 | ≥ 4 (project, open) | loop |
+| vg's pole over the crossover | 3.41 | 3.96 | 3.03 | 3.93 | 2.88 | ≥ 4 (project, open) | loop |
 | OTA gain at the running point (dB) | 61.9 | 63.1 | 60.2 | 63.2 | 60.4 | ≥ 60 (project) | loop |
 | Trim reach above zero (mV) | 10.9 | 10.4 | 11.9 | 10.3 | 10.5 | ≥ 8 | trim |
 | Trim reach below zero (mV) | 13.9 | 15.0 | 13.9 | 14.8 | 12.2 | ≥ 8 | trim |
 | Trim LSB, input-referred (mV) | 0.377 | 0.369 | 0.401 | 0.366 | 0.353 |  | trim |
-| V_REF step drift -20..85 C (µV/LSB) | 40.9 | 26.3 | 66.8 | 28.1 | 5.2 | ≤ 100 (project) | trim |
-| Start-up current, settled (nA) | 25.7 | 15.8 | 47.4 | 17.4 | 27.1 | < 100 | startup |
+| V_REF step drift -20..85 C (µV/LSB) | 40.9 | 26.4 | 66.8 | 28.2 | 5.2 | ≤ 100 (project) | trim |
+| Start-up current, settled (nA) | 33.2 | 20.6 | 60.4 | 22.3 | 35.1 | < 100 | startup |
 | Start-up release margin | 29 | 448 | 14 | 18 | 25 | ≥ 10 (project) | startup |
 | Output noise at 1 kHz, .noise estimate (µV/√Hz) | 0.91 | 0.94 | 0.89 | 0.93 | 1.02 | ≤ 1.5 (stretch) | noise |
 

@@ -358,3 +358,22 @@ scratch benches were block decks run by hand with the kit's models and are not k
 - Fix: none yet; the record stays a miss in `signoff/pending` (slow_vdda_sch_stop). Setting 1e-4
   in the slow-ramp deck would add to CI's time, where that deck runs at tt.
 - Run: `make dr-runs`; the copy of its run.sp with reltol=1e-4, run by ngspice alone.
+
+## CI over 30 minutes after the regulation check (CI time, DR-27, open)
+- Symptom: `.ci/run` on a clean clone of commit e31d842 took 1977 s (1871 to 2137 s before).
+- Cause: the main sign-off is CPU-bound (14,571 CPU-s on 8 cores over 1,844 s). The regulation
+  check (about 20 devices more in bg_startup) made every run dearer: the decide bench 121 to
+  138 s at tt side by side with the old circuit. A profile of the tt power-up: 9,893 time
+  points, 60 % of them in the 21 us of calibration, about 500 around each comparator decision
+  and about 160 after each rising clock edge; 20 ns clock edges in place of 1 ns saved only
+  4 %. Each operating point (13 in a tc run) takes about 900 iterations: the first Newton
+  iteration meets NaN in the kit's models and ngspice falls back to gmin stepping, with or
+  without a reset and with starting guesses on the latches and logic nodes. Dropping the
+  core's 41 dummy HBTs from a scratch copy saved 5 % of the load time.
+- Fix: two attempts here, after the power-up options of the earlier one: the start-up bench
+  ends 44 and 100 us after its ramps (55.7 s against 59.2 s at tt for the old bench on the old
+  circuit), and the tc search alters its code sources without a reset (80 against 104 CPU-s at
+  tt, same codes and figures over its 20 samples). A longer start-up slow-ramp step limit
+  (1 us) stopped on 'timestep too small'. Listed in `signoff/pending` (ci_time).
+- Run: `.ci/run` on clean clones; `signoff sim` of decide, startup and tc at tt on the old and
+  new trees side by side; the profiled power-up and operating-point decks (scratch).
