@@ -78,8 +78,8 @@ XMan2 oka vsn vssa vssa sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.6
 XMan3 oka urg vssa vssa sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * down to VDDD: two inverters with hv gates; okA at 0 (VDDA absent) holds okb at VDDD and ok
 * low, whatever VDDD does. The first one's pull-down runs through the diode Mbd, so okb falls
-* only once okA passes about two thresholds (~0.8 V at fast_hot, more when cold): below ~0.8 V
-* of VDDA the checks above have no current to decide with and okA is undefined
+* only once okA passes about two thresholds (a blip of okA to 0.82 V did not pass at fast_hot_low
+* in a scratch ramp): below ~0.8 V of VDDA the checks above have no current to decide with
 XMbp okb oka vddd vddd sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMbn okb oka bs vssa sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMbd bs bs vssa vssa sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
