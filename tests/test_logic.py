@@ -1,0 +1,77 @@
+"""Tests of the logic bench's reading of its simulators (benches/logic.py) and of its reset test."""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+import logic  # noqa: E402
+
+RESET_LINES = {
+    "flag": "      flag  <= 1'b0;\n",
+    "trim": "      trim  <= 6'b100000;\n",
+}
+
+
+def rtl_without(tmp_path, line):
+    """A scratch copy of bg_cal with the first occurrence of line (a reset assignment) removed."""
+    text = logic.RTL.read_text()
+    assert line in text
+    copy = tmp_path / "bg_cal.sv"
+    copy.write_text(text.replace(line, "", 1))
+    return copy
+
+
+def test_figure_known_answer():
+    assert logic.figure("checks = 8635\nfailures = 3\n", "failures") == 3
+    assert logic.figure("FAIL at 2.0 us: x\nunknown_outputs = 0\n", "unknown_outputs") == 0
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "checks = 10\n",
+    "nfailures = 2\n",
+    "failures = \n",
+    "failures = x\n",
+    "failures = -1\n",
+    "failures = 2.5\n",
+    "failures = 1\nfailures = 0\n",
+])
+def test_figure_missing_or_garbled_fails(text):
+    with pytest.raises(logic.BenchError):
+        logic.figure(text, "failures")
+
+
+def test_missing_simulator_fails(monkeypatch):
+    monkeypatch.setenv("PATH", "")
+    with pytest.raises(logic.BenchError, match="missing simulator"):
+        logic.check_tools()
+
+
+def test_compile_error_fails(tmp_path):
+    broken = tmp_path / "bg_cal.sv"
+    broken.write_text(logic.RTL.read_text().replace("endmodule", ""))
+    with pytest.raises(logic.BenchError, match="iverilog"):
+        logic.reset_test(broken, tmp_path)
+
+
+def test_reset_test_passes_on_the_design(tmp_path):
+    assert logic.reset_test(logic.RTL, tmp_path) == 0
+
+
+@pytest.mark.parametrize("output", sorted(RESET_LINES))
+def test_reset_test_counts_an_output_left_unknown(tmp_path, output):
+    assert logic.reset_test(rtl_without(tmp_path, RESET_LINES[output]), tmp_path) == 1
+
+
+def test_bench_passes_on_the_design_in_icarus(tmp_path):
+    assert logic.icarus_bench(logic.RTL, tmp_path) == 0
+
+
+def test_bench_counts_a_sar_that_keeps_the_lsb(tmp_path):
+    keeps = tmp_path / "bg_cal.sv"
+    keeps.write_text(logic.RTL.read_text().replace("trim <= cmp ? (trim & ~m) : trim;", "trim <= trim;", 1))
+    assert keeps.read_text() != logic.RTL.read_text()
+    assert logic.icarus_bench(keeps, tmp_path) > 0
