@@ -89,8 +89,8 @@ unless marked extracted (bg_core and bg_ota drawn, capacitance extracted, the re
      - A rst_n glitch recalibrates with the loop closed; a stopped clock leaves cal = 1.
      - low
      - rst_n through two flops; the search restarts when ok falls; a clock-stop guard is not built.
-     - The logic bench (not built yet).
-     - Restart on ok falling added to bg_cal (seen in an Icarus scratch bench, code 45 found after a drop mid-search); the glitch, re-calibration and stopped-clock cases wait for the logic bench (pending), and no clock-stop guard is built (pending clock_stop_guard).
+     - The `logic` bench (logic_bench row, Verilator and Icarus): rst_n glitches of 0.2 to 5 clocks mid-search, re-calibration after done, the clock stopped for 40 clocks high and low, ok dropped in each phase; the planted fault sar_lsb_kept.
+     - Met in the bench: 0 failed checks of 8,635 in each simulator (`logic at tt`); the glitches reset at once and calibrate to the right code, a stopped clock holds cal = 1 and the search completes when the clock returns, a drop of ok restarts from 100000. No clock-stop guard is built (pending clock_stop_guard).
    * - Case 1
      - The ready_time row could not fail on slow settling.
      - medium
