@@ -3,12 +3,13 @@
 #                 calibration at the typical corner, printing V_REF, the trim code and the ready time
 #   make test     the project's tests (what CI runs after the sign-off)
 #   make signoff  the whole sign-off run of signoff/bandgap.toml
+#   make flow     bg_cal through the kit's OpenROAD flow alone, timed at the slow and fast corners
 SHELL := bash
 PYTHON ?= python3
 COSIM := build/cosim/bg_cal_cosim.so
 RTL := rtl/bg_cal.sv rtl/bg_cal_cosim.sv
 
-.PHONY: all cosim powerup test signoff netlists clean dr-runs crossings mismatch-corners plots layout layout-rules
+.PHONY: all cosim powerup test signoff flow netlists clean dr-runs crossings mismatch-corners plots layout layout-rules
 
 all: powerup
 
@@ -29,6 +30,9 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 include $(wildcard layout/*.mk)
 include tools/layout_rules.mk
 layout: $(LAYOUT_CELLS:%=build/layout/%.gds)
+
+flow:
+	$(PYTHON) flow/flow.py
 
 # The generated netlists equal what their scripts type out.
 netlists:
