@@ -175,6 +175,9 @@ def main():
         print(f"{name}_n = {junction.n:.5f}")
         print(f"{name}_eg_v = {junction.eg:.5f}")
         print(f"{name}_xti = {junction.xti:.4f}")
+        print(f"{name}_ise0_a = {np.exp(junction.log_ise0):.4e}")
+        print(f"{name}_n_e = {junction.n_e:.5f}")
+        print(f"{name}_eg_e_v = {junction.eg_e:.5f}")
         print(f"{name}_fit_rms_uv = {rms * 1e6:.2f}")
     for name, resistor, worst in (("r2", res2, worst2), ("r3", res3, worst3)):
         print(f"{name}_kohm = {resistor.r0 / 1e3:.4f}")
