@@ -5,8 +5,11 @@ class V_REF (about 1.02 V) held within 80 ppm/C at every corner, from 1.71 to 1.
 -20 to 85 C, driving a 2 pF reference-buffer input. Its error amplifier trims its own offset at
 power-up with a 6-bit successive-approximation search, and it draws about 4.6 µA once
 calibrated. Every block is transistors; the core (bg_core) and the error amplifier with its
-trim DAC (bg_ota) are drawn, DRC and LVS clean, and simulated extracted. The model, the
-logic's own bench and flow, and the datasheet's model curves are still open (`signoff/pending`).
+trim DAC (bg_ota) are drawn, DRC and LVS clean, and simulated extracted. A Python model of
+V_REF over temperature (`model/`) is fitted at each corner from block runs and held to the
+transistors by a row; the calibration logic has its own self-checking testbench, a reset test
+and a routed layout from the kit's OpenROAD flow. What is still open is listed in
+`signoff/pending`.
 
 ## Block diagram
 
@@ -102,7 +105,8 @@ violations on both layouts.
 ## Two commands
 
 On a fresh machine of this kind (Debian 13 with the kit under $PDK_ROOT, ngspice, Verilator,
-Magic, KLayout and `signoff` on PATH), from the repository's root:
+Icarus Verilog, Magic, KLayout, Yosys, OpenROAD with OpenROAD-flow-scripts under $FLOW_HOME and
+`signoff` on PATH), from the repository's root:
 
 ```
 make          # builds the logic's co-simulation library and the drawn blocks from source, then the
@@ -110,7 +114,8 @@ make          # builds the logic's co-simulation library and the drawn blocks fr
 make test     # installs pytest, numpy, scipy and klayout with pip, then the project's tests
 ```
 
-`make test` runs pytest: the benches' measurements, the project's own LU.b and wide-metal
+`make test` runs pytest: the benches' measurements, the model's equations and fits, the logic
+bench's and the flow's report parsing, the project's own LU.b and wide-metal
 spacing measurement (`tools/layout_rules.py`) on layouts made by the tests, and the generated
 netlists against their scripts. `bash .ci/run` is the whole of CI: it installs, builds, runs
 the layout rules on both drawn blocks, `signoff run` on every configuration in `signoff/`,
@@ -120,7 +125,7 @@ Longer runs stay outside CI as make targets, with their results (misses too) in
 `doc/design_review.rst`: `make -j4 dr-runs` (supply order, slow VDDA ramps at every corner, a
 1 ms ramp, an early release, the start-up without rshunt), `make mismatch-corners` (mismatch at
 slow_cold and fast_hot), `make crossings` (the short benches at a crossing of the ranges) and
-`make plots` (the datasheet's curves).
+`make plots` (the datasheet's curves). `make flow` runs the logic's flow alone.
 
 ## Sign-off
 
@@ -135,8 +140,10 @@ everything that failed is listed in `signoff/pending` with its reason.
 ## Files
 
 `ip/` circuits (one leaf a file; `bg_analog` and `bg` wire them; `ip/gen_core.py` and
-`ip/gen_ota.py` type out the two regular ones) · `rtl/` calibration logic · `layout/` Magic
+`ip/gen_ota.py` type out the two regular ones) · `rtl/` calibration logic · `model/` the
+Python model of V_REF · `flow/` the logic's OpenROAD flow script and constraints · `layout/` Magic
 Tcl scripts of the drawn blocks · `benches/` decks, the tc command bench and the crossing
-configuration · `tools/` layout-rule measurement, plots · `tests/` pytest,
+configuration, the model and logic command benches · `tools/` layout-rule measurement, plots ·
+`tests/` pytest, `tests/logic/` the logic's testbench and reset test,
 `tests/cases/`, `tests/faults/` (planted faults) · `signoff/` configurations and open items ·
 `doc/` datasheet, design review table (`design_review.rst`), design failures, plots.

@@ -377,3 +377,16 @@ scratch benches were block decks run by hand with the kit's models and are not k
   (1 us) stopped on 'timestep too small'. Listed in `signoff/pending` (ci_time).
 - Run: `.ci/run` on clean clones; `signoff sim` of decide, startup and tc at tt on the old and
   new trees side by side; the profiled power-up and operating-point decks (scratch).
+
+## The model missed the transistors by 0.6 mV at 85 C (model)
+- Symptom: `model at tt`: vref_err_uv 579 uV, worst at 85 C, with a single exponential for each
+  junction (86 uV rms in the junction fits).
+- Cause: npn13G2's V_BE between 0.4 and 2.4 uA bends away from one exponential (-260 to
+  +285 uV at 0.4 uA, with the opposite slope in temperature at 2.4 uA). With that fitted by a
+  second exponential part (an empirical fit, n about 1.08, E_g about 1.17 V; 5 uV rms), 613 uV
+  were still left, rising from 303 uV at -20 C: P3's drain sits at V_REF (1.02 V) and P2's near
+  V_BE (0.6 V), so the mirror ratio G3 is 0.99908, not 1.
+- Fix: a block run of P0, P2 and P3 with their drains held at those levels, and G3 fitted
+  against temperature and current. The largest difference fell to 104.8 uV at tt and 69 to
+  124 uV at the five corners (limit 1000).
+- Run: `model at tt`, then at the five corners.
