@@ -66,7 +66,7 @@ unless marked extracted (bg_core and bg_ota drawn, capacitance extracted, the re
      - medium
      - Power-up runs cut to what the rows need; long sweeps are make targets.
      - Wall time of `.ci/run` on a clean clone.
-     - Missed: 1977 s for the whole of CI on a clean clone of commit e31d842 (1915 s the main sign-off), against the 30-minute aim (1871 to 2137 s for the circuits before the regulation check; 3845 s before the power-up transient was made cheaper); listed in `signoff/pending` (ci_time).
+     - Missed: 2275 s for the whole of CI on a clean clone of commit 889616a (2207 s the main sign-off, with the model, logic and flow benches and three faults; 1977 s on commit e31d842 before them), against the 30-minute aim (1871 to 2137 s for the circuits before the regulation check; 3845 s before the power-up transient was made cheaper); listed in `signoff/pending` (ci_time).
    * - DR-9
      - The TC budget counted the wrong terms; crossings not run.
      - medium
@@ -186,7 +186,7 @@ unless marked extracted (bg_core and bg_ota drawn, capacitance extracted, the re
      - medium
      - Power-up to 114 us with a 250 ns step limit; one extracted powerup timed first; the clock straight into the logic's bridge and the default relative tolerance in the transient; the start-up bench 44 and 100 us past its ramps; the tc search without a reset between operating points (Design failures).
      - Wall time of `.ci/run`.
-     - Missed: 1977 s for the whole of CI on a clean clone of commit e31d842 (1915 s the main sign-off), against the 30-minute aim; listed in `signoff/pending` (ci_time) with its attempts.
+     - Missed: 2275 s for the whole of CI on a clean clone of commit 889616a (2207 s the main sign-off, with the model, logic and flow benches and three faults; 1977 s on commit e31d842 before them), against the 30-minute aim; listed in `signoff/pending` (ci_time) with its attempts.
    * - DR-28
      - A trim voltage flat only within 10 % leaves up to 29 ppm/C.
      - medium

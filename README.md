@@ -38,10 +38,10 @@ VDDD ─ bg_cal (SystemVerilog SAR, run in ngspice by d_cosim and Verilator) ◀
 
 ## Results
 
-Last whole sign-off: `bash .ci/run` on a clean clone of commit e31d842 with an empty HOME on 8
-cores, 2026-12-25. It took 1977 s in all, 1915 s of it `signoff run signoff/bandgap.toml`.
+Last whole sign-off: `bash .ci/run` on a clean clone of commit 889616a with an empty HOME on 8
+cores, 2026-12-25. It took 2275 s in all, 2207 s of it `signoff run signoff/bandgap.toml`.
 Against CI's 30-minute aim this is an open item (DR-27, listed in `signoff/pending`). The
-figures below are those of this run.
+figures below are those of this run; the three planted faults were each caught.
 
 Verdicts:
 - `signoff/bandgap.toml`: **SIGNOFF OPEN**. Every failing item is in `signoff/pending`.
@@ -51,7 +51,7 @@ Verdicts:
 Where the figures come from:
 - bg_core and bg_ota are simulated from their drawn layouts (**extracted**, capacitance only). bg_trimref, bg_calswitch, bg_comparator, bg_startup and bg_levelshift are **schematic**, with junction areas and estimated wire loads.
 - The residual_offset, function_mismatch and tc_mismatch rows run 20 fixed-seed mismatch samples at tt; the start-up mismatch rows run 20 at slow_cold_high.
-- No figure comes from a model. The model, the logic's bench and its flow are not built, and those rows are "not measured".
+- The model_agreement row compares the Python model (fitted at each corner from block runs) with the extracted-core transistors; the logic rows come from Verilator and Icarus, the flow rows from the routed bg_cal (OpenROAD, slow and fast Liberty corners, 5 % derate).
 
 | Row | Limit | Worst | Where | Range | Status |
 |---|---|---|---|---|---|
@@ -67,12 +67,12 @@ Where the figures come from:
 | Current drawn by the start-up circuit once the core has settled | at most 100 nA | 60.3998 nA | fast_hot | 20.609 to 60.4 | met |
 | Trim DAC reach below zero, input-referred, magnitude | at least 8 mV | 12.2332 mV | fast_hot_low | 12.233 to 15.037 | met |
 | Trim DAC reach above zero, input-referred | at least 8 mV | 10.3034 mV | slow_cold_high | 10.303 to 11.912 | met |
-| Largest difference of the model's V_REF against the transistors' over -20 to 85 C | at most 1000 uV | — | — |  | not measured (not built) |
-| Self-checking bench of the calibration logic around the model of the analog side: failed checks | at most 0 | — | — |  | not measured (not built) |
-| Outputs of the calibration logic that are unknown after reset, in Icarus | at most 0 | — | — |  | not measured (not built) |
-| Worst setup slack of the routed logic at the slow corner, 5% derate | at least 0 ns | — | — |  | not measured (not built) |
-| Worst hold slack of the routed logic at the fast corner, 5% derate | at least 0 ns | — | — |  | not measured (not built) |
-| Routing and DRC violations of the routed logic | at most 0 | — | — |  | not measured (not built) |
+| Largest difference of the model's V_REF against the transistors' over -20 to 85 C | at most 1000 uV | 124 uV | slow_cold | 69 to 124 | met |
+| Self-checking bench of the calibration logic around the model of the analog side: failed checks | at most 0 | 0 | tt |  | met |
+| Outputs of the calibration logic that are unknown after reset, in Icarus | at most 0 | 0 | tt |  | met |
+| Worst setup slack of the routed logic at the slow corner, 5% derate | at least 0 ns | 198.756 ns | tt |  | met |
+| Worst hold slack of the routed logic at the fast corner, 5% derate | at least 0 ns | 0.113 ns | tt |  | met |
+| Routing and DRC violations of the routed logic | at most 0 | 0 | tt |  | met |
 | Wrong decisions of the comparator after the output is preset from either rail, +-0.1 mV input residual (DR-2, DR-21, DR-25) | at most 0 | 0 | tt | 0 to 0 | met |
 | Tail node above the OTA output at the running point, closed loop (DR-3) | at least 0.15 V | 0.541951 V | fast_hot_low | 0.54195 to 0.75934 | met |
 | Calibrates, with V_REF in the 1.2 V class window, when VDDA ramps over 200 us after the logic's release (DR-7) | at least 1 V, at most 1.3 V | 1.02155 V | tt |  | met |

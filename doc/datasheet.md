@@ -8,7 +8,10 @@ that bg_core and bg_ota are simulated from their drawn layouts (capacitance extr
 other leaves as schematics; **schematic** means transistor netlists with junction areas and
 estimated wire loads. Runs are `signoff sim signoff/bandgap.toml BENCH --corner C`, or the
 whole `signoff run signoff/bandgap.toml` where this sheet says so. The Python model of V_REF
-is not built yet, so no figure here comes from a model.
+(`model/`) is fitted at each corner from block runs of the core's HBTs, rhigh strings and
+mirror; in the whole run on commit 889616a it stayed within 69 to 124 µV of the extracted
+transistors' V_REF over -20 to 85 C at the five corners (limit 1000 µV). **model** marks its
+figures.
 
 ## Pins
 
@@ -67,6 +70,22 @@ done     ______________________________________|‾‾‾‾‾
 6. If ok falls before done, the search is abandoned and starts again from mid-code once ok is
    back. A new rst_n low restarts from mid-code: V_REF moves by up to the trim's reach (about
    ±80 mV at V_REF for ±10 mV input-referred) until done rises again, about 60 µs later.
+
+The logic's own testbench (`logic` bench, Verilator and Icarus) runs 259 calibrations with
+8,635 checks against a model of the amplifier, DAC and comparator, and found no failure; its
+reset test leaves no output unknown. Routed by the kit's OpenROAD flow (`flow` bench,
+`make flow`), bg_cal has 190 cells on about 146 × 146 µm, 198.8 ns of setup slack at the slow
+corner and 0.11 ns of hold slack at the fast corner, both with a 5 % derate, and no routing,
+antenna or DRC violation outside the whole-block density rules, which belong to the chip.
+
+## Model against transistors
+
+| Corner | tt | slow_cold | fast_hot | slow_cold_high | fast_hot_low |
+|---|---|---|---|---|---|
+| Largest model error over -20..85 C (µV), at 85 C | 104.8 | 124.0 | 69.0 | 113.9 | 80.8 |
+
+The model takes V_OS,res from the transistors at the corner's temperature; it has no noise
+part yet (`signoff/pending`, model).
 
 ## Figures at the five corners
 
