@@ -81,13 +81,18 @@ def search_lines():
     return "\n".join(lines)
 
 
-def main():
+def signoff_run(bench):
+    """The header, netlist, run folder and temperature that signoff gives a command bench."""
     env = os.environ
     try:
-        header, netlist, folder = Path(env["SIGNOFF_HEADER"]), Path(env["SIGNOFF_NETLIST"]), Path(env["SIGNOFF_DIR"])
-        temp = float(env["SIGNOFF_TEMP"])
+        return (Path(env["SIGNOFF_HEADER"]), Path(env["SIGNOFF_NETLIST"]), Path(env["SIGNOFF_DIR"]),
+                float(env["SIGNOFF_TEMP"]))
     except (KeyError, ValueError) as error:
-        sys.exit(f"tc: needs SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_TEMP ({error})")
+        sys.exit(f"{bench}: needs SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_TEMP ({error})")
+
+
+def main():
+    header, netlist, folder, temp = signoff_run("tc")
     sweep = folder / "tc_sweep.txt"
     sweep.unlink(missing_ok=True)
     sources = "\n".join(f"vs{k} s{k} 0 {{b{k}*vddd}}\nr{k} s{k} t{k} 1k" for k in range(5, -1, -1))

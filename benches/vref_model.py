@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """model: the Python model of V_REF against the transistors' V_REF over -20 to 85 C."""
 
-import os
 import subprocess
 import sys
 from pathlib import Path
@@ -14,7 +13,7 @@ import gen_core  # noqa: E402
 import measure  # noqa: E402
 import tc  # noqa: E402
 from model.fit import fit_junction, fit_mirror, fit_resistor  # noqa: E402
-from model.vref import Core, box_tc_ppm, worst_difference  # noqa: E402
+from model.vref import Core, worst_difference  # noqa: E402
 
 TEMPS = "-20 85 5"
 CURRENTS = "0.4u 2.4u 0.4u"
@@ -99,12 +98,7 @@ def reference_deck(header, netlist, sweep):
 
 
 def main():
-    env = os.environ
-    try:
-        header, netlist, folder = Path(env["SIGNOFF_HEADER"]), Path(env["SIGNOFF_NETLIST"]), Path(env["SIGNOFF_DIR"])
-        temp = float(env["SIGNOFF_TEMP"])
-    except (KeyError, ValueError) as error:
-        sys.exit(f"model: needs SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_TEMP ({error})")
+    header, netlist, folder, temp = tc.signoff_run("model")
 
     # block runs
     blocks = folder / "model_blocks.txt"
@@ -162,8 +156,8 @@ def main():
     print(f"vref_err_at_c = {t_ref[worst]:g}")
     print(f"vref_model_v = {core.vref(temp)[0]:.6f}")
     print(f"vref_spice_v = {np.interp(temp, t_ref, v_ref):.6f}")
-    print(f"tc_model_ppm = {box_tc_ppm(t_ref, v_model):.3f}")
-    print(f"tc_spice_ppm = {box_tc_ppm(t_ref, v_ref):.3f}")
+    print(f"tc_model_ppm = {measure.box_tc_ppm(t_ref, v_model):.3f}")
+    print(f"tc_spice_ppm = {measure.box_tc_ppm(t_ref, v_ref):.3f}")
     print(f"trim_code = {code}")
     print(f"vos_res_uv = {abs(vos) * 1e6:.2f}")
     print(f"vos_drift_uv = {np.ptp(vos_t) * 1e6:.2f}")

@@ -148,15 +148,3 @@ def worst_difference(predicted, simulated):
         raise ValueError("two curves of one length and finite values are needed")
     gap = np.abs(predicted - simulated)
     return float(gap.max()), int(gap.argmax())
-
-
-def box_tc_ppm(temps, volts):
-    """Box-method temperature coefficient: (Vmax - Vmin) / (Vmean (Tmax - Tmin)), in ppm/C."""
-    temps, volts = np.asarray(temps, dtype=float), np.asarray(volts, dtype=float)
-    if temps.shape != volts.shape or temps.size < 2 or not np.all(np.isfinite(temps)) \
-            or not np.all(np.isfinite(volts)):
-        raise ValueError("box_tc_ppm needs two or more finite (temperature, voltage) pairs")
-    span, mean = np.ptp(temps), volts.mean()
-    if span <= 0 or mean <= 0:
-        raise ValueError("box_tc_ppm needs a temperature span and a positive voltage")
-    return np.ptp(volts) / (mean * span) * 1e6

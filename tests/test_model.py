@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 import vref_model  # noqa: E402
 from model.fit import fit_junction, fit_mirror, fit_resistor  # noqa: E402
-from model.vref import Core, Junction, Mirror, Resistor, box_tc_ppm, ptat, thermal_voltage, trim  # noqa: E402
+from model.vref import Core, Junction, Mirror, Resistor, ptat, thermal_voltage, trim  # noqa: E402
 from model.vref import worst_difference  # noqa: E402
 
 # ideal junctions, Q2 with 8 times Q1's area
@@ -96,28 +96,6 @@ def test_trim_saturates_and_refuses_a_bad_lsb():
     assert trim(-1.0, 320e-6)[0] == 0
     with pytest.raises(ValueError):
         trim(0.0, 0.0)
-
-
-# ---- box method ------------------------------------------------------------------------
-
-def test_box_tc_known_answer_in_both_orders():
-    # a bowl with its extremes inside the range: 1.2 mV over 105 C at a mean of 1.0005 V
-    temps = np.array([-20.0, 10.0, 30.0, 60.0, 85.0])
-    volts = np.array([1.0010, 1.0002, 1.0000, 1.0004, 1.0012])
-    forward = box_tc_ppm(temps, volts)
-    assert forward == pytest.approx(0.0012 / (volts.mean() * 105) * 1e6, rel=1e-12)
-    assert forward == pytest.approx(11.42, abs=0.01)
-    assert box_tc_ppm(temps[::-1], volts[::-1]) == pytest.approx(forward, rel=1e-12)
-    assert box_tc_ppm([-20, 85], [1.01, 1.0]) == pytest.approx(box_tc_ppm([-20, 85], [1.0, 1.01]))
-
-
-def test_box_tc_refuses_bad_curves():
-    with pytest.raises(ValueError):
-        box_tc_ppm([27.0], [1.0])
-    with pytest.raises(ValueError):
-        box_tc_ppm([-20.0, 85.0], [1.0, np.nan])
-    with pytest.raises(ValueError):
-        box_tc_ppm([27.0, 27.0], [1.0, 1.1])
 
 
 def test_worst_difference_in_both_orders():
