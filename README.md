@@ -38,8 +38,9 @@ VDDD ─ bg_cal (SystemVerilog SAR, run in ngspice by d_cosim and Verilator) ◀
 
 ## Results
 
-Last whole sign-off: `bash .ci/run` on a clean clone of commit 889616a with an empty HOME on 8
-cores, 2026-12-25. It took 2275 s in all, 2207 s of it `signoff run signoff/bandgap.toml`.
+Last whole sign-off: `bash .ci/run` on a clean clone of commit 2b6ec31 with an empty HOME on 8
+cores, 2026-12-26. It took 2237 s in all, 2168 s of it `signoff run signoff/bandgap.toml`
+(2275 s on commit 889616a, with the same figures).
 Against CI's 30-minute aim this is an open item (DR-27, listed in `signoff/pending`). The
 figures below are those of this run; the three planted faults were each caught.
 
