@@ -3,9 +3,10 @@
 
 Run by signoff as a command bench with no corner. In $SIGNOFF_DIR it builds the bench
 tests/logic/bg_cal_tb.sv in Verilator and in Icarus and runs both, then the reset test
-tests/logic/bg_cal_reset_tb.sv in Icarus. Prints failures (both simulators added),
-failures_verilator, failures_icarus and unknown_outputs. Exits non-zero when a simulator is
-missing, a build or a run fails, or a figure is missing from a simulator's output.
+tests/logic/bg_cal_reset_tb.sv in Icarus, which clocks one search from reset to done.
+Prints failures (both simulators added), failures_verilator, failures_icarus and
+unknown_outputs. Exits non-zero when a simulator is missing, a build or a run fails, a
+figure is missing from a simulator's output, or the reset test's search never finished.
 """
 
 import os
@@ -82,7 +83,12 @@ def icarus_bench(rtl, work):
 def reset_test(rtl, work):
     image = work / "bg_cal_reset_tb.vvp"
     run(["iverilog", "-g2012", "-s", "bg_cal_reset_tb", "-o", image, rtl, RESET_TEST], work, "reset_build.log")
-    return figure(run(["vvp", "-n", image], work, "reset_run.log"), "unknown_outputs")
+    output = run(["vvp", "-n", image], work, "reset_run.log")
+    unknown = figure(output, "unknown_outputs")
+    # a clean count from a search that never finished has not seen every state
+    if unknown == 0 and figure(output, "search_done") != 1:
+        raise BenchError("reset test: the search did not reach done (see reset_run.log)")
+    return unknown
 
 
 def main():

@@ -13,6 +13,7 @@ RESET_LINES = {
     "flag": "      flag  <= 1'b0;\n",
     "trim": "      trim  <= 6'b100000;\n",
 }
+MASK_RESET = "      m     <= 6'b100000;\n"
 
 
 def rtl_without(tmp_path, line):
@@ -61,9 +62,24 @@ def test_reset_test_passes_on_the_design(tmp_path):
     assert logic.reset_test(logic.RTL, tmp_path) == 0
 
 
-@pytest.mark.parametrize("output", sorted(RESET_LINES))
-def test_reset_test_counts_an_output_left_unknown(tmp_path, output):
-    assert logic.reset_test(rtl_without(tmp_path, RESET_LINES[output]), tmp_path) == 1
+# an unknown trim reaches flag at done
+@pytest.mark.parametrize("output, count", [("flag", 1), ("trim", 2)])
+def test_reset_test_counts_an_output_left_unknown(tmp_path, output, count):
+    assert logic.reset_test(rtl_without(tmp_path, RESET_LINES[output]), tmp_path) == count
+
+
+def test_reset_test_sees_the_trial_bit_left_unknown(tmp_path):
+    # the mask's reset is its first assignment; without it the first trial code is 1xxxxx
+    assert logic.reset_test(rtl_without(tmp_path, MASK_RESET), tmp_path) == 1
+    assert "trim 1xxxxx" in (tmp_path / "reset_run.log").read_text()
+
+
+def test_reset_test_without_done_fails(tmp_path):
+    stuck = tmp_path / "bg_cal.sv"
+    stuck.write_text(logic.RTL.read_text().replace("done <= 1'b1;", "done <= 1'b0;", 1))
+    assert stuck.read_text() != logic.RTL.read_text()
+    with pytest.raises(logic.BenchError, match="did not reach done"):
+        logic.reset_test(stuck, tmp_path)
 
 
 def test_bench_passes_on_the_design_in_icarus(tmp_path):
@@ -75,3 +91,9 @@ def test_bench_counts_a_sar_that_keeps_the_lsb(tmp_path):
     keeps.write_text(logic.RTL.read_text().replace("trim <= cmp ? (trim & ~m) : trim;", "trim <= trim;", 1))
     assert keeps.read_text() != logic.RTL.read_text()
     assert logic.icarus_bench(keeps, tmp_path) > 0
+
+
+def test_bench_stops_at_its_cycle_limit(tmp_path):
+    # with the mask's reset deleted cal never falls, and the bench used to run without end
+    assert logic.icarus_bench(rtl_without(tmp_path, MASK_RESET), tmp_path) > 0
+    assert "cycle limit of 25000 clocks reached" in (tmp_path / "icarus_run.log").read_text()

@@ -1,8 +1,11 @@
-// Reset test of bg_cal in Icarus: every output known after reset, and still after release.
+// Reset test of bg_cal in Icarus: every output known on every clock edge, from reset through a whole search to done.
 
 `timescale 1ns / 1ps
 
 module bg_cal_reset_tb;
+
+  localparam int MAX_CLOCKS = 200;       // a whole search takes about 60
+  localparam logic [5:0] TARGET = 6'd21; // comparator model's threshold code
 
   logic       clk = 1'b0;
   logic       rst_n;
@@ -13,17 +16,28 @@ module bg_cal_reset_tb;
 
   bg_cal dut (.clk, .rst_n, .cmp, .ok, .trim, .cal, .pre, .cmp_clk, .done, .flag);
 
-  // Outputs with any x or z bit, counted once each over both samples
-  bit [5:0] unknown = '0;
+  // Comparator model
+  // An unknown code gives an unknown answer, as a real comparator would give an arbitrary one.
+  always @(posedge cmp_clk)
+    cmp <= #150 (trim > TARGET);
 
-  task automatic sample(input string when);
+  // Outputs with any x or z bit, sampled just after every clock edge and counted once each
+  bit [5:0] unknown = '0;
+  int       reports = 0;
+
+  task automatic sample();
     bit [5:0] now;
     now = {$isunknown(trim), $isunknown(cal), $isunknown(pre), $isunknown(cmp_clk), $isunknown(done),
            $isunknown(flag)};
-    if (now != 0)
-      $display("%s: trim %b cal %b pre %b cmp_clk %b done %b flag %b", when, trim, cal, pre, cmp_clk, done, flag);
+    if (now != 0 && reports < 20) begin
+      reports++;
+      $display("at %0.1f us: trim %b cal %b pre %b cmp_clk %b done %b flag %b", $realtime / 1000.0, trim, cal, pre,
+               cmp_clk, done, flag);
+    end
     unknown |= now;
   endtask
+
+  always @(clk) #1 sample();
 
   task automatic clocks(input int n);
     repeat (n) begin
@@ -32,16 +46,31 @@ module bg_cal_reset_tb;
     end
   endtask
 
+  int n;
+
   initial begin
     #100 rst_n = 1'b0;
+    #1 sample();
     clocks(4);
-    sample("in reset");
 
-    // ok low: the logic stays idle, so nothing may turn unknown either
+    // release with ok low: idle
     rst_n = 1'b1;
     clocks(6);
-    sample("after release");
 
+    // ok high: a whole search, then a few clocks with the clock gated
+    ok = 1'b1;
+    n = 0;
+    while (done !== 1'b1 && n < MAX_CLOCKS) begin
+      clocks(1);
+      n++;
+    end
+    clocks(4);
+
+    if (done === 1'b1)
+      $display("search ended at code %0d after %0d clocks with ok high", trim, n);
+    else
+      $display("no done within %0d clocks with ok high", MAX_CLOCKS);
+    $display("search_done = %0d", done === 1'b1);
     $display("unknown_outputs = %0d", $countones(unknown));
     $finish;
   end

@@ -12,6 +12,7 @@ module bg_cal_tb;
   localparam int  N_SETTLE  = 16;
   localparam int  CAL_CLOCKS = 2 + 6 * 3;
   localparam int  MAX_CLOCKS = 200;    // bound on any one wait
+  localparam int  RUN_CLOCKS = 25000;  // bound on the whole run, which takes about 16200
 
   logic       clk = 1'b0;
   logic       clk_run = 1'b1;
@@ -43,6 +44,18 @@ module bg_cal_tb;
       $display("FAIL at %0.1f us: %s", $realtime / 1000.0, what);
     end
   endtask
+
+  // Cycle limit
+  // Counted in clock periods whether the clock runs or not, so a wait that never ends (a
+  // search that never drops cal, say) stops the run as a failure.
+  initial begin
+    repeat (RUN_CLOCKS) #(T_CLK);
+    failures++;
+    $display("FAIL at %0.1f us: cycle limit of %0d clocks reached", $realtime / 1000.0, RUN_CLOCKS);
+    $display("checks = %0d", checks);
+    $display("failures = %0d", failures);
+    $finish;
+  end
 
   // Seeded random numbers (xorshift32), the same in both simulators
   logic [31:0] rng = 32'h2545_f491;
