@@ -9,7 +9,7 @@ PYTHON ?= python3
 COSIM := build/cosim/bg_cal_cosim.so
 RTL := rtl/bg_cal.sv rtl/bg_cal_cosim.sv
 
-.PHONY: all cosim powerup test signoff flow netlists clean dr-runs crossings mismatch-corners plots layout layout-rules
+.PHONY: all cosim powerup test signoff flow netlists clean dr-runs crossings mismatch-corners plots layout layout-rules vddd-loss
 
 all: powerup
 
@@ -90,6 +90,10 @@ crossings: $(COSIM) layout
 	for b in startup trim loop psrr tc; do \
 	  signoff sim benches/crossings.toml $$b --corner ss_resbcs_hbtwcs_cold_low --out $(REC)/crossing_$$b > $(REC)/crossing_$$b.txt || exit 1; \
 	done
+
+# VDDD lost after calibration with VDDA up (DR-35), at the leakage-bound corner
+$(eval $(call record,vddd_loss_fast_hot,powerup_vddd_loss,fast_hot,--samples 0))
+vddd-loss: $(REC)/vddd_loss_fast_hot.txt
 
 MM_RUNS :=
 $(foreach c,slow_cold fast_hot,$(eval $(call record,mm_powerup_$(c),powerup,$(c),--samples 10))$(eval MM_RUNS += mm_powerup_$(c)))
