@@ -18,6 +18,8 @@ xcl vref 0 cap_cmim w=36.5u l=36.5u
 noise v(vref) vdda dec 10 10 100k
 setplot noise1
 let vno = onoise_spectrum*1e6
+* datasheet curve: frequency, density in uV/rtHz
+wrdata noise_curve.txt vno
 * ten points a decade from 10 Hz: index 10 is 100 Hz, index 20 is 1 kHz
 let f100 = real(frequency[10])
 let f1k = real(frequency[20])

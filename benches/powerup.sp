@@ -69,6 +69,9 @@ save vref done flag v(vddd) v(xana.xa.cala) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) 
 + v(xana.xa.vr) v(xana.vn)
 let twin = tstop - 10u
 tran 20n $&tstop 0 250n
+* datasheet curve: time, V_REF, cal (VDDA side), done, trim bits t5 to t0
+set wr_singlescale
+wrdata powerup_wave.txt v(vref) v(xana.xa.cala) v(done) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
 let n = length(time) - 1
 * done: the first time it is high (1 s if it never rises)
 let dh = v(done) gt 0.6

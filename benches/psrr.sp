@@ -16,6 +16,8 @@ xcl vref 0 cap_cmim w=36.5u l=36.5u
 op
 ac dec 20 10 10meg
 let rej = -db(v(vref))
+* datasheet curve: frequency, rejection in dB
+wrdata psrr_curve.txt rej
 meas ac psrr_100_db find rej at=100
 meas ac psrr_10k_db find rej at=10k
 meas ac psrr_1meg_db find rej at=1meg
