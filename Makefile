@@ -63,6 +63,7 @@ clean:
 #   make crossings         the short benches at the crossing ss, rhigh bcs, HBT wcs, -20 C, 1.71 V
 #                          (DR-6, DR-9), from benches/crossings.toml
 #   make mismatch-corners  powerup with 10 samples and tc with 20 samples at slow_cold and fast_hot
+#   make vddd-loss         VDDD off for 10 us, 1 ms and 10 ms after calibration at fast_hot (DR-35)
 CORNERS5 := tt slow_cold fast_hot slow_cold_high fast_hot_low
 REC := build/records
 SIM := signoff sim signoff/bandgap.toml

@@ -390,3 +390,27 @@ scratch benches were block decks run by hand with the kit's models and are not k
   against temperature and current. The largest difference fell to 104.8 uV at tt and 69 to
   124 uV at the five corners (limit 1000).
 - Run: `model at tt`, then at the five corners.
+
+## The reset test never left idle, and the logic bench could run without end (logic, DR-34)
+- Symptom: with the reset of the search's mask deleted from a copy of bg_cal, the reset test
+  still counted 0 unknown outputs, and the Icarus bench had no limit of its own.
+- Cause: the reset test sampled twice with ok low, so no search began; the bench's waits for
+  pre and cal have no bound, and with the mask unknown the search never drops cal.
+- Fix: the reset test raises ok and clocks one search to done, looking at every output after
+  each clock edge (at most 200 clocks; a search that never ends fails the bench). The bench
+  stops at 25,000 clocks as a failure. On the copy without the mask's reset the reset test now
+  counts trim unknown (1xxxxx at the first trial), and the Icarus bench stops at the limit with
+  608 failures in 0.2 s.
+- Run: `logic` (0 failures, 0 unknown outputs); `tests/test_logic.py` on the copies.
+
+## The trim code is lost while VDDD is off (level shifters, DR-35, open)
+- Symptom: `make vddd-loss` at fast_hot: after calibration (code 32, V_REF 1.0229 V) the code
+  seen by the trim DAC is still 32 after 10 us of VDDD off, and 000000 after 1 ms and 10 ms,
+  with V_REF at 0.911 V, under the 1.2 V class window.
+- Cause: with VDDD off, MND no longer holds pd low, so MPL's leakage charges it until MNR
+  resets each latch to y = 0.
+- Fix: none yet. A latch that only a VDDA power-on clears is needed, or the datasheet must
+  keep VDDD up while the reference is used. The code comes back (V_REF 1.0229 V) only because
+  the bench's logic outputs return at the old code, as if the logic had kept its state; a
+  real logic coming back without a reset holds no known code.
+- Run: `make vddd-loss` (powerup_vddd_loss at fast_hot).
