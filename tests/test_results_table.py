@@ -1,0 +1,78 @@
+"""tools/results_table.py: the README's results table from a sign-off run."""
+
+import shutil
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+import results_table  # noqa: E402
+
+CASES = ROOT / "tests" / "cases" / "results"
+
+
+def cells(text, about):
+    for line in text.splitlines():
+        parts = [cell.strip() for cell in line.strip("|").split("|")]
+        if parts[0] == about:
+            return parts
+    raise AssertionError(f"no row {about!r}")
+
+
+def test_known_rows():
+    text = results_table.table(CASES / "bandgap.toml", CASES)
+    vref = cells(text, "V_REF in its window")
+    assert vref[1] == "at least 1, at most 1.3 V"
+    assert vref[2] == "1.02"
+    assert vref[3] == "1.006 to 1.03"
+    assert vref[4] == "1.003 to 1.04 (2)"
+    assert vref[5] == "extracted, schematic"
+    assert vref[6] == "met"
+    agree = cells(text, "Model against transistors")
+    assert agree[3] == "69 to 124"
+    assert agree[4] == ""
+    assert agree[5] == "model against extracted"
+
+
+def test_span_either_order():
+    assert results_table.span([3.0, 1.0, 2.0]) == "1 to 3"
+    assert results_table.span([1.0, 3.0, 2.0]) == "1 to 3"
+    assert results_table.span([2.5]) == "2.5"
+
+
+def copy_cases(tmp_path):
+    for name in ("values.csv", "table.md"):
+        shutil.copy(CASES / name, tmp_path / name)
+    return tmp_path
+
+
+def test_missing_values_fail(tmp_path):
+    copy_cases(tmp_path)
+    (tmp_path / "values.csv").unlink()
+    with pytest.raises(ValueError, match="no such file"):
+        results_table.table(CASES / "bandgap.toml", tmp_path)
+
+
+def test_garbled_value_fails(tmp_path):
+    copy_cases(tmp_path)
+    path = tmp_path / "values.csv"
+    path.write_text(path.read_text().replace("1.006", "1.0o6"))
+    with pytest.raises(ValueError, match="not a number"):
+        results_table.table(CASES / "bandgap.toml", tmp_path)
+
+
+def test_other_corner_fails(tmp_path):
+    copy_cases(tmp_path)
+    path = tmp_path / "values.csv"
+    path.write_text(path.read_text().replace("slow_cold,1.03", "nocorner,1.03"))
+    with pytest.raises(ValueError, match="not the five"):
+        results_table.table(CASES / "bandgap.toml", tmp_path)
+
+
+def test_table_without_status_fails(tmp_path):
+    copy_cases(tmp_path)
+    (tmp_path / "table.md").write_text("| Row | Limit |\n|---|---|\n")
+    with pytest.raises(ValueError, match="not a sign-off table"):
+        results_table.table(CASES / "bandgap.toml", tmp_path)
