@@ -115,6 +115,7 @@ def main():
         slack[corner] = figure(text, "slack")
         electrical += sum(int(figure(text, name)) for name in TIMING_COUNTS)
         antenna = int(figure(text, "antenna_violations"))
+        die = (figure(text, "die_width_um"), figure(text, "die_height_um"))
 
     violations = routed + drc + antenna + electrical
     print(f"# counted: router {routed}, KLayout DRC {drc} (and {density} density items of a whole chip, "
@@ -122,6 +123,9 @@ def main():
     print(f"setup_slack_ns = {slack['slow']:.3f}")
     print(f"hold_slack_ns = {slack['fast']:.3f}")
     print(f"violations = {violations}")
+    print(f"die_width_um = {die[0]:.2f}")
+    print(f"die_height_um = {die[1]:.2f}")
+    print(f"die_area_um2 = {die[0] * die[1]:.0f}")
 
 
 if __name__ == "__main__":

@@ -27,6 +27,11 @@ puts "max_slew_violations = [sta::max_slew_violation_count]"
 puts "max_capacitance_violations = [sta::max_capacitance_violation_count]"
 puts "max_fanout_violations = [sta::max_fanout_violation_count]"
 
+# Die of the routed block
+lassign [ord::get_die_area] x0 y0 x1 y1
+puts "die_width_um = [expr {$x1 - $x0}]"
+puts "die_height_um = [expr {$y1 - $y0}]"
+
 # Antenna rule of the routed nets
 check_antennas
 puts "antenna_violations = [ant::antenna_violation_count]"
