@@ -43,7 +43,7 @@ powerup: $(COSIM) layout
 	signoff sim signoff/bandgap.toml powerup --corner tt --samples 0 --at vdd=1.8 --out build/main
 
 test: $(COSIM) netlists layout
-	$(PYTHON) -m pip install -q --disable-pip-version-check pytest numpy scipy klayout
+	$(PYTHON) -m pip install -q --disable-pip-version-check pytest numpy scipy klayout matplotlib
 	$(PYTHON) -m pytest -q tests
 
 signoff: $(COSIM) layout

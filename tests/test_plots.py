@@ -63,7 +63,6 @@ def test_missing_or_garbled_input_fails(tmp_path, monkeypatch, argv):
 
 
 def test_plots_are_drawn(tmp_path):
-    pytest.importorskip("matplotlib", reason="make plots installs matplotlib; make test does not")
     runs = [
         ["tc", "tc.png", "tt=" + str(CASES / "tc_sweep_ok.txt"), "--model", "tt=" + str(CASES / "tc_sweep_ok.txt")],
         ["psrr", "psrr.png", "tt=" + str(CASES / "psrr_curve_ok.txt")],
