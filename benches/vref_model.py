@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""model: the Python model of V_REF against the transistors' V_REF over -20 to 85 C."""
+"""model: the Python model of V_REF, fitted from block runs of the IP's cells, against the transistors."""
 
 import subprocess
 import sys
@@ -8,61 +8,140 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
-sys.path[:0] = [str(ROOT), str(ROOT / "benches"), str(ROOT / "ip")]
-import gen_core  # noqa: E402
+sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 import measure  # noqa: E402
 import tc  # noqa: E402
-from model.fit import fit_junction, fit_mirror, fit_resistor  # noqa: E402
-from model.vref import Core, worst_difference  # noqa: E402
+from model.fit import fit_alike, fit_junction, fit_mirror, fit_string  # noqa: E402
+from model.noise import Noise, integrated, spectrum_at  # noqa: E402
+from model.vref import BITS, MID, Core, Trim, string_current, worst_difference  # noqa: E402
 
-TEMPS = "-20 85 5"
-CURRENTS = "0.4u 2.4u 0.4u"
-MIRROR_UNITS = 2                # P1..P3, two units each in ip/gen_core.py
+TEMPS = np.arange(-20.0, 86.0, 5.0)
+BLOCK_TEMPS = np.arange(-20.0, 86.0, 35.0)      # mirror and amplifier: each outer step starts an op from scratch
+STRING_CURRENTS = (0.3e-6, 2.4e-6, 0.3e-6)
+MIRROR_CURRENTS = (-0.6e-6, 1.5e-6, 0.3e-6)       # port v2's, out of the core
+NOISE_BAND = (10.0, 100e3)
 
-# Block runs at the corner, with the core's unit counts: Q1 and Q2 at equal currents, the R2 and
-# R3 strings, and P0 with P2 and P3. The strings' low ends are held where e2 and e3 sit (0.55 and
-# 0.6 V), and P2's and P3's drains at v2 and V_REF, so each device sees its own bias.
-BLOCKS = """* model: block runs of the core's HBTs and rhigh strings
+# The block runs tighten reltol to 1e-6: at the sign-off's 1e-4 the amplifier's servo stopped
+# with v(inn) - v(inp) up to 26 uV off, which the core multiplies by 8.
+
+# The core with its mirror off (vg at VDDA, Mx off): each port sees one diode string. v1 and v2
+# take one swept current; vref is driven along a line up to 0.2 V under VDDA, so P3's drain
+# junction never opens.
+STRINGS = """* model: bg_core's diode strings, mirror off
 .include "{header}"
-i1 0 m1 1u
-vm1 m1 b1 0
-{q1}
-f2 0 b2 vm1 1
-{q2}
-f3 0 a2 vm1 1
-{r2}
-vl2 l2 0 0.55
-f4 0 a3 vm1 1
-{r3}
-vl3 l3 0 0.6
-vp vp 0 {{vdd}}
-f5 pg 0 vm1 {p0_share}
-{p0}
-{p2}
-vd2 d2 0 0.6
-{p3}
-vd3 d3 0 1.02
+.include "{netlist}"
+.option reltol=1e-6
+vdda vdda 0 {{vdd}}
+vvg vg 0 {{vdd}}
+vvn vn 0 0
+i1 0 s1 {low}
+vm1 s1 v1 0
+f2 0 v2 vm1 1
+bv3 s3 0 v = 0.8 + ({{vdd}} - 1.0) / {high} * i(vm1)
+vm3 s3 vref 0
+btk tk 0 v = temper
+xcore vdda 0 vn vg v1 v2 vref bg_core
 .control
-dc temp {temps} i1 {currents}
-wrdata {out} i(vm1) v(b1) v(b2) v(a2,l2) v(a3,l3) i(vd2) i(vd3)
+dc i1 {low} {high} {step} temp -20 85 15
+wrdata {out} i(vm1) v(v1) v(v2) i(vm3) v(vref) v(tk)
 .endc
 .end
 """
 
+# The core's mirror with the ports held at their running levels over temperature. Each port's
+# current is its P device's less its string's, which the fitted strings give at the held level.
+# A servo on vn sets port v2's current to the swept value, so the points land where the core runs.
+MIRROR = """* model: bg_core's mirror, ports at their running levels
+.include "{header}"
+.include "{netlist}"
+.option reltol=1e-6
+vdda vdda 0 {{vdd}}
+bp1 p1 0 v = {v1}
+vm1 p1 v1 0
+bp2 p2 0 v = {v1}
+vm2 p2 v2 0
+bp3 p3 0 v = {vref}
+vm3 p3 vref 0
+vset set 0 1
+bvn vn 0 v = 0.6 + 0.5 * tanh(2e8 * (v(set) * 1e-6 + i(vm2)))
+btk tk 0 v = temper
+xcore vdda 0 vn vg v1 v2 vref bg_core
+.control
+dc vset {low} {high} {step} temp -20 85 35
+wrdata {out} i(vm1) i(vm2) i(vm3) v(vg) v(vn) v(tk) v(v1) v(v2) v(vref)
+.endc
+.end
+"""
 
-def hbt_lines(name, count, node):
-    return "\n".join(f"x{name}_{k} {node} {node} 0 0 npn13G2 {gen_core.HBT}" for k in range(count))
+# bg_ota with the trim DAC's reference, biased as the core runs (vbp = vg, inputs at v1, vref),
+# out held at the closed-loop level vr by a servo on inn. vsel steps through the passes (a code
+# and cal each) at every temperature, so the whole run needs one operating point from scratch.
+# The noise run refers out's noise to vin, in series with inn, which the servo leaves alone.
+OTA = """* model: bg_ota and bg_trimref at the core's running levels
+.include "{header}"
+.include "{netlist}"
+.option reltol=1e-6
+vdda vdda 0 {{vdd}}
+bvbp vbp 0 v = {vg}
+bvref vref 0 v = {vref}
+bvin inp 0 v = {v1}
+bvr vr 0 v = {vn}
+bsv ns 0 v = v(inp) + 10 * (v(out) - v(vr))
+vin ns inn dc 0 ac 1
+vsel sel 0 0
+{controls}
+btk tk 0 v = temper
+xota vdda 0 vbp idac inp inn out cal calb t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0 d1 bg_ota
+xtr vdda 0 vbp vref idac bg_trimref
+.nodeset v(idac)=0.45 v(xtr.x)=1.02 v(xtr.g)=0.95 v(xtr.da)=1.1 v(xtr.sr)=1.55 v(xtr.so)=1.55
+.nodeset v(out)={out} v(d1)={out} v(inn)={inn}
+.control
+dc vsel 0 {last} 1 temp -20 85 35
+let d = v(inn) - v(inp)
+wrdata {passes} d v(sel) v(tk)
+noise v(out) vin dec 10 {start} {stop}
+setplot previous
+wrdata {spectrum} inoise_spectrum
+.endc
+.end
+"""
 
+# The core's noise at its running point: the strings fed by current sources (mirror off), the
+# mirror's port currents with the ports and vn held. H sources turn the currents into volts
+# (1 V a uA); the differences between two ports leave out what the loop cancels, the part
+# common to every branch. vref carries the user's 2 pF.
+CORE_NOISE = """* model: bg_core's noise terms at the running point
+.include "{header}"
+.include "{netlist}"
+.option reltol=1e-6
+vdda vdda 0 {{vdd}}
+vvg vg 0 {{vdd}}
+vvn vn 0 0
+i1 0 v1 dc {i1}
+i2 0 v2 dc {i2}
+i3 0 vref dc {i3} ac 1
+xs vdda 0 vn vg v1 v2 vref bg_core
+xl vref 0 cap_cmim w=36.5u l=36.5u
+vp1 p1 0 {v1}
+vm1 p1 m1 0
+vp2 p2 0 {v2}
+vm2 p2 m2 0
+vp3 p3 0 {vref}
+vm3 p3 m3 0
+vmn mn 0 {vn}
+xm vdda 0 mn mg m1 m2 m3 bg_core
+h1 n1 0 vm1 1e6
+h2 n2 0 vm2 1e6
+h3 n3 0 vm3 1e6
+.control
+{runs}
+.endc
+.end
+"""
 
-def pmos_lines(name, count, drain):
-    size = f"w={gen_core.PW} l={gen_core.PL} ng=1 {gen_core.junctions(gen_core.um(gen_core.PW))}"
-    return "\n".join(f"x{name}_{k} {drain} pg vp vp sg13_hv_pmos {size}" for k in range(count))
-
-
-def string_lines(name, count, top, bottom):
-    nodes = [top] + [f"{name}_{k}" for k in range(1, count)] + [bottom]
-    return "\n".join(f"x{name}_{k} {nodes[k]} {nodes[k + 1]} 0 rhigh w={gen_core.R_W} l={gen_core.R_L}"
-                     for k in range(count))
+NOISE_RUN = """noise v({node}) {source} dec 10 {start} {stop}
+setplot previous
+wrdata {out} {spectrum}"""
 
 
 def run(deck, folder, name):
@@ -74,115 +153,291 @@ def run(deck, folder, name):
     return done.stdout
 
 
-def read_blocks(path):
-    """Columns temperature, current, V_BE1, V_BE2, R2, R3, G3 of the block runs' wrdata file."""
-    rows = np.array(measure.read_wrdata(path, columns=14))
-    temps, current = rows[:, 0], rows[:, 1]
-    if np.any(current <= 0) or np.any(rows[:, 11] <= 0):
-        raise ValueError(f"{path}: a block current is not positive")
-    return temps, current, rows[:, 3], rows[:, 5], rows[:, 7] / current, rows[:, 9] / current, rows[:, 13] / rows[:, 11]
+def simulate(folder, name, template, **fields):
+    """Write a deck from its template, run it, and return its log's text."""
+    for path in fields.pop("outputs", []):
+        path.unlink(missing_ok=True)
+    deck = folder / f"{name}.sp"
+    deck.write_text(template.format(**fields))
+    return run(deck, folder, name)
 
 
-def reference_deck(header, netlist, sweep):
-    """tc's deck with the residual and the last decision's offsets echoed, and v1, v2 saved."""
-    sources = "\n".join(f"vs{k} s{k} 0 {{b{k}*vddd}}\nr{k} s{k} t{k} 1k" for k in range(5, -1, -1))
-    search = tc.search_lines() + "\n" + "\n".join([
-        "let res = v(xana.xa.v2) - v(xana.xa.v1)", 'echo "vos_res_v = $&res"',
-        'echo "last_dc_v = $dc"', 'echo "last_dm_v = $dm"'])
-    deck = tc.DECK.format(header=header, netlist=netlist, root=ROOT, sources=sources, search=search, sweep=sweep)
-    old = "wrdata {} v(vref) @n.xana.xa.xsu.xmpu.nsg13_hv_pmos[ids]".format(sweep)
-    if old not in deck:
-        raise ValueError("the tc bench's deck has changed: its sweep line is not found")
-    deck = deck.replace("save all @n.xana.xa.xsu.xmpu.nsg13_hv_pmos[ids]", "save vref xana.xa.v1 xana.xa.v2")
-    return deck.replace(old, f"wrdata {sweep} v(vref) v(xana.xa.v2,xana.xa.v1)")
+def table(temps, values):
+    """A B source's expression that follows values over temperature."""
+    pairs = ", ".join(f"{t:g}, {v:.7g}" for t, v in zip(temps, values))
+    return f"pwl(temper, {pairs})"
+
+
+def columns(path, count):
+    """The value columns of a wrdata file (every second column), as arrays."""
+    rows = np.array(measure.read_wrdata(path, columns=2 * count))
+    return [rows[:, 2 * k + 1] for k in range(count)]
+
+
+def read_strings(path):
+    """Temperature, the v1 and v2 current, V1, V2, the vref current and V_REF of the strings run."""
+    current, v1, v2, i3, v3, temps = columns(path, 6)
+    if np.any(current <= 0) or np.any(i3 <= 0):
+        raise ValueError(f"{path}: a port current is not positive")
+    return temps, current, v1, v2, i3, v3
+
+
+def read_mirror(path, core):
+    """Temperature, I2, I1/I2, I3/I2, vg and vn of the mirror run: each P device's current is
+    its port's (out of the core) and its string's at the held level."""
+    i1, i2, i3, vg, vn, temps, v1, v2, v3 = columns(path, 9)
+    p1 = -i1 + core.q1.current(v1, temps)
+    p2 = -i2 + string_current(core.q2, core.r2, v2, temps)
+    p3 = -i3 + string_current(core.q3, core.r3, v3, temps)
+    if np.any(p1 <= 0) or np.any(p2 <= 0) or np.any(p3 <= 0):
+        raise ValueError(f"{path}: a mirror current is not positive")
+    return temps, p2, p1 / p2, p3 / p2, vg, vn
+
+
+def read_passes(path):
+    """{pass: v(inn) - v(inp) over BLOCK_TEMPS} of the amplifier run."""
+    offsets, index, temps = columns(path, 3)
+    if offsets.size != len(PASSES) * BLOCK_TEMPS.size or not np.allclose(index, np.tile(np.arange(len(PASSES)), BLOCK_TEMPS.size)) \
+            or not np.allclose(temps, np.repeat(BLOCK_TEMPS, len(PASSES)), atol=1e-6):
+        raise ValueError(f"{path}: not {len(PASSES)} passes at each of {BLOCK_TEMPS.size} temperatures")
+    grid = offsets.reshape(BLOCK_TEMPS.size, len(PASSES))
+    return {name: grid[:, k] for k, (name, _, _) in enumerate(PASSES)}
+
+
+def read_spectrum(path):
+    rows = np.array(measure.read_wrdata(path, columns=2))
+    if np.any(rows[:, 0] <= 0) or np.any(rows[:, 1] < 0):
+        raise ValueError(f"{path}: not a noise spectrum")
+    return rows[:, 0], rows[:, 1]
+
+
+def control_lines():
+    """A B source for each control of the amplifier, high or low along vsel as PASSES set it."""
+    lines = []
+    for name in [f"t{k}" for k in range(BITS)] + [f"tb{k}" for k in range(BITS)] + ["cal", "calb"]:
+        points = []
+        for index, (_, code, cal) in enumerate(PASSES):
+            if name.startswith("cal"):
+                high = cal if name == "cal" else 1 - cal
+            else:
+                high = (code >> int(name.lstrip("tb"))) & 1
+                high = high if name.startswith("t") and not name.startswith("tb") else 1 - high
+            points.append(f"{index}, {high}")
+        lines.append(f"b{name} {name} 0 v = {{vdd}} * pwl(v(sel), {', '.join(points)})")
+    return "\n".join(lines)
+
+
+# Passes of the amplifier run: code 32 with cal = 0, and with cal = 1 (the half-LSB unit's
+# share), then each bit's weight: bits 0 to 4 set above 32, bit 5 from 31 = 011111.
+PASSES = [("mid", MID, 0), ("cal", MID, 1)] + [(f"bit{k}", MID | (1 << k), 0) for k in range(BITS - 1)] + [("low", MID - 1, 0)]
+
+
+def fit_trim(offsets):
+    """The DAC's Trim from the passes' offsets over temperature."""
+    mid = offsets["mid"]
+    weights = [offsets[f"bit{k}"] - mid for k in range(BITS - 1)]
+    weights.append(mid - offsets["low"] + sum(weights))
+    trim = Trim(d32=mid, weights=tuple(weights), half=mid - offsets["cal"], temps_c=BLOCK_TEMPS)
+    lsb = weights[0]
+    if not np.all(lsb > 0) or not np.all(weights[-1] > 16 * lsb):
+        raise ValueError("the trim DAC's weights are not those of a working DAC")
+    return trim
 
 
 def main():
     header, netlist, folder, temp = tc.signoff_run("model")
+    common = dict(header=header, netlist=netlist)
 
-    # block runs
-    blocks = folder / "model_blocks.txt"
-    blocks.unlink(missing_ok=True)
-    deck = folder / "model_blocks.sp"
-    deck.write_text(BLOCKS.format(
-        header=header, temps=TEMPS, currents=CURRENTS, out=blocks,
-        q1=hbt_lines("q1", gen_core.N_Q1, "b1"), q2=hbt_lines("q2", gen_core.N_Q2, "b2"),
-        r2=string_lines("r2", gen_core.N_R2, "a2", "l2"), r3=string_lines("r3", gen_core.N_R3, "a3", "l3"),
-        p0=pmos_lines("p0", gen_core.N_P0, "pg"), p2=pmos_lines("p2", MIRROR_UNITS, "d2"), p3=pmos_lines("p3", MIRROR_UNITS, "d3"),
-        p0_share=gen_core.N_P0 / MIRROR_UNITS))
-    run(deck, folder, "model_blocks")
-
-    # fits
+    # ---- core: strings ----
+    path = folder / "model_strings.txt"
+    low, high, step = STRING_CURRENTS
+    simulate(folder, "model_strings", STRINGS, outputs=[path], out=path, low=low, high=high, step=step, **common)
     try:
-        temps, current, vbe1, vbe2, r2, r3, g3 = read_blocks(blocks)
-        q1, rms1 = fit_junction(current, temps, vbe1)
-        q2, rms2 = fit_junction(current, temps, vbe2)
-        near = current[np.argmin(np.abs(current - 1e-6))]
-        middle = np.isclose(current, near, rtol=0.01)
-        res2, worst2 = fit_resistor(temps[middle], r2[middle])
-        res3, worst3 = fit_resistor(temps[middle], r3[middle])
-        mirror, worst_g3 = fit_mirror(current, temps, g3)
+        temps, current, v1, v2, i3, v3 = read_strings(path)
+        q1, rms1 = fit_junction(current, temps, v1)
+        q2, r2, rms2 = fit_string(current, temps, v2, q1.scaled(8), v2.mean() / current.mean())
+        q3, r3, rms3 = fit_alike(i3, temps, v3, q1, 1.0, v3.mean() / i3.mean())
+    except ValueError as error:
+        sys.exit(f"model: {error}")
+    core = Core(q1=q1, q2=q2, q3=q3, r2=r2, r3=r3)
+
+    # ---- core: mirror ----
+    try:
+        levels = np.array([core.levels(t) for t in TEMPS])
+    except ValueError as error:
+        sys.exit(f"model: {error}")
+    path = folder / "model_mirror.txt"
+    low, high, step = MIRROR_CURRENTS
+    simulate(folder, "model_mirror", MIRROR, outputs=[path], out=path, low=low * 1e6, high=high * 1e6, step=step * 1e6,
+             v1=table(TEMPS, levels[:, 1]), vref=table(TEMPS, levels[:, 2]), **common)
+    try:
+        m_temps, m_current, k1, k3, m_vg, m_vn = read_mirror(path, core)
+        core.k1, worst_k1 = fit_mirror(m_current, m_temps, k1)
+        core.k3, worst_k3 = fit_mirror(m_current, m_temps, k3)
+        levels = np.array([core.levels(t) for t in TEMPS])
+        vg, vn = running_gates(m_temps, m_current, m_vg, m_vn, levels[:, 0])
     except ValueError as error:
         sys.exit(f"model: {error}")
 
-    # The whole reference as the tc bench runs it: the residual v2 - v1 at the corner's
-    # temperature is the model's V_OS,res, and the last decision's two offsets give the LSB.
+    # ---- amplifier: offset and DAC ----
+    path, spectrum_path = folder / "model_ota.txt", folder / "model_ota_noise.txt"
+    simulate(folder, "model_ota", OTA, outputs=[path, spectrum_path], controls=control_lines(), last=len(PASSES) - 1,
+             passes=path, spectrum=spectrum_path, start=NOISE_BAND[0], stop=NOISE_BAND[1],
+             vg=table(TEMPS, vg), vref=table(TEMPS, levels[:, 2]), v1=table(TEMPS, levels[:, 1]), vn=table(TEMPS, vn),
+             out=f"{np.interp(temp, TEMPS, vn):.4f}", inn=f"{np.interp(temp, TEMPS, levels[:, 1]):.4f}", **common)
+    try:
+        trim = fit_trim(read_passes(path))
+        ota_f, ota_noise = read_spectrum(spectrum_path)
+    except ValueError as error:
+        sys.exit(f"model: {error}")
+
+    # ---- prediction ----
+    code, residual = trim.search(temp)
+    core.vos = lambda t: trim.offset(code, t)
+    try:
+        v_model = core.vref(TEMPS)
+    except ValueError as error:
+        sys.exit(f"model: {error}")
+
+    # ---- core: noise terms ----
+    current, v1_run, vref_run = core.levels(temp)
+    k1_run, k3_run = core.k1.value(current, temp), core.k3.value(current, temp)
+    nodes = {"s1": "v1", "s2": "v2", "s3": "vref", "d12": "n1,n2", "d32": "n3,n2", "d31": "n3,n1"}
+    spectra = {name: folder / f"model_noise_{name}.txt" for name in nodes}
+    z3_path = folder / "model_noise_z3.txt"
+    runs = []
+    for name, node in nodes.items():
+        runs.append(NOISE_RUN.format(node=node, source="i3", start=NOISE_BAND[0], stop=NOISE_BAND[1],
+                                     out=spectra[name], spectrum="onoise_spectrum"))
+    runs.append(f"ac dec 10 {NOISE_BAND[0]:g} {NOISE_BAND[1]:g}\nlet z3 = mag(v(vref))\nwrdata {z3_path} z3")
+    simulate(folder, "model_core_noise", CORE_NOISE, outputs=[*spectra.values(), z3_path], runs="\n".join(runs),
+             i1=k1_run * current, i2=current, i3=k3_run * current, v1=v1_run, v2=v1_run + residual, vref=vref_run,
+             vn=float(np.interp(temp, TEMPS, vn)), **common)
+    try:
+        terms = {name: read_spectrum(path) for name, path in spectra.items()}
+        noise = Noise.of(core, temp, ota=(ota_f, ota_noise), terms=terms, z3=read_spectrum(z3_path))
+    except ValueError as error:
+        sys.exit(f"model: {error}")
+
+    # ---- transistors: tc's deck and noise.sp's ----
     sweep = folder / "model_sweep.txt"
-    sweep.unlink(missing_ok=True)
     deck = folder / "model_reference.sp"
+    sweep.unlink(missing_ok=True)
     deck.write_text(reference_deck(header, netlist, sweep))
     found = measure.values(run(deck, folder, "model_reference"))
     try:
-        bits = [int(found[f"b{k}"]) for k in range(5, -1, -1)]
-        code = measure.code_of_bits(bits)
-        vos = found["vos_res_v"]
-        lsb = abs(found["last_dc_v"] - found["last_dm_v"])
-        rows = np.array(measure.read_wrdata(sweep, columns=4))
+        spice_code = measure.code_of_bits([int(found[f"b{k}"]) for k in range(BITS - 1, -1, -1)])
+        rows = np.array(measure.read_wrdata(sweep, columns=2))
     except (KeyError, ValueError) as error:
         sys.exit(f"model: {error}; see {folder / 'model_reference.log'}")
-    t_ref, v_ref, vos_t = rows[:, 0], rows[:, 1], rows[:, 3]
-    if abs(t_ref[0] + 20) > 0.01 or abs(t_ref[-1] - 85) > 0.01:
-        sys.exit(f"model: the sweep ran from {t_ref[0]} to {t_ref[-1]} C, not -20 to 85 C")
-
-    # prediction
-    core = Core(q1=q1, q2=q2, q3=q1, r2=res2, r3=res3, g3=mirror, vos=vos)
+    t_ref, v_ref = rows[:, 0], rows[:, 1]
+    if t_ref.shape != TEMPS.shape or not np.allclose(t_ref, TEMPS):
+        sys.exit(f"model: the sweep ran from {t_ref[0]} to {t_ref[-1]} C, not -20 to 85 C in 5 C steps")
+    spectrum = folder / "model_vref_noise.txt"
+    spectrum.unlink(missing_ok=True)
+    deck = folder / "model_vref_noise.sp"
+    deck.write_text(noise_deck(header, netlist, spectrum))
+    run(deck, folder, "model_vref_noise")
     try:
-        v_model = core.vref(t_ref)
-        gap, worst = worst_difference(v_model, v_ref)
+        f_spice, n_spice = read_spectrum(spectrum)
     except ValueError as error:
         sys.exit(f"model: {error}")
 
+    # ---- figures ----
+    try:
+        gap, worst = worst_difference(v_model, v_ref)
+    except ValueError as error:
+        sys.exit(f"model: {error}")
+    n_model_1k = noise.density(1e3)
+    n_spice_1k = spectrum_at(f_spice, n_spice, 1e3)
+    int_model = noise.integrated(*NOISE_BAND)
+    int_spice = integrated(f_spice, n_spice, *NOISE_BAND)
     print(f"vref_err_uv = {gap * 1e6:.1f}")
-    print(f"vref_err_at_c = {t_ref[worst]:g}")
-    print(f"vref_model_v = {core.vref(temp)[0]:.6f}")
+    print(f"vref_err_at_c = {TEMPS[worst]:g}")
+    print(f"model_code = {code}")
+    print(f"spice_code = {spice_code}")
+    print(f"vos_res_model_uv = {abs(residual) * 1e6:.2f}")
+    print(f"vos_untrimmed_uv = {abs(trim.offset(MID, temp)) * 1e6:.2f}")
+    print(f"lsb_uv = {trim.lsb(temp) * 1e6:.2f}")
+    print(f"half_lsb_unit_uv = {trim._at(trim.half, temp) * 1e6:.2f}")
+    print(f"vref_step_mv = {(core_at(core, trim, code + 1, temp) - core_at(core, trim, code, temp)) * 1e3:.4f}")
+    print(f"vref_model_v = {core.levels(temp)[2]:.6f}")
     print(f"vref_spice_v = {np.interp(temp, t_ref, v_ref):.6f}")
-    print(f"tc_model_ppm = {measure.box_tc_ppm(t_ref, v_model):.3f}")
+    print(f"vref_model_27c_v = {core.levels(27.0)[2]:.6f}")
+    print(f"tc_model_ppm = {measure.box_tc_ppm(TEMPS, v_model):.3f}")
     print(f"tc_spice_ppm = {measure.box_tc_ppm(t_ref, v_ref):.3f}")
-    print(f"trim_code = {code}")
-    print(f"vos_res_uv = {abs(vos) * 1e6:.2f}")
-    print(f"vos_drift_uv = {np.ptp(vos_t) * 1e6:.2f}")
-    print(f"lsb_uv = {lsb * 1e6:.2f}")
-    print(f"vref_half_lsb_uv = {mirror.g0 * res3.r0 / res2.r0 * lsb / 2 * 1e6:.1f}")
-    print(f"i_branch_ua = {core.branch_current(temp) * 1e6:.4f}")
-    for name, junction, rms in (("q1", q1, rms1), ("q2", q2, rms2)):
+    print(f"ptat_ratio = {core.ptat_ratio(27.0):.5f}")
+    print(f"noise_1k_model_uv = {n_model_1k * 1e6:.4f}")
+    print(f"noise_1k_spice_uv = {n_spice_1k * 1e6:.4f}")
+    print(f"noise_1k_ratio = {n_model_1k / n_spice_1k:.4f}")
+    print(f"noise_err_pct = {abs(n_model_1k / n_spice_1k - 1) * 100:.2f}")
+    print(f"noise_int_model_uv = {int_model * 1e6:.3f}")
+    print(f"noise_int_spice_uv = {int_spice * 1e6:.3f}")
+    print(f"noise_int_ratio = {int_model / int_spice:.4f}")
+    for name, value in noise.shares(1e3).items():
+        print(f"noise_1k_{name}_uv = {value * 1e6:.4f}")
+    print(f"i_branch_ua = {current * 1e6:.4f}")
+    for name, junction, rms in (("q1", q1, rms1), ("q2", q2, rms2), ("q3", q3, rms3)):
         print(f"{name}_is0_a = {np.exp(junction.log_is0):.4e}")
         print(f"{name}_n = {junction.n:.5f}")
         print(f"{name}_eg_v = {junction.eg:.5f}")
-        print(f"{name}_xti = {junction.xti:.4f}")
-        print(f"{name}_ise0_a = {np.exp(junction.log_ise0):.4e}")
-        print(f"{name}_n_e = {junction.n_e:.5f}")
-        print(f"{name}_eg_e_v = {junction.eg_e:.5f}")
         print(f"{name}_fit_rms_uv = {rms * 1e6:.2f}")
-    for name, resistor, worst in (("r2", res2, worst2), ("r3", res3, worst3)):
+    for name, resistor in (("r2", r2), ("r3", r3)):
         print(f"{name}_kohm = {resistor.r0 / 1e3:.4f}")
         print(f"{name}_tc1_ppm = {resistor.tc1 * 1e6:.2f}")
-        print(f"{name}_tc2_ppm = {resistor.tc2 * 1e6:.4f}")
-        print(f"{name}_fit_err_ppm = {worst * 1e6:.2f}")
-    print(f"r_ratio = {res3.r0 / res2.r0:.5f}")
-    print(f"g3 = {mirror.g0:.6f}")
-    print(f"g3_tc1_ppm = {mirror.tc1 * 1e6:.3f}")
-    print(f"g3_k_ppm = {mirror.k * 1e6:.2f}")
-    print(f"g3_fit_err_ppm = {worst_g3 * 1e6:.2f}")
+    print(f"r_ratio = {r3.r0 / r2.r0:.5f}")
+    for name, mirror, worst_fit in (("k1", core.k1, worst_k1), ("k3", core.k3, worst_k3)):
+        print(f"{name} = {mirror.g0:.6f}")
+        print(f"{name}_fit_err_ppm = {worst_fit * 1e6:.2f}")
+
+
+def core_at(core, trim, code, temp):
+    """The model's V_REF at one temperature with the code held at code."""
+    code = min(max(code, 0), (1 << BITS) - 1)
+    other = Core(core.q1, core.q2, core.q3, core.r2, core.r3, core.k1, core.k3, vos=trim.offset(code, temp))
+    return other.levels(temp)[2]
+
+
+def running_gates(temps, currents, vg, vn, running):
+    """vg and vn where R2's branch carries the model's current, at each temperature of TEMPS."""
+    at = {}
+    for name, values in (("vg", vg), ("vn", vn)):
+        points = []
+        for t in np.unique(temps):
+            here = np.isclose(temps, t)
+            order = np.argsort(currents[here])
+            points.append((t, currents[here][order], values[here][order]))
+        grid = []
+        for t, target in zip(TEMPS, running):
+            per = [np.interp(target, c, v) for _, c, v in points]
+            grid.append(np.interp(t, [p[0] for p in points], per))
+        at[name] = np.array(grid)
+    return at["vg"], at["vn"]
+
+
+def reference_deck(header, netlist, sweep):
+    """tc's deck, saving V_REF alone."""
+    sources = "\n".join(f"vs{k} s{k} 0 {{b{k}*vddd}}\nr{k} s{k} t{k} 1k" for k in range(BITS - 1, -1, -1))
+    deck = tc.DECK.format(header=header, netlist=netlist, root=ROOT, sources=sources, search=tc.search_lines(), sweep=sweep)
+    old = "wrdata {} v(vref) @n.xana.xa.xsu.xmpu.nsg13_hv_pmos[ids]".format(sweep)
+    if old not in deck:
+        raise ValueError("the tc bench's deck has changed: its sweep line is not found")
+    deck = deck.replace("save all @n.xana.xa.xsu.xmpu.nsg13_hv_pmos[ids]", "save vref")
+    return deck.replace(old, f"wrdata {sweep} v(vref)")
+
+
+def noise_deck(header, netlist, spectrum):
+    """noise.sp with the sign-off's header and cells, writing its spectrum."""
+    text = (ROOT / "benches" / "noise.sp").read_text()
+    marker = "setplot noise1\n"
+    if marker not in text or ".param vdd=1.8 vddd=1.2\n" not in text:
+        raise ValueError("the noise bench's deck has changed")
+    text = text.replace("$ROOT", str(ROOT)).replace(".param vdd=1.8 vddd=1.2\n", "")
+    text = text.replace(".include held_code.inc", f'.include "{ROOT}/benches/held_code.inc"')
+    text = text.replace(".include nodeset_xana.inc", f'.include "{ROOT}/benches/nodeset_xana.inc"')
+    text = text.replace(marker, marker + f"wrdata {spectrum} onoise_spectrum\n")
+    title, rest = text.split("\n", 1)
+    return f'{title}\n.include "{header}"\n.include "{netlist}"\n{rest}'
 
 
 if __name__ == "__main__":

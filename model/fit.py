@@ -15,13 +15,22 @@ def _checked(*columns):
     return arrays
 
 
-def fit_junction(currents, temps_c, vbes):
-    """Junction from V_BE at several currents and temperatures; returns it and the rms error."""
-    currents, temps_c, vbes = _checked(currents, temps_c, vbes)
+def _enough(currents, temps_c):
     if currents.size < 8 or np.unique(currents.round(15)).size < 2 or np.ptp(temps_c) < 20:
         raise ValueError("a junction fit needs two or more currents over 20 C or more")
     if np.any(currents <= 0):
         raise ValueError("a junction fit needs positive currents")
+
+
+def _plausible(result, junction):
+    if not result.success or not 0.9 < junction.n < 1.3 or not 0.5 < junction.eg < 1.6 or not 0.5 < junction.n_e < 4:
+        raise ValueError(f"the junction fit failed: {result.message} (n {junction.n:.4g}, E_g {junction.eg:.4g} V)")
+
+
+def fit_junction(currents, temps_c, vbes):
+    """Junction from V_BE at several currents and temperatures; returns it and the rms error."""
+    currents, temps_c, vbes = _checked(currents, temps_c, vbes)
+    _enough(currents, temps_c)
 
     def error(p):
         return Junction(*p).vbe(currents, temps_c) - vbes
@@ -31,23 +40,43 @@ def fit_junction(currents, temps_c, vbes):
                           x_scale=[1.0, 0.01, 0.01, 0.5], method="lm")
     start = list(ideal.x) + [ideal.x[0] - 3.0, 1.1, ideal.x[2]]
     result = least_squares(error, start, x_scale=[1.0, 0.01, 0.01, 0.5, 1.0, 0.05, 0.05], method="lm")
-    rms = float(np.sqrt(np.mean(result.fun ** 2)))
-    n, eg = result.x[1], result.x[2]
-    if not result.success or not 0.9 < n < 1.3 or not 0.5 < eg < 1.6 or not 0.5 < result.x[5] < 4:
-        raise ValueError(f"the junction fit failed: {result.message} (n {n:.4g}, E_g {eg:.4g} V)")
-    return Junction(*result.x), rms
+    junction = Junction(*result.x)
+    _plausible(result, junction)
+    return junction, float(np.sqrt(np.mean(result.fun ** 2)))
 
 
-def fit_resistor(temps_c, ohms):
-    """Resistor from a string's value against temperature; returns it and the largest relative error."""
-    temps_c, ohms = _checked(temps_c, ohms)
-    if temps_c.size < 3 or np.ptp(temps_c) < 20 or np.any(ohms <= 0):
-        raise ValueError("a resistor fit needs three or more positive values over 20 C or more")
-    dt = temps_c - T0_C
-    a2, a1, a0 = np.polyfit(dt, ohms, 2)
-    resistor = Resistor(a0, a1 / a0, a2 / a0)
-    worst = float(np.max(np.abs(resistor.value(temps_c) / ohms - 1)))
-    return resistor, worst
+def fit_string(currents, temps_c, volts, start, r_start):
+    """Resistor over its own junction, V = I R(T) + V_BE(I, T); returns both and the rms error."""
+    currents, temps_c, volts = _checked(currents, temps_c, volts)
+    _enough(currents, temps_c)
+
+    def error(p):
+        return currents * Resistor(*p[7:]).value(temps_c) + Junction(*p[:7]).vbe(currents, temps_c) - volts
+
+    first = [start.log_is0, start.n, start.eg, start.xti, start.log_ise0, start.n_e, start.eg_e, r_start, -2.3e-3, 0.0]
+    scale = [1.0, 0.01, 0.01, 0.5, 1.0, 0.05, 0.05, r_start * 0.01, 1e-4, 1e-6]
+    result = least_squares(error, first, x_scale=scale, method="lm")
+    junction, resistor = Junction(*result.x[:7]), Resistor(*result.x[7:])
+    _plausible(result, junction)
+    if not resistor.r0 > 0:
+        raise ValueError(f"the string fit failed: R0 {resistor.r0:.4g}")
+    return junction, resistor, float(np.sqrt(np.mean(result.fun ** 2)))
+
+
+def fit_alike(currents, temps_c, volts, unit, area_start, r_start):
+    """Resistor over a junction of unit's law but its own area; returns the junction, the
+    resistor and the rms error. For a string whose resistor carries most of its voltage."""
+    currents, temps_c, volts = _checked(currents, temps_c, volts)
+    _enough(currents, temps_c)
+
+    def error(p):
+        return currents * Resistor(*p[1:]).value(temps_c) + unit.scaled(np.exp(p[0])).vbe(currents, temps_c) - volts
+
+    result = least_squares(error, [np.log(area_start), r_start, -2.3e-3, 0.0],
+                           x_scale=[0.1, r_start * 0.01, 1e-4, 1e-6], method="lm")
+    if not result.success or not result.x[1] > 0 or abs(result.x[0]) > 5:
+        raise ValueError(f"the string fit failed: {result.message}")
+    return unit.scaled(np.exp(result.x[0])), Resistor(*result.x[1:]), float(np.sqrt(np.mean(result.fun ** 2)))
 
 
 def fit_mirror(currents, temps_c, ratios):

@@ -1,6 +1,6 @@
-"""V_REF(T) = V_BE3(T) + G3 (R3/R2)(T) (dV_BE(T) + V_OS,res), from the fitted laws of the core's devices."""
+"""V_REF(T) = V_BE3 + k3 (R3/R2) (dV_BE + V_OS,res), from the fitted laws of the core's devices."""
 
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 
 import numpy as np
 from scipy.optimize import brentq
@@ -9,6 +9,8 @@ BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
 KELVIN = 273.15
 T0_C = 27.0
+BITS = 6
+MID = 1 << (BITS - 1)
 
 
 def thermal_voltage(temp_c):
@@ -32,7 +34,6 @@ class Junction:
 
     I = I_S(T) exp(V_BE / (n V_T)) + I_SE(T) exp(V_BE / (n_E V_T)), with
     I_S(T) = I_S0 (T/T0)^(XTI/n) exp(-E_g (1 - T/T0) / (n V_T)) and I_SE(T) alike (n_E, E_gE).
-    The first part alone gives V_BE = n V_T ln(I / I_S0) - XTI V_T ln(T/T0) + E_g (1 - T/T0).
     We need the second part because the kit's npn13G2 bends away from one exponential by up to
     0.3 mV between 0.4 and 2.4 uA, which R3/R2 would multiply by 7.5.
     """
@@ -43,6 +44,10 @@ class Junction:
     log_ise0: float = -np.inf
     n_e: float = 1.0
     eg_e: float = 1.0
+
+    def scaled(self, area):
+        """The same junction with its area multiplied by area."""
+        return replace(self, log_is0=self.log_is0 + np.log(area), log_ise0=self.log_ise0 + np.log(area))
 
     def parts(self, vbe, temp_c):
         """The ideal and non-ideal currents at V_BE."""
@@ -66,6 +71,15 @@ class Junction:
                 return v
         raise ValueError("V_BE did not converge")
 
+    def current(self, vbe, temp_c):
+        return sum(self.parts(np.asarray(vbe, dtype=float), temp_c))
+
+    def resistance(self, current, temp_c):
+        """Small-signal resistance dV_BE/dI at a current."""
+        ideal, other = self.parts(self.vbe(current, temp_c), temp_c)
+        vt = thermal_voltage(temp_c)
+        return 1 / (ideal / (self.n * vt) + other / (self.n_e * vt))
+
 
 @dataclass
 class Resistor:
@@ -79,9 +93,23 @@ class Resistor:
         return self.r0 * (1 + self.tc1 * dt + self.tc2 * dt * dt)
 
 
+def string_current(junction, resistor, volts, temp_c):
+    """The current of a resistor over a junction at volts across both, by bisection on each point."""
+    volts, temp_c = np.broadcast_arrays(np.asarray(volts, dtype=float), np.asarray(temp_c, dtype=float))
+    out = []
+    for v, t in zip(volts.ravel(), temp_c.ravel()):
+        def excess(current):
+            return current * resistor.value(t) + junction.vbe(current, t) - v
+        low, high = 1e-12, v / resistor.value(t)
+        if not (high > low and excess(low) < 0 < excess(high)):
+            raise ValueError(f"no string current at {v:g} V and {t:g} C")
+        out.append(brentq(excess, low, high, xtol=1e-18, rtol=1e-12))
+    return np.array(out).reshape(volts.shape)
+
+
 @dataclass
 class Mirror:
-    """G3 = I3 / I2 of the PMOS mirror: G0 (1 + TC1 dT + K ln(I / 1 uA)), dT from 27 C."""
+    """A current ratio of the PMOS mirror against R2's branch: G0 (1 + TC1 dT + K ln(I2 / 1 uA))."""
     g0: float = 1.0
     tc1: float = 0.0
     k: float = 0.0
@@ -92,52 +120,106 @@ class Mirror:
 
 
 @dataclass
+class Trim:
+    """The amplifier's input-referred offset v2 - v1 against its code, as the DAC adds it up.
+
+    offset(c) = d32 + sum over the bits of (b_k(c) - b_k(32)) w_k, with cal = 0. During
+    calibration the half-LSB unit lowers every trial by half (the code's step less half).
+    Each field is one number or one value a temperature of temps_c.
+    """
+    d32: object
+    weights: tuple
+    half: object
+    temps_c: object = None
+
+    def _at(self, values, temp_c):
+        if self.temps_c is None:
+            return float(values)
+        return float(np.interp(temp_c, self.temps_c, values))
+
+    def offset(self, code, temp_c=T0_C):
+        if not 0 <= code < 1 << BITS:
+            raise ValueError(f"code {code} is outside 0 to {(1 << BITS) - 1}")
+        total = self._at(self.d32, temp_c)
+        for k, weight in enumerate(self.weights):
+            total += (((code >> k) & 1) - ((MID >> k) & 1)) * self._at(weight, temp_c)
+        return total
+
+    def lsb(self, temp_c=T0_C):
+        return self._at(self.weights[0], temp_c)
+
+    def search(self, temp_c=T0_C):
+        """The SAR's code and the residual offset it leaves (cal = 0).
+
+        MSB first, each trial bit is cleared when the offset at the trial code, less the
+        half-LSB unit's share, is still positive: the comparator sees the output rise.
+        """
+        code = 0
+        half = self._at(self.half, temp_c)
+        for k in range(BITS - 1, -1, -1):
+            trial = code | (1 << k)
+            if not self.offset(trial, temp_c) - half > 0:
+                code = trial
+        return code, self.offset(code, temp_c)
+
+
+@dataclass
 class Core:
-    """The loop holds v1 - v2 at the residual offset, so R2 carries I = (dV_BE(I) + V_OS,res) / R2
-    with V_OS,res = v2 - v1, and P3 mirrors G3 I into R3 and Q3. G3 sits a little below 1
-    because P3's drain is at V_REF, not near V_BE.
+    """The loop holds v2 - v1 at the residual offset V_OS,res, so R2's branch carries I2 with
+    I2 R2 = V_BE1(k1 I2) - V_BE2(I2) + V_OS,res, and P3 gives k3 I2 into R3 and Q3.
+    vos is one value or a function of temperature.
     """
     q1: Junction
     q2: Junction
     q3: Junction
     r2: Resistor
     r3: Resistor
-    g3: Mirror = field(default_factory=Mirror)
-    vos: float = 0.0    # V_OS,res = v2 - v1, V
+    k1: Mirror = field(default_factory=Mirror)
+    k3: Mirror = field(default_factory=Mirror)
+    vos: object = 0.0
+
+    def residual(self, temp_c):
+        return float(self.vos(temp_c)) if callable(self.vos) else float(self.vos)
 
     def dvbe(self, current, temp_c):
+        """V_BE1 - V_BE2 at equal branch currents."""
         return self.q1.vbe(current, temp_c) - self.q2.vbe(current, temp_c)
 
     def branch_current(self, temp_c):
-        """I of R2 at one temperature: the root of I R2 = dV_BE(I) + V_OS,res."""
+        """I2 at one temperature: the root of the branch equation."""
+        vos = self.residual(temp_c)
+
         def balance(current):
-            return current * self.r2.value(temp_c) - self.dvbe(current, temp_c) - self.vos
-        low, high = 1e-10, 1e-3
+            k1 = self.k1.value(current, temp_c)
+            return current * self.r2.value(temp_c) - self.q1.vbe(k1 * current, temp_c) + self.q2.vbe(current, temp_c) - vos
+        low, high = 1e-9, 1e-4
         if balance(low) >= 0 or balance(high) <= 0:
             raise ValueError(f"no branch current between {low:g} and {high:g} A at {temp_c:g} C")
         return brentq(balance, low, high, xtol=1e-16, rtol=1e-12)
 
+    def levels(self, temp_c):
+        """I2, v1 and V_REF at one temperature."""
+        current = self.branch_current(temp_c)
+        k1, k3 = self.k1.value(current, temp_c), self.k3.value(current, temp_c)
+        v1 = float(self.q1.vbe(k1 * current, temp_c))
+        vref = float(self.q3.vbe(k3 * current, temp_c) + k3 * current * self.r3.value(temp_c))
+        return current, v1, vref
+
     def vref(self, temp_c):
-        out = []
-        for t in np.atleast_1d(np.asarray(temp_c, dtype=float)):
-            current = self.branch_current(t)
-            g3 = self.g3.value(current, t)
-            ratio = self.r3.value(t) / self.r2.value(t)
-            out.append(self.q3.vbe(g3 * current, t) + g3 * ratio * (self.dvbe(current, t) + self.vos))
-        return np.array(out)
+        return np.array([self.levels(t)[2] for t in np.atleast_1d(np.asarray(temp_c, dtype=float))])
 
+    def dvref_dvos(self, temp_c):
+        """Gain from v2 - v1 to V_REF: k3 (R3 + r_e3) / (R2 + r_e2 - k1 r_e1)."""
+        current = self.branch_current(temp_c)
+        k1, k3 = self.k1.value(current, temp_c), self.k3.value(current, temp_c)
+        re1 = self.q1.resistance(k1 * current, temp_c)
+        re2 = self.q2.resistance(current, temp_c)
+        re3 = self.q3.resistance(k3 * current, temp_c)
+        return k3 * (self.r3.value(temp_c) + re3) / (self.r2.value(temp_c) + re2 - k1 * re1)
 
-def trim(offset, lsb, bits=6):
-    """The SAR's code and residual for an input-referred offset.
-
-    The DAC's half-LSB unit during calibration turns the search's truncation into rounding,
-    so the residual offset - (code - mid) LSB lies within half an LSB until the code saturates.
-    """
-    if not lsb > 0:
-        raise ValueError(f"the LSB must be positive, not {lsb!r}")
-    mid = 1 << (bits - 1)
-    code = int(np.clip(np.floor(offset / lsb + 0.5) + mid, 0, (1 << bits) - 1))
-    return code, offset - (code - mid) * lsb
+    def ptat_ratio(self, temp_c=T0_C):
+        """dV_BE at equal branch currents over kT/q ln 8, at the running current."""
+        return float(self.dvbe(self.branch_current(temp_c), temp_c) / ptat(temp_c, 8))
 
 
 def worst_difference(predicted, simulated):
