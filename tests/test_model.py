@@ -10,8 +10,9 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 import vref_model  # noqa: E402
-from model.fit import fit_junction, fit_mirror, fit_resistor  # noqa: E402
-from model.vref import Core, Junction, Mirror, Resistor, ptat, thermal_voltage, trim  # noqa: E402
+from model.fit import fit_alike, fit_junction, fit_mirror, fit_string  # noqa: E402
+from model.noise import Noise, integrated, spectrum_at  # noqa: E402
+from model.vref import Core, Junction, Mirror, Resistor, Trim, ptat, string_current, thermal_voltage  # noqa: E402
 from model.vref import worst_difference  # noqa: E402
 
 # ideal junctions, Q2 with 8 times Q1's area
@@ -58,7 +59,7 @@ def test_residual_offset_and_mirror_move_vref_the_right_way():
     up = Core(Q1, Q2, Q1, R2, R3, vos=100e-6).vref(27.0)[0]
     # +100 uV of v2 - v1 adds about (R3/R2) 100 uV, plus a little V_BE3 from the larger current
     assert up - base == pytest.approx(7.5 * 100e-6, rel=0.1)
-    low = Core(Q1, Q2, Q1, R2, R3, g3=Mirror(0.999)).vref(27.0)[0]
+    low = Core(Q1, Q2, Q1, R2, R3, k3=Mirror(0.999)).vref(27.0)[0]
     assert base - low == pytest.approx(1e-3 * 7.5 * ptat(27.0, 8), rel=0.1)
 
 
@@ -78,24 +79,60 @@ def test_junction_refuses_no_current():
 
 # ---- trim quantisation -----------------------------------------------------------------
 
-def test_trim_rounds_to_half_an_lsb():
-    lsb = 320e-6
-    assert trim(0.0, lsb) == (32, 0.0)
-    code, residual = trim(1.4 * lsb, lsb)
-    assert (code, residual) == (33, pytest.approx(0.4 * lsb))
-    code, residual = trim(1.6 * lsb, lsb)
-    assert (code, residual) == (34, pytest.approx(-0.4 * lsb))
-    code, residual = trim(-1.6 * lsb, lsb)
-    assert (code, residual) == (30, pytest.approx(0.4 * lsb))
-    for offset in np.linspace(-31 * lsb, 31 * lsb, 301):
-        assert abs(trim(offset, lsb)[1]) <= lsb / 2 + 1e-12
+LSB = 376e-6
 
 
-def test_trim_saturates_and_refuses_a_bad_lsb():
-    assert trim(1.0, 320e-6)[0] == 63
-    assert trim(-1.0, 320e-6)[0] == 0
+def binary(d32, lsb=LSB, half=None):
+    return Trim(d32=d32, weights=tuple(lsb * 2 ** k for k in range(6)), half=lsb / 2 if half is None else half)
+
+
+def test_search_rounds_to_half_an_lsb_both_ways():
+    # v2 - v1 rises with the code, so the search steps the code away from the offset's sign
+    assert binary(-0.49 * LSB).search() == (32, pytest.approx(-0.49 * LSB))
+    assert binary(-0.51 * LSB).search() == (33, pytest.approx(0.49 * LSB))
+    assert binary(0.49 * LSB).search() == (32, pytest.approx(0.49 * LSB))
+    assert binary(0.51 * LSB).search() == (31, pytest.approx(-0.49 * LSB))
+    assert binary(-1.6 * LSB).search() == (34, pytest.approx(0.4 * LSB))
+
+
+def test_search_leaves_at_most_half_an_lsb_until_it_saturates():
+    for d32 in np.linspace(-31 * LSB, 31 * LSB, 301):
+        code, residual = binary(d32).search()
+        assert abs(residual) <= LSB / 2 + 1e-12
+        assert code == pytest.approx(32 - d32 / LSB, abs=0.5 + 1e-9)
+    assert binary(0.1).search()[0] == 0
+    assert binary(-0.1).search()[0] == 63
+
+
+def test_search_without_the_half_unit_truncates():
+    # no half-LSB unit: the search keeps the last code below the offset, a residual of 0 to 1 LSB
+    code, residual = binary(-0.7 * LSB, half=0.0).search()
+    assert (code, residual) == (32, pytest.approx(-0.7 * LSB))
+
+
+def test_trim_follows_temperature_and_refuses_a_bad_code():
+    weights = tuple([LSB * 2 ** k, LSB * 2 ** k * 1.1] for k in range(6))
+    trim = Trim(d32=[10e-6, 20e-6], weights=weights, half=[LSB / 2, LSB / 2], temps_c=[-20.0, 85.0])
+    assert trim.offset(32, -20.0) == pytest.approx(10e-6)
+    assert trim.offset(32, 32.5) == pytest.approx(15e-6)
+    assert trim.offset(33, 85.0) - trim.offset(32, 85.0) == pytest.approx(1.1 * LSB)
     with pytest.raises(ValueError):
-        trim(0.0, 0.0)
+        trim.offset(64)
+
+
+def test_one_code_moves_vref_by_one_trim_step():
+    core = Core(Q1, Q2, Q1, R2, R3)
+    trim = binary(-5e-6)
+    code, _ = trim.search()
+    vrefs = []
+    for other in (code - 1, code, code + 1):
+        core.vos = trim.offset(other)
+        vrefs.append(core.vref(27.0)[0])
+    step = vrefs[2] - vrefs[1]
+    # about (R3 + r_e3) / R2 of an LSB: 2.8 to 3.0 mV at V_REF
+    assert 2.6e-3 < step < 3.2e-3
+    assert step == pytest.approx(core.dvref_dvos(27.0) * LSB, rel=0.01)
+    assert vrefs[1] - vrefs[0] == pytest.approx(step, rel=0.01)
 
 
 def test_worst_difference_in_both_orders():
@@ -127,14 +164,30 @@ def test_junction_fit_recovers_known_parameters():
     assert np.max(np.abs(fitted.vbe(currents, temps) - known.vbe(currents, temps))) < 2e-6
 
 
-def test_resistor_and_mirror_fits_recover_known_parameters():
+def test_string_fits_recover_known_parameters():
     temps, currents = grid()
-    resistor, worst = fit_resistor(temps, Resistor(57.3e3, -2300e-6, 2.1e-6).value(temps))
-    assert (resistor.r0, resistor.tc1, resistor.tc2) == pytest.approx((57.3e3, -2300e-6, 2.1e-6), rel=1e-6)
-    assert worst < 1e-9
+    known = Junction(np.log(5.4e-17), 1.009, 1.0487, 0.56, np.log(6.5e-17), 1.076, 1.175)
+    q2, r2 = known.scaled(8), Resistor(57.3e3, -2300e-6, 2.1e-6)
+    volts = currents * r2.value(temps) + q2.vbe(currents, temps)
+    junction, resistor, rms = fit_string(currents, temps, volts, known.scaled(7), 50e3)
+    assert rms < 2e-6
+    assert resistor.r0 == pytest.approx(57.3e3, rel=2e-3)
+    assert np.max(np.abs(junction.vbe(currents, temps) - q2.vbe(currents, temps))) < 0.2e-3
+    r3 = Resistor(430e3, -2300e-6, 2.1e-6)
+    volts = currents * r3.value(temps) + known.scaled(1.02).vbe(currents, temps)
+    junction, resistor, rms = fit_alike(currents, temps, volts, known, 1.0, 400e3)
+    assert rms < 1e-6
+    assert junction.log_is0 - known.log_is0 == pytest.approx(np.log(1.02), abs=1e-3)
+    assert resistor.r0 == pytest.approx(430e3, rel=1e-5)
+    assert string_current(junction, resistor, volts[:5], temps[:5]) == pytest.approx(currents[:5], rel=1e-9)
+
+
+def test_mirror_fit_recovers_known_parameters():
+    temps, currents = grid()
     known = Mirror(0.99908, -2.7e-7, -8.8e-5)
     mirror, worst = fit_mirror(currents, temps, known.value(currents, temps))
     assert (mirror.g0, mirror.tc1, mirror.k) == pytest.approx((0.99908, -2.7e-7, -8.8e-5), rel=1e-6)
+    assert worst < 1e-12
 
 
 def test_fits_refuse_too_little_or_bad_data():
@@ -149,50 +202,142 @@ def test_fits_refuse_too_little_or_bad_data():
     with pytest.raises(ValueError):
         fit_junction(currents, temps, bad)
     with pytest.raises(ValueError):
-        fit_resistor([27.0, 28.0, 29.0], [1e3, 1e3, 1e3])
+        fit_string(currents[:4], temps[:4], vbes[:4], Q1, 57e3)
     with pytest.raises(ValueError):
         fit_mirror(currents, temps, -np.ones_like(currents))
 
 
+def test_ptat_ratio_of_seven_to_one_leaves_the_window():
+    # Q2 with 56 units in place of 64: ln 7 / ln 8 = 0.936, under the row's 0.97
+    assert Core(Q1, Q2, Q1, R2, R3).ptat_ratio() == pytest.approx(1.0, abs=1e-6)
+    short = Junction(np.log(7e-17), 1.0, 1.12, 3.0)
+    assert Core(Q1, short, Q1, R2, R3).ptat_ratio() == pytest.approx(np.log(7) / np.log(8), rel=1e-6)
+
+
+# ---- noise -----------------------------------------------------------------------------
+
+FREQS = np.logspace(1, 5, 41)
+
+
+def test_integrated_noise_of_a_white_density():
+    density = np.full_like(FREQS, 1e-6)
+    assert integrated(FREQS, density, 10, 1e5) == pytest.approx(1e-6 * np.sqrt(1e5 - 10), rel=1e-9)
+    # 1/f: power per decade is constant, 4 decades
+    flicker = 1e-6 * np.sqrt(1e3 / FREQS)
+    assert integrated(FREQS, flicker, 10, 1e5) == pytest.approx(1e-6 * np.sqrt(1e3 * 4 * np.log(10)), rel=0.01)
+    assert spectrum_at(FREQS, flicker, 1e3) == pytest.approx(1e-6, rel=1e-9)
+    with pytest.raises(ValueError):
+        integrated(FREQS, density, 1, 1e5)
+    with pytest.raises(ValueError):
+        spectrum_at(FREQS, density, 1e6)
+
+
+def spectra(**values):
+    names = ("s1", "s2", "s3", "d12", "d32", "d31")
+    return {name: (FREQS, np.full_like(FREQS, values.get(name, 0.0))) for name in names}
+
+
+def test_noise_of_the_amplifier_is_multiplied_by_the_core_gain():
+    core = Core(Q1, Q2, Q1, R2, R3)
+    z3 = (FREQS, np.full_like(FREQS, R3.value(27.0) + Q1.resistance(core.branch_current(27.0), 27.0)))
+    noise = Noise.of(core, 27.0, ota=(FREQS, np.full_like(FREQS, 100e-9)), terms=spectra(), z3=z3)
+    assert noise.density(1e3) == pytest.approx(core.dvref_dvos(27.0) * 100e-9, rel=1e-6)
+    # the strings' and the amplifier's terms add in power
+    both = Noise.of(core, 27.0, ota=(FREQS, np.full_like(FREQS, 100e-9)), terms=spectra(s2=100e-9, s3=300e-9), z3=z3)
+    assert both.density(1e3) == pytest.approx(np.hypot(np.sqrt(2) * core.dvref_dvos(27.0) * 100e-9, 300e-9), rel=1e-6)
+
+
+def test_mirror_noise_is_split_from_the_port_differences():
+    core = Core(Q1, Q2, Q1, R2, R3)
+    z3 = (FREQS, np.full_like(FREQS, 450e3))
+    # 1 pA/rtHz in branch 3 alone: differences 3-2 and 3-1 carry it, 1-2 does not (1 V a uA)
+    noise = Noise.of(core, 27.0, ota=(FREQS, np.zeros_like(FREQS)), terms=spectra(d32=1e-6, d31=1e-6), z3=z3)
+    assert noise.n3[0] == pytest.approx(1e-12, rel=1e-9)
+    assert noise.n1[0] == pytest.approx(0.0, abs=1e-18)
+    assert noise.density(1e3) == pytest.approx(450e3 * 1e-12, rel=1e-6)
+
+
+def test_noise_refuses_spectra_on_another_grid():
+    core = Core(Q1, Q2, Q1, R2, R3)
+    terms = spectra()
+    terms["s2"] = (FREQS[:-1], np.zeros(FREQS.size - 1))
+    with pytest.raises(ValueError):
+        Noise.of(core, 27.0, ota=(FREQS, np.zeros_like(FREQS)), terms=terms, z3=(FREQS, np.ones_like(FREQS)))
+
+
 # ---- the bench's inputs ----------------------------------------------------------------
 
-def block_rows(folder, rows):
-    path = folder / "model_blocks.txt"
-    path.write_text("\n".join(" ".join(f"{value:.10e}" for value in row) for row in rows) + "\n")
+def wrdata(path, rows):
+    """rows of values, written as ngspice's wrdata does (scale, value, scale, value ...)."""
+    path.write_text("".join(" ".join(f"{row[0]:.10e} {value:.10e}" for value in row) + "\n" for row in rows))
     return path
 
 
-def good_row(temp, current):
-    values = [current, 0.65, 0.60, current * 57e3, current * 430e3, current, current * 0.999]
-    return [x for value in values for x in (temp, value)]
+def test_strings_run_is_read(tmp_path):
+    rows = [[i, 0.65, 0.60 + i * 57e3, i, 0.6 + i * 430e3, t] for i in (0.3e-6, 0.6e-6) for t in (-20.0, 85.0)]
+    temps, current, v1, v2, i3, v3 = vref_model.read_strings(wrdata(tmp_path / "s.txt", rows))
+    assert list(temps) == [-20.0, 85.0, -20.0, 85.0]
+    assert v2[2] == pytest.approx(0.6 + 0.6e-6 * 57e3)
+    assert i3[3] == pytest.approx(0.6e-6)
 
 
-def test_block_run_is_read(tmp_path):
-    path = block_rows(tmp_path, [good_row(t, i) for i in (0.4e-6, 1.2e-6) for t in (-20.0, 27.0, 85.0)])
-    temps, current, vbe1, vbe2, r2, r3, g3 = vref_model.read_blocks(path)
-    assert list(temps[:3]) == [-20.0, 27.0, 85.0]
-    assert r2[0] == pytest.approx(57e3)
-    assert r3[0] == pytest.approx(430e3)
-    assert g3[0] == pytest.approx(0.999)
+def test_mirror_run_adds_each_strings_current(tmp_path):
+    core = Core(Q1, Q2, Q1, R2, R3)
+    t, current = 27.0, 1e-6
+    v1 = float(Q1.vbe(current, t))
+    v2 = float(current * R2.value(t) + Q2.vbe(current, t))
+    v3 = float(current * R3.value(t) + Q1.vbe(current, t))
+    # ports give out 2, 5 and -3 nA more than the strings take at the held levels
+    rows = [[-2e-9, -5e-9, 3e-9, 0.77, 0.87, t, v1, v2, v3]]
+    temps, i2, k1, k3, vg, vn = vref_model.read_mirror(wrdata(tmp_path / "m.txt", rows), core)
+    assert i2[0] == pytest.approx(1.005e-6, rel=1e-6)
+    assert k1[0] == pytest.approx(1.002e-6 / 1.005e-6, rel=1e-6)
+    assert k3[0] == pytest.approx(0.997e-6 / 1.005e-6, rel=1e-6)
 
 
-def test_missing_or_garbled_block_run_fails(tmp_path):
+def amplifier_rows(lsb=376e-6, d32=-13e-6, temps=(-20.0, 15.0, 50.0, 85.0)):
+    codes = [code for _, code, _ in vref_model.PASSES]
+    cals = [cal for _, _, cal in vref_model.PASSES]
+    return [[index, d32 + (code - 32) * lsb - cal * lsb / 2, index, t]
+            for t in temps for index, (code, cal) in enumerate(zip(codes, cals))]
+
+
+def test_amplifier_run_gives_the_dac(tmp_path):
+    path = tmp_path / "a.txt"
+    path.write_text("".join(f"{r[0]:g} {r[1]:.10e} {r[2]:g} {r[2]:g} {r[0]:g} {r[3]:g}\n" for r in amplifier_rows()))
+    trim = vref_model.fit_trim(vref_model.read_passes(path))
+    assert trim.lsb(27.0) == pytest.approx(376e-6)
+    assert trim.weights[5] == pytest.approx(32 * 376e-6, rel=1e-9)
+    assert trim._at(trim.half, 27.0) == pytest.approx(188e-6)
+    assert trim.search(27.0) == (32, pytest.approx(-13e-6))
+
+
+def test_missing_or_garbled_block_runs_fail(tmp_path):
     with pytest.raises(ValueError):
-        vref_model.read_blocks(tmp_path / "model_blocks.txt")
-    (tmp_path / "model_blocks.txt").write_text("")
+        vref_model.read_strings(tmp_path / "none.txt")
+    (tmp_path / "empty.txt").write_text("")
     with pytest.raises(ValueError):
-        vref_model.read_blocks(tmp_path / "model_blocks.txt")
-    (tmp_path / "model_blocks.txt").write_text("-20 4e-7 -20 nan\n")
+        vref_model.read_strings(tmp_path / "empty.txt")
+    (tmp_path / "nan.txt").write_text("-20 4e-7 -20 nan\n")
     with pytest.raises(ValueError):
-        vref_model.read_blocks(tmp_path / "model_blocks.txt")
-    row = good_row(27.0, 1e-6)
-    path = block_rows(tmp_path, [row[:8]])
+        vref_model.read_strings(tmp_path / "nan.txt")
+    rows = [[-0.3e-6, 0.65, 0.6, 0.3e-6, 0.9, 27.0]]
     with pytest.raises(ValueError):
-        vref_model.read_blocks(path)
-    row[1] = -1e-6
-    path = block_rows(tmp_path, [row])
+        vref_model.read_strings(wrdata(tmp_path / "negative.txt", rows))
+    # an amplifier run that lost its last pass, or whose DAC runs backwards
+    rows = amplifier_rows()
+    path = tmp_path / "short.txt"
+    path.write_text("".join(f"{r[0]:g} {r[1]:.10e} {r[2]:g} {r[2]:g} {r[0]:g} {r[3]:g}\n" for r in rows[:-1]))
     with pytest.raises(ValueError):
-        vref_model.read_blocks(path)
+        vref_model.read_passes(path)
+    path = tmp_path / "backwards.txt"
+    path.write_text("".join(f"{r[0]:g} {r[1]:.10e} {r[2]:g} {r[2]:g} {r[0]:g} {r[3]:g}\n" for r in amplifier_rows(lsb=-376e-6)))
+    with pytest.raises(ValueError):
+        vref_model.fit_trim(vref_model.read_passes(path))
+    path = tmp_path / "spectrum.txt"
+    path.write_text("10 1e-7\n100 -1e-7\n")
+    with pytest.raises(ValueError):
+        vref_model.read_spectrum(path)
 
 
 def test_failed_simulation_exits(tmp_path, monkeypatch):
