@@ -18,7 +18,7 @@ from model.vref import BITS, MID, Core, Trim, string_current, worst_difference  
 TEMPS = np.arange(-20.0, 86.0, 5.0)
 BLOCK_TEMPS = np.arange(-20.0, 86.0, 35.0)      # mirror and amplifier: each outer step starts an op from scratch
 STRING_CURRENTS = (0.3e-6, 2.4e-6, 0.3e-6)
-MIRROR_CURRENTS = (-0.6e-6, 1.5e-6, 0.3e-6)       # port v2's, out of the core
+MIRROR_CURRENTS = (0.3e-6, 2.4e-6, 0.3e-6)
 NOISE_BAND = (10.0, 100e3)
 
 # The block runs tighten reltol to 1e-6: at the sign-off's 1e-4 the amplifier's servo stopped
@@ -50,7 +50,8 @@ wrdata {out} i(vm1) v(v1) v(v2) i(vm3) v(vref) v(tk)
 
 # The core's mirror with the ports held at their running levels over temperature. Each port's
 # current is its P device's less its string's, which the fitted strings give at the held level.
-# A servo on vn sets port v2's current to the swept value, so the points land where the core runs.
+# A servo on vn sets P2's current to the swept value: port v2's current, out of the core, and
+# the model's current of R2's branch, which its string carries at the held level.
 MIRROR = """* model: bg_core's mirror, ports at their running levels
 .include "{header}"
 .include "{netlist}"
@@ -63,7 +64,7 @@ vm2 p2 v2 0
 bp3 p3 0 v = {vref}
 vm3 p3 vref 0
 vset set 0 1
-bvn vn 0 v = 0.6 + 0.5 * tanh(2e8 * (v(set) * 1e-6 + i(vm2)))
+bvn vn 0 v = 0.6 + 0.5 * tanh(2e8 * (v(set) * 1e-6 + i(vm2) - {i2}))
 btk tk 0 v = temper
 xcore vdda 0 vn vg v1 v2 vref bg_core
 .control
@@ -269,7 +270,7 @@ def main():
     path = folder / "model_mirror.txt"
     low, high, step = MIRROR_CURRENTS
     simulate(folder, "model_mirror", MIRROR, outputs=[path], out=path, low=low * 1e6, high=high * 1e6, step=step * 1e6,
-             v1=table(TEMPS, levels[:, 1]), vref=table(TEMPS, levels[:, 2]), **common)
+             v1=table(TEMPS, levels[:, 1]), vref=table(TEMPS, levels[:, 2]), i2=table(TEMPS, levels[:, 0]), **common)
     try:
         m_temps, m_current, k1, k3, m_vg, m_vn = read_mirror(path, core)
         core.k1, worst_k1 = fit_mirror(m_current, m_temps, k1)

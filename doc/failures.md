@@ -390,3 +390,25 @@ scratch benches were block decks run by hand with the kit's models and are not k
   against temperature and current. The largest difference fell to 104.8 uV at tt and 69 to
   124 uV at the five corners (limit 1000).
 - Run: `model at tt`, then at the five corners.
+
+## The model's amplifier ran at twice its tail current (model)
+- Symptom: the first bench fitted from the cells gave an LSB of 200 uV where the trim bench
+  gives 377 uV (tt).
+- Cause: with the core's ports held at their running levels, each string still conducts, so a
+  port's current is its P device's less its string's. Taken as the mirror's whole current, it
+  put vg about 40 mV low, and the amplifier's tail (two mirror units on vbp) carried 1.9 uA.
+- Fix: each P device's current is the port's plus its string's at the held level, from the
+  strings fitted in the run before. LSB 377.3 uV, residual 13.0 uV (trim bench: 377.4 uV and
+  13.0 uV).
+- Run: `model at tt`, with an op of the amplifier's deck printing its devices' currents.
+
+## The amplifier's servo stopped short at reltol 1e-4 (model)
+- Symptom: `model at tt` gave vref_err_uv 194.5 at 85 C: the amplifier run's offset at code
+  32 read +12.6 uV at 85 C against -13.7 uV at 50 C, while every bit's weight ran smooth.
+- Cause: the servo that holds out at vr through inn leaves v(inn) - v(inp) within Newton's
+  tolerance, reltol times 0.6 V, and each temperature starts its operating point from scratch.
+- Fix: the block decks run at reltol 1e-6 (-15.4 uV at 85 C); vref_err_uv 66.0 at tt. They
+  also sweep the temperature in the outer loop at four points: every outer step starts an
+  operating point with gmin stepping, and with the loops the other way the mirror's deck took
+  44 s in place of 2 s.
+- Run: `model at tt`, and the amplifier's and mirror's decks run alone with both settings.
