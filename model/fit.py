@@ -22,6 +22,17 @@ def _enough(currents, temps_c):
         raise ValueError("a junction fit needs positive currents")
 
 
+def _guarded(error, size):
+    """error, or a flat 1 V miss where a trial junction's V_BE does not converge, so that the
+    search steps back from it."""
+    def guarded(p):
+        try:
+            return error(p)
+        except ValueError:
+            return np.full(size, 1.0)
+    return guarded
+
+
 def _plausible(result, junction):
     if not result.success or not 0.9 < junction.n < 1.3 or not 0.5 < junction.eg < 1.6 or not 0.5 < junction.n_e < 4:
         raise ValueError(f"the junction fit failed: {result.message} (n {junction.n:.4g}, E_g {junction.eg:.4g} V)")
@@ -36,10 +47,10 @@ def fit_junction(currents, temps_c, vbes):
         return Junction(*p).vbe(currents, temps_c) - vbes
 
     # start from the ideal part alone, then add the non-ideal part a decade or two below it
-    ideal = least_squares(lambda p: Junction(*p).vbe(currents, temps_c) - vbes, [np.log(1e-17), 1.0, 1.1, 3.0],
+    ideal = least_squares(_guarded(error, vbes.size), [np.log(1e-17), 1.0, 1.1, 3.0],
                           x_scale=[1.0, 0.01, 0.01, 0.5], method="lm")
     start = list(ideal.x) + [ideal.x[0] - 3.0, 1.1, ideal.x[2]]
-    result = least_squares(error, start, x_scale=[1.0, 0.01, 0.01, 0.5, 1.0, 0.05, 0.05], method="lm")
+    result = least_squares(_guarded(error, vbes.size), start, x_scale=[1.0, 0.01, 0.01, 0.5, 1.0, 0.05, 0.05], method="lm")
     junction = Junction(*result.x)
     _plausible(result, junction)
     return junction, float(np.sqrt(np.mean(result.fun ** 2)))
@@ -55,7 +66,7 @@ def fit_string(currents, temps_c, volts, start, r_start):
 
     first = [start.log_is0, start.n, start.eg, start.xti, start.log_ise0, start.n_e, start.eg_e, r_start, -2.3e-3, 0.0]
     scale = [1.0, 0.01, 0.01, 0.5, 1.0, 0.05, 0.05, r_start * 0.01, 1e-4, 1e-6]
-    result = least_squares(error, first, x_scale=scale, method="lm")
+    result = least_squares(_guarded(error, volts.size), first, x_scale=scale, method="lm")
     junction, resistor = Junction(*result.x[:7]), Resistor(*result.x[7:])
     _plausible(result, junction)
     if not resistor.r0 > 0:
@@ -72,7 +83,7 @@ def fit_alike(currents, temps_c, volts, unit, area_start, r_start):
     def error(p):
         return currents * Resistor(*p[1:]).value(temps_c) + unit.scaled(np.exp(p[0])).vbe(currents, temps_c) - volts
 
-    result = least_squares(error, [np.log(area_start), r_start, -2.3e-3, 0.0],
+    result = least_squares(_guarded(error, volts.size), [np.log(area_start), r_start, -2.3e-3, 0.0],
                            x_scale=[0.1, r_start * 0.01, 1e-4, 1e-6], method="lm")
     if not result.success or not result.x[1] > 0 or abs(result.x[0]) > 5:
         raise ValueError(f"the string fit failed: {result.message}")

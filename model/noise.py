@@ -31,7 +31,8 @@ class Noise:
     x = (e_a - e2 + e1 - (R2 + r_e2) n2 + r_e1 n1) / R_d, R_d = R2 + r_e2 - k1 r_e1, and
     V_REF = e3 + Z3 (k3 x + n3). e1, e2, e3 are the strings' own noise at their currents, n1..n3
     the mirror's noise in each branch less the part common to all three, which the loop takes
-    out, and Z3 the impedance at vref with the load.
+    out, and Z3 the impedance at vref with the load. Above the loop's crossover (about 70 kHz)
+    the loop no longer holds v2 - v1, which this leaves out.
     """
     freqs: np.ndarray
     ota: np.ndarray
@@ -58,16 +59,18 @@ class Noise:
                 raise ValueError(f"the {name} spectrum is not on the amplifier's frequency grid")
             if not np.all(np.isfinite(values)):
                 raise ValueError(f"the {name} spectrum is not finite")
-        d12, d32, d31 = (np.asarray(terms[name][1]) ** 2 * 1e-12 for name in ("d12", "d32", "d31"))
-        n1 = np.sqrt(np.clip((d12 + d31 - d32) / 2, 0, None))
-        n2 = np.sqrt(np.clip((d12 + d32 - d31) / 2, 0, None))
-        n3 = np.sqrt(np.clip((d32 + d31 - d12) / 2, 0, None))
         current = core.branch_current(temp_c)
         k1, k3 = core.k1.value(current, temp_c), core.k3.value(current, temp_c)
         re1 = float(core.q1.resistance(k1 * current, temp_c))
         r2e = float(core.r2.value(temp_c) + core.q2.resistance(current, temp_c))
-        return cls(freqs, np.asarray(ota[1]), np.asarray(terms["s1"][1]), np.asarray(terms["s2"][1]),
-                   np.asarray(terms["s3"][1]), n1, n2, n3, np.asarray(z3[1]), r2e - k1 * re1, r2e, re1, float(k3))
+        e1, e2, e3, z = (np.asarray(spectra[name][1], dtype=float) for name in ("s1", "s2", "s3", "z3"))
+
+        # The held ports also carry each string's own noise, e over its impedance: take it out.
+        d12, d32, d31 = (np.asarray(terms[name][1]) ** 2 * 1e-12 for name in ("d12", "d32", "d31"))
+        n1 = np.sqrt(np.clip((d12 + d31 - d32) / 2 - (e1 / re1) ** 2, 0, None))
+        n2 = np.sqrt(np.clip((d12 + d32 - d31) / 2 - (e2 / r2e) ** 2, 0, None))
+        n3 = np.sqrt(np.clip((d32 + d31 - d12) / 2 - (e3 / z) ** 2, 0, None))
+        return cls(freqs, np.asarray(ota[1]), e1, e2, e3, n1, n2, n3, z, r2e - k1 * re1, r2e, re1, float(k3))
 
     def parts(self):
         """Each term's share of V_REF's density squared."""
