@@ -414,6 +414,7 @@ scratch benches were block decks run by hand with the kit's models and are not k
   the bench's logic outputs return at the old code, as if the logic had kept its state; a
   real logic coming back without a reset holds no known code.
 - Run: `make vddd-loss` (powerup_vddd_loss at fast_hot).
+
 ## The model's amplifier ran at twice its tail current (model)
 - Symptom: the first bench fitted from the cells gave an LSB of 200 uV where the trim bench
   gives 377 uV (tt).
