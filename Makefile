@@ -102,18 +102,17 @@ $(foreach c,slow_cold fast_hot,$(eval $(call record,mm_tc_$(c),tc,$(c),--samples
 mismatch-corners: $(MM_RUNS:%=$(REC)/%.txt)
 
 # The datasheet's curves (doc/plots) from runs of the committed circuits, in build/plots: V_REF
-# against temperature, PSRR and noise at the five corners, one power-up at tt. A model curve
-# (build/plots/model_CORNER/spec/model/CORNER/vref_model.txt) is drawn over its corner where
-# one exists. The mismatch histograms come last, from the whole sign-off run's values, and
+# against temperature with the model's curve over it, PSRR and noise at the five corners, one
+# power-up at tt. The mismatch histograms come last, from the whole sign-off run's values, and
 # fail when there are none (make signoff first).
 PLOTS := build/plots
 SIGNOFF_VALUES := build/signoff/bandgap/spec/values.csv
 plots: $(COSIM) layout
 	$(PYTHON) -m pip install -q --disable-pip-version-check matplotlib
-	for c in $(CORNERS5); do for b in tc psrr noise; do $(SIM) $$b --corner $$c --samples 0 --out $(PLOTS)/$${b}_$$c || exit 1; done; done
+	for c in $(CORNERS5); do for b in tc psrr noise model; do $(SIM) $$b --corner $$c --samples 0 --out $(PLOTS)/$${b}_$$c || exit 1; done; done
 	$(SIM) powerup --corner tt --samples 0 --at vdd=1.8 --out $(PLOTS)/powerup_tt
 	$(PYTHON) tools/plots.py tc doc/plots/vref_tc.png $(foreach c,$(CORNERS5),$(c)=$(PLOTS)/tc_$(c)/spec/tc/$(c)/tc_sweep.txt) \
-	  $$(for c in $(CORNERS5); do f=$(PLOTS)/model_$$c/spec/model/$$c/vref_model.txt; [ -f $$f ] && echo "--model $$c=$$f"; done)
+	  $(foreach c,$(CORNERS5),--model $(c)=$(PLOTS)/model_$(c)/spec/model/$(c)/vref_model.txt)
 	$(PYTHON) tools/plots.py psrr doc/plots/psrr.png $(foreach c,$(CORNERS5),$(c)=$(PLOTS)/psrr_$(c)/spec/psrr/$(c)/psrr_curve.txt)
 	$(PYTHON) tools/plots.py noise doc/plots/noise.png $(foreach c,$(CORNERS5),$(c)=$(PLOTS)/noise_$(c)/spec/noise/$(c)/noise_curve.txt)
 	$(PYTHON) tools/plots.py powerup doc/plots/powerup_tt.png $(PLOTS)/powerup_tt/spec/powerup/tt_vdd_1.8/powerup_wave.txt

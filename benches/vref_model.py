@@ -299,6 +299,7 @@ def main():
         v_model = core.vref(TEMPS)
     except ValueError as error:
         sys.exit(f"model: {error}")
+    np.savetxt(folder / "vref_model.txt", np.column_stack([TEMPS, v_model]), fmt="%.6g %.9f")
 
     # ---- core: noise terms ----
     current, v1_run, vref_run = core.levels(temp)
