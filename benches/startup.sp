@@ -5,17 +5,19 @@
 * bg_analog_open with the logic held in reset (trim 100000, cal = pre = cmpclk = 0); VDDD is
 * up first. The start-up block's VDDA pin runs through the ammeter vsu.
 * Prints for each ramp (suffix _fast, _slow): V_REF at the end, the start-up block's current
-* once settled (nA), the release margin (the pull-down's reach over the load's current at the
-* running point, DR-24: at least 10), the core's VDDA current when ok rises as a share of its final value
-* (DR-1), and the time from the ramp's start until V_REF stays within 1 % of its end value.
-* Also prints the current that the start-up block drives into vn once settled (DR-11: an
-* untrimmed offset at ~70 uV a nA), from a copy of bg_startup whose vg and vn pins are held
-* at the running levels through ammeters. vref_v and i_startup_na are
-* printed once for each ramp, so both are judged.
+* once settled (nA), the release margin (DR-24, DR-29: at least 10), the core's VDDA current
+* when ok rises as a share of its final value (DR-1), and the time from the ramp's start until
+* V_REF stays within 1 % of its end value. Also prints the current that the start-up block's
+* Mpu drives into vn once settled (DR-11: an untrimmed offset at ~70 uV a nA).
+* Release margin: the pull-down's reach (xsu's four Nsn units with su held at VDDA/2, sub at
+* VDDA as when running) over the load Mld's current at the end of the ramp's transient, both
+* from the block in the circuit. The reach comes from an operating point after each transient,
+* the same sample. vref_v and i_startup_na are printed once for each ramp, so both are judged.
 .include $ROOT/ip/bg_analog.spice
 .include held_code.inc
-.param vdd=1.8 vddd=1.2 tramp=1u tend=45u
-vdda vdda 0 pwl 0 0 {tramp} {vdd}
+.param vdd=1.8 vddd=1.2 tramp=1u tend=45u rhold=1e15
+* dc: the supply of the operating point after each ramp
+vdda vdda 0 dc {vdd} pwl 0 0 {tramp} {vdd}
 vddd vddd 0 {vddd}
 vsu vdda vddsu 0
 xhold vddd t5 t4 t3 t2 t1 t0 cal pre clk held_code
@@ -23,17 +25,15 @@ xana vdda vddd 0 vref t5 t4 t3 t2 t1 t0 cal pre clk q ok vn vn vddsu bg_analog_o
 cq q 0 10f
 cok ok 0 10f
 xcl vref 0 cap_cmim w=36.5u l=36.5u
-* copy of the start-up block at the running levels, for its pull-down's current
-esvg svg 0 xana.vg 0 1
-esvn svn 0 vn 0 1
-esvr svr 0 vref 0 1
-esvo svo 0 xana.out 0 1
-esvd svd 0 xana.d1 0 1
-vmvn svn svnm 0
-xsuc vdda vddd 0 svg svr svnm svo svd vdda okc bg_startup
-cokc okc 0 10f
+* su and sub held for the reach's operating point; open (1 POhm) in the transients
+vhsu hsu 0 {vdd/2}
+rhsu hsu xana.xsu.su {rhold}
+vhsb hsb 0 {vdd}
+rhsb hsb xana.xsu.sub {rhold}
 .control
-save vref ok i(vdda) i(vsu) i(vmvn) @n.xsuc.xmld.nsg13_hv_pmos[ids] @n.xsuc.xmnd.nsg13_hv_nmos[ids]
+save vref ok i(vdda) i(vsu) @n.xana.xsu.xmld.nsg13_hv_pmos[ids] @n.xana.xsu.xmpu.nsg13_hv_pmos[ide]
+save @n.xana.xsu.xmnsn1.nsg13_hv_nmos[ids] @n.xana.xsu.xmnsn2.nsg13_hv_nmos[ids]
+save @n.xana.xsu.xmnsn3.nsg13_hv_nmos[ids] @n.xana.xsu.xmnsn4.nsg13_hv_nmos[ids]
 set ramps = ( fast slow )
 set tramps = ( 1u 200u )
 set tends = ( 45u 300u )
@@ -51,7 +51,7 @@ foreach k 1 2
   * currents at the ideal sources from step to step (+-50 nA seen), the node voltages do not
   let last = time ge (time[n] - 5u)
   let isu = mean(i(vsu)*last)/mean(last)*1e9
-  let ivn = mean(i(vmvn)*last)/mean(last)*1e9
+  let ivn = abs(mean(@n.xana.xsu.xmpu.nsg13_hv_pmos[ide]*last)/mean(last))*1e9
   let icore = -(i(vdda) - i(vsu))
   let ifin = mean(icore*last)/mean(last)
   * release: the last time ok is low (it may be high at the start, before VDDA rises)
@@ -68,15 +68,19 @@ foreach k 1 2
   echo "vref_$ramps[$k]_v = $&vend"
   echo "i_startup_$ramps[$k]_na = $&isu"
   echo "i_into_vn_$ramps[$k]_na = $&ivn"
-  * release margin at the running point: the pull-down's reach (four Nd units) over the load
-  let ild = mean(abs(@n.xsuc.xmld.nsg13_hv_pmos[ids])*last)/mean(last)
-  let ipd = 4*mean(abs(@n.xsuc.xmnd.nsg13_hv_nmos[ids])*last)/mean(last)
-  let mrg = ipd/ild
-  echo "release_margin_$ramps[$k] = $&mrg"
   echo "i_release_$ramps[$k]_pct = $&pct"
   echo "t_1pct_$ramps[$k]_us = $&t1pct"
   set vr$k = "$&vend"
   set is$k = "$&isu"
+  let ild = mean(abs(@n.xana.xsu.xmld.nsg13_hv_pmos[ids])*last)/mean(last)
+  set iload = "$&ild"
+  alter rhsu = 1
+  alter rhsb = 1
+  op
+  let ipd = abs(@n.xana.xsu.xmnsn1.nsg13_hv_nmos[ids]) + abs(@n.xana.xsu.xmnsn2.nsg13_hv_nmos[ids])
+  let ipd = ipd + abs(@n.xana.xsu.xmnsn3.nsg13_hv_nmos[ids]) + abs(@n.xana.xsu.xmnsn4.nsg13_hv_nmos[ids])
+  let mrg = ipd/$iload
+  echo "release_margin_$ramps[$k] = $&mrg"
   set mg$k = "$&mrg"
 end
 let vlo = $vr1

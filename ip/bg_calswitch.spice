@@ -21,14 +21,18 @@ XSR vn calb vr vssa sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u p
 * drain both sit on out, so SPd takes back the half of SP's channel that goes to out (DR-22)
 XSP out pre vf vssa sg13_hv_nmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XSPd out preb out vssa sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* follower of vr: PMOS pair 16/2 um (sigma(V_OS) ~1.1 mV with its loads), NMOS mirror 4/8 um,
-* tail one unit of the core's mirror (0.5 uA) through Mfe, on only while cal = 1
+* follower of vr, on only while cal = 1 (Mfe)
+* pair 48/0.7 um: low V_SG, so the tail keeps ~0.18 V at ss, -20 C, 1.71 V (DR-31). Bulk at
+* vdda: tied to ftail, the well's charge kicked vr by ~0.1 V as cal rose.
+* tail: two mirror units (0.9 uA at tt) against the OTA's few nA at a preset's end
+* mirror 3/16 um: V_GS near vr, so both sides' V_DS match (systematic offset < 0.1 mV)
 XMfe ft calb vdda vdda sg13_hv_pmos w=2u l=0.5u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XMft ftail vbp ft vdda sg13_hv_pmos w=6u l=12u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
-XMf1 fd vr ftail vdda sg13_hv_pmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
-XMf2 vf vf ftail vdda sg13_hv_pmos w=16u l=2u ng=1 as=5.44p ad=5.44p ps=32.68u pd=32.68u
-XMfn1 fd fd vssa vssa sg13_hv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-XMfn2 vf fd vssa vssa sg13_hv_nmos w=4u l=8u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+XMft1 ftail vbp ft vdda sg13_hv_pmos w=6u l=12u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMft2 ftail vbp ft vdda sg13_hv_pmos w=6u l=12u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMf1 fd vr ftail vdda sg13_hv_pmos w=48u l=0.7u ng=1 as=16.32p ad=16.32p ps=96.68u pd=96.68u
+XMf2 vf vf ftail vdda sg13_hv_pmos w=48u l=0.7u ng=1 as=16.32p ad=16.32p ps=96.68u pd=96.68u
+XMfn1 fd fd vssa vssa sg13_hv_nmos w=3u l=16u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XMfn2 vf fd vssa vssa sg13_hv_nmos w=3u l=16u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 * Cr: 36x36 um cap_cmim, ~2 pF: holds the level against the switches' charge and leakage
 XCr vr vssa cap_cmim w=36u l=36u
 * estimated wire loads
@@ -36,6 +40,6 @@ Cw_inn inn vssa 3f
 Cw_vr vr vssa 5f
 Cw_vf vf vssa 5f
 Cw_fd fd vssa 2f
-Cw_ftail ftail vssa 2f
+Cw_ftail ftail vssa 4f
 Cw_ft ft vssa 1f
 .ends bg_calswitch

@@ -1,0 +1,80 @@
+* follower: the preset follower of vr (bg_calswitch) pulling out back from either rail through SP
+* bg_analog_open with cal = 1 from 4 us, as in a search: the code runs out to a rail for 5 us
+* (000000, then 111111), then returns to 100000 as pre rises for one 1 us clock. Prints, for each
+* preset (first, from the rail of code 000000; second, from the other): out_settle_first_ns, the time from pre's rise
+* until out stays within 1 mV of its level at the preset's end, and vf_vr_first_uv, |vf - vr| over
+* the preset's last 100 ns; tail_vsd_first_v (the tail's V_SD, ft - ftail) and tail_first_ua (the
+* follower's tail current) at the same time. out_settle_ns, vf_vr_uv and tail_vsd_v, once for each
+* preset, are judged.
+.include $ROOT/ip/bg_analog.spice
+.option method=gear
+.param vdd=1.8 vddd=1.2
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+xana vdda vddd 0 vref t5 t4 t3 t2 t1 t0 cal pre clk q ok vn vn vdda bg_analog_open
+cq q 0 10f
+cok ok 0 10f
+xcl vref 0 cap_cmim w=36.5u l=36.5u
+
+* controls at VDDD levels through 1 kOhm, as the logic drives them
+vs5 s5 0 pwl 0 {vddd} 5u {vddd} 5.001u 0 10u 0 10.001u {vddd}
+vs4 s4 0 pwl 0 0 11u 0 11.001u {vddd} 16u {vddd} 16.001u 0
+vcal scal 0 pwl 0 0 4u 0 4.001u {vddd}
+vpre spre 0 pwl 0 0 10u 0 10.001u {vddd} 11u {vddd} 11.001u 0 16u 0 16.001u {vddd}
+r5 s5 t5 1k
+r4 s4 t4 1k
+r3 s4 t3 1k
+r2 s4 t2 1k
+r1 s4 t1 1k
+r0 s4 t0 1k
+rcal scal cal 1k
+rpre spre pre 1k
+rclk clk 0 1k
+
+.nodeset v(vn)=0.77 v(xana.vg)=0.88 v(xana.v1)=0.61 v(xana.v2)=0.61 v(vref)=1.02
+.nodeset v(xana.out)=0.77 v(xana.d1)=0.76 v(xana.xota.tail)=1.4 v(xana.xsu.su)=0 v(xana.idac)=0.48
+
+.control
+save xana.out xana.vr xana.xsw.vf xana.xsw.ftail xana.xsw.ft
+save @n.xana.xsw.xmft1.nsg13_hv_pmos[ids] @n.xana.xsw.xmft2.nsg13_hv_pmos[ids]
+tran 10n 17u 0 20n
+let vfr = abs(v(xana.xsw.vf) - v(xana.vr))*1e6
+let head = v(xana.xsw.ft) - v(xana.xsw.ftail)
+let itail = (abs(@n.xana.xsw.xmft1.nsg13_hv_pmos[ids]) + abs(@n.xana.xsw.xmft2.nsg13_hv_pmos[ids]))*1e6
+set tags = ( first second )
+foreach k 1 2
+  if $k eq 1
+    let tpre = 10u
+  else
+    let tpre = 16u
+  end
+  let tend = tpre + 1u
+  let win = (time ge (tend - 100n)) and (time le tend)
+  let outend = mean(v(xana.out)*win)/mean(win)
+  let off = (abs(v(xana.out) - outend) gt 1m) and (time ge tpre) and (time le tend)
+  let tset = (maximum(time*off) - tpre)*1e9
+  let verr = mean(vfr*win)/mean(win)
+  let hd = mean(head*win)/mean(win)
+  let it = mean(itail*win)/mean(win)
+  echo "out_settle_$tags[$k]_ns = $&tset"
+  echo "vf_vr_$tags[$k]_uv = $&verr"
+  echo "tail_vsd_$tags[$k]_v = $&hd"
+  echo "tail_$tags[$k]_ua = $&it"
+  set ts$k = "$&tset"
+  set ve$k = "$&verr"
+  set hd$k = "$&hd"
+end
+let f = $ts1
+echo "out_settle_ns = $&f"
+let f = $ts2
+echo "out_settle_ns = $&f"
+let f = $ve1
+echo "vf_vr_uv = $&f"
+let f = $ve2
+echo "vf_vr_uv = $&f"
+let f = $hd1
+echo "tail_vsd_v = $&f"
+let f = $hd2
+echo "tail_vsd_v = $&f"
+.endc
+.end

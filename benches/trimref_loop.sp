@@ -1,0 +1,46 @@
+* trimref_loop: loop gain of the trim reference's amplifier (bg_trimref) in the circuit
+* bg_analog_open at its running point, code 100000, cal = pre = cmpclk = 0. The amplifier forces
+* x to the block's vref pin, a unity follower, so its loop gain is T = H/(1 - H) with H the
+* response of x to that pin. The loop has no net outside the block to break for a probe.
+* x also follows the bias vbp (the core's vg), which moves with vref, so two runs inject a
+* current into vref and into vg, and H is solved from both. Prints pm_deg, ugf_hz,
+* loop_gain_db (at 10 Hz) and gm_db (gain margin, where the phase reaches -180 deg).
+.include $ROOT/ip/bg_analog.spice
+.include held_code.inc
+.nodeset v(vn)=0.77 v(xana.vg)=0.88 v(xana.v1)=0.61 v(xana.v2)=0.61 v(vref)=1.02
+.nodeset v(xana.out)=0.77 v(xana.d1)=0.76 v(xana.xota.tail)=1.4 v(xana.xsu.su)=0 v(xana.idac)=0.48
+.param vdd=1.8 vddd=1.2
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+xhold vddd t5 t4 t3 t2 t1 t0 cal pre clk held_code
+xana vdda vddd 0 vref t5 t4 t3 t2 t1 t0 cal pre clk q ok vn vn vdda bg_analog_open
+cq q 0 10f
+cok ok 0 10f
+xcl vref 0 cap_cmim w=36.5u l=36.5u
+
+* injections, zero at DC
+iref 0 vref dc 0 ac 1
+ivg 0 xana.vg dc 0 ac 0
+
+.control
+ac dec 20 1 100meg
+alter iref ac = 0
+alter ivg ac = 1
+ac dec 20 1 100meg
+let hx = ac1.v(xana.xtr.x)*ac2.v(xana.vg) - ac2.v(xana.xtr.x)*ac1.v(xana.vg)
+let hr = ac1.v(vref)*ac2.v(xana.vg) - ac2.v(vref)*ac1.v(xana.vg)
+let h = hx/hr
+let tl = h/(1 - h)
+let tdb = db(tl)
+let tph = 180/pi*cph(tl)
+meas ac loop_gain_db find tdb at=10
+meas ac ugf_hz when tdb=0 fall=1
+meas ac ph_ugf find tph at=ugf_hz
+let pm = 180 + ph_ugf
+echo "pm_deg = $&pm"
+meas ac f180 when tph=-180 fall=1
+meas ac gm_at find tdb at=f180
+let gmd = -gm_at
+echo "gm_db = $&gmd"
+.endc
+.end

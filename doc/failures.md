@@ -390,3 +390,31 @@ scratch benches were block decks run by hand with the kit's models and are not k
   against temperature and current. The largest difference fell to 104.8 uV at tt and 69 to
   124 uV at the five corners (limit 1000).
 - Run: `model at tt`, then at the five corners.
+
+## Follower tail at the edge of saturation (bg_calswitch, DR-31)
+- Symptom: `follower` at slow_cold: during a preset the tail's V_SD was 0.130 V against a
+  saturation voltage of 0.158 V, with 0.271 uA in the tail and |vf - vr| of 0.44 and 0.14 mV at
+  the two presets' ends.
+- Cause: the 16/2 um pair ran in moderate inversion, its V_SG 0.78 V above vr (0.80 V). Note
+  that a mirror unit carries only 0.28 uA at slow_cold (0.282 uA with 0.23 V of V_SD in a
+  scratch copy), so the tail ran 4 % short of its current, not half.
+- Fix: pair 48/0.7 um (lower V_SG), two tail units, NMOS mirror 3/16 um so that fd sits near
+  vf. The tail keeps 0.176 V at slow_cold.
+- Run: `follower` at slow_cold before and after; scratch copies of its deck with other sizes.
+
+## Follower pair with its bulk on ftail (bg_calswitch)
+- Symptom: vr rose by 85 to 130 mV as cal rose, with the pair's bulk tied to ftail (32/2 and
+  48/2 um pairs).
+- Cause: the pair's well follows ftail from near vr up to about 1.6 V as the tail turns on, and
+  its charge reaches Cr through the gates.
+- Fix: bulk back at vdda; V_SG comes down through the pair's W/L instead.
+- Run: scratch copies of the `follower` deck at tt and slow_cold.
+
+## Three follower tail units stopped decide at slow_cold (bg_calswitch)
+- Symptom: `decide` at slow_cold: 'Timestep too small' at 38.6 us in an HBT of the core
+  (xcore.x162), just after the third decision's clock, so the run gave no figure.
+- Cause: not found. The same deck with the old follower, and with two tail units and the
+  48/0.7 um pair, ran through with 0 errors.
+- Fix: two tail units. The cost is the first preset's |vf - vr| at the cold corners, about
+  0.21 mV where three units gave 0.16 mV.
+- Run: `decide` at slow_cold; scratch copies of its deck with the old and the two-unit follower.
