@@ -193,3 +193,21 @@ unless marked extracted (bg_core and bg_ota drawn, capacitance extracted, the re
      - Flat within 3 %: the trim reference's PTAT tenth (Ms) cancels the pair's slope.
      - `trim` at the five corners (drift figures).
      - Met: 5.2 to 66.8 uV per LSB (limit 100), 0.27 to 2.20 % (limit 3) with the 3 um input pair.
+   * - DR-29
+     - The start-up margin rows judged a copy of bg_startup fed by controlled sources, so a mismatch sample's margin was another block's.
+     - high
+     - The startup bench takes the load Mld's current from xana.xsu in the transient and the reach of its four Nsn units from an operating point after each ramp, with su held at VDDA/2 and sub at VDDA (1 POhm altered to 1 Ohm); no copy and no controlled source. i_into_vn is Mpu's drain current in the circuit (the copy's 0.0008 nA at tt was rshunt's current through its ammeter).
+     - `startup` at the five corners; with 20 samples at slow_cold_high.
+     - Met at the five corners: margin 29.6 (tt), 456 (slow_cold), 14.0 (fast_hot), 18.7 (slow_cold_high), 25.2 (fast_hot_low), both ramps; current into vn at most 0.0003 nA. Missed with 20 samples at slow_cold_high: 13.4 to 32.4 over 18 samples, but sample 20's operating point fell into the zero state (margin 2.4e-7, a flaw of the bench) and sample 7's fast ramp stopped at 9.7 us ('timestep too small' in the core's HBT x162; with the old follower it ran, margin 16.3) (Design failures).
+   * - DR-30
+     - The trim reference's loop and the follower of vr had no stability run.
+     - high
+     - `trimref_loop`: bg_trimref's amplifier is a unity follower of its vref pin, so its loop gain is H/(1 - H), with H (x over the pin) solved from current injections into vref and vg in bg_analog_open; row trimref_pm at 55 deg, the main loop's bar. `follower`: presets from either rail with out's real load through SP; rows follower_settle (1 mV within 500 ns, half the preset) and follower_offset (|vf - vr| at the preset's end at most 0.2 mV, well inside the follower's 1.5 mV sigma).
+     - `trimref_loop` and `follower` at the five corners.
+     - trimref_pm met: 63.2 to 69.7 deg, unity gain at 23 to 41 kHz; at tt a scratch run of the step in `benches/trimref.sp` overshot 3.0 %, in line with 67 deg. follower_settle met: 145 to 442 ns. follower_offset missed at the cold corners' first preset: 217 uV (slow_cold), 210 uV (slow_cold_high); 5 to 84 uV elsewhere.
+   * - DR-31
+     - The follower's tail at the edge of triode at slow_cold and 1.71 V.
+     - medium
+     - Pair 48/0.7 um (was 16/2), two tail units, NMOS mirror 3/16 um (Design failures); row follower_tail_vsd at 0.15 V.
+     - `follower` at the five corners; `decide` at tt and slow_cold; `powerup` at tt.
+     - Met: tail V_SD 0.176 V at slow_cold (0.130 V before), 0.30 to 0.47 V elsewhere; decide 0 wrong of 4 at tt and slow_cold; powerup at tt code 32, residual 14.7 uV. vr now walks 7.2 mV over the calibration at tt.

@@ -37,7 +37,7 @@ The trim DAC's unit current is a copy of V_REF/R_D with R_D of the same rhigh as
 
 The start-up block fires by default: its load is a PMOS whose gate is V_REF, fully on while the
 core is off. It lifts vn until a copy of the mirror's current pulls its node down, which
-happens with a margin of 14 to 450 (release_margin, startup bench) over the load once V_REF is
+happens with a margin of 14 to 456 (release_margin, startup bench) over the load once V_REF is
 up. ok (VDDD) rises once the start-up has let go, VDDA - V_REF is large enough for the
 amplifier and the mirror, and the loop regulates: the amplifier's output sits within about
 50 mV of its diode node, which a short supply pulls it away from (or starves). It rests low
@@ -127,7 +127,11 @@ window's floor (an open item).
 | Trim LSB, input-referred (mV) | 0.377 | 0.369 | 0.401 | 0.366 | 0.353 |  | trim |
 | V_REF step drift -20..85 C (µV/LSB) | 40.9 | 26.4 | 66.8 | 28.2 | 5.2 | ≤ 100 (project) | trim |
 | Start-up current, settled (nA) | 33.2 | 20.6 | 60.4 | 22.3 | 35.1 | < 100 | startup |
-| Start-up release margin | 29 | 448 | 14 | 18 | 25 | ≥ 10 (project) | startup |
+| Start-up release margin | 29.6 | 456 | 14.0 | 18.7 | 25.2 | ≥ 10 (project) | startup |
+| Trim reference loop phase margin (deg) | 66.7 | 69.7 | 63.5 | 69.7 | 63.2 | ≥ 55 (project) | trimref_loop |
+| Preset follower, \|vf − vr\| at a preset's end (µV) | 52 | 217 | 63 | 210 | 84 | ≤ 200 (project) | follower |
+| Preset follower, out within 1 mV after pre rises (ns) | 342 | 442 | 255 | 397 | 345 | ≤ 500 (project) | follower |
+| Preset follower, tail V_SD (V) | 0.33 | 0.18 | 0.47 | 0.30 | 0.41 | ≥ 0.15 (project) | follower |
 | Output noise at 1 kHz, .noise estimate (µV/√Hz) | 0.91 | 0.94 | 0.89 | 0.93 | 1.02 | ≤ 1.5 (stretch) | noise |
 
 ![V_REF against temperature at the five corners](plots/vref_tc.png)
@@ -143,7 +147,7 @@ no periodic noise analysis and its devices are silent in transient.
 | bg_core | 18,118 µm² (164 × 110 µm) | drawn, `signoff run signoff/bg_core.toml` (bg_core.area_um2) |
 | bg_ota | 8,872 µm² (107 × 83 µm) | drawn, `signoff run signoff/bg_ota.toml` (bg_ota.area_um2) |
 | bg_trimref | ~24,000 µm² | estimate: R_D's 57 rhigh units of 2 × 200 µm with spacing, 0.5 pF MIM, 14 MOS |
-| bg_calswitch | ~1,400 µm² | estimate: Cr 36 × 36 µm MIM, follower 2 × 32 µm² pair |
+| bg_calswitch | ~1,500 µm² | estimate: Cr 36 × 36 µm MIM, follower 48/0.7 µm pair and two 6/12 µm tail units |
 | bg_comparator, bg_startup, 9 × bg_levelshift | ~1,500 µm² | estimate from device areas, twice for routing |
 | Whole (estimate) | ~54,000 µm² | sum, before top-level routing; the 2 pF load is the user's |
 

@@ -418,3 +418,16 @@ scratch benches were block decks run by hand with the kit's models and are not k
 - Fix: two tail units. The cost is the first preset's |vf - vr| at the cold corners, about
   0.21 mV where three units gave 0.16 mV.
 - Run: `decide` at slow_cold; scratch copies of its deck with the old and the two-unit follower.
+
+## The release margin's operating point fell into the zero state (startup bench, DR-29)
+- Symptom: `startup` with 20 samples at slow_cold_high: sample 20 printed a release margin of
+  2.4e-7 on both ramps while its V_REF was 1.040 V; sample 7's fast ramp stopped at 9.7 us
+  ('timestep too small' in the core's HBT x162).
+- Cause: with sub held at VDDA the start-up cannot lift vn, so the operating point that gives
+  the reach has the zero state as a second solution, and sample 20's landed there. Sample 7 ran
+  with the old follower (margin 16.3), so its stop follows the larger follower devices, which
+  are off in this bench.
+- Fix: not done. The reach should come from a state reached from the running point (the
+  transient continued with su and sub held, or starting guesses for that operating point),
+  and the bench should fail when the operating point's V_REF is not the transient's.
+- Run: `startup` with 20 samples at slow_cold_high; scratch copies of sample 7's deck.
