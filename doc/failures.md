@@ -467,13 +467,33 @@ scratch benches were block decks run by hand with the kit's models and are not k
 
 ## The release margin's operating point fell into the zero state (startup bench, DR-29)
 - Symptom: `startup` with 20 samples at slow_cold_high: sample 20 printed a release margin of
-  2.4e-7 on both ramps while its V_REF was 1.040 V; sample 7's fast ramp stopped at 9.7 us
-  ('timestep too small' in the core's HBT x162).
-- Cause: with sub held at VDDA the start-up cannot lift vn, so the operating point that gives
-  the reach has the zero state as a second solution, and sample 20's landed there. Sample 7 ran
-  with the old follower (margin 16.3), so its stop follows the larger follower devices, which
-  are off in this bench.
-- Fix: not done. The reach should come from a state reached from the running point (the
-  transient continued with su and sub held, or starting guesses for that operating point),
-  and the bench should fail when the operating point's V_REF is not the transient's.
-- Run: `startup` with 20 samples at slow_cold_high; scratch copies of sample 7's deck.
+  2.4e-7 on both ramps while its V_REF was 1.040 V.
+- Cause: with sub held at VDDA the start-up cannot lift vn, so the operating point that gave
+  the reach has the zero state as a second solution, and sample 20's landed there (V_REF of
+  the operating point -5e-70 V).
+- Fix: no operating point. The transient stops at its end time (a corner of the hold source
+  puts a time point there), the holds are altered in, and the same transient runs on for 4 us;
+  the reach is read at its last point. The margin prints as failed when V_REF there is more
+  than 2 mV from its value before the holds, or when the continuation stops short. Sample 20:
+  margin 22.6 on both ramps, V_REF moved 11 uV. The other samples' margins moved by at most
+  0.5 % against the operating point's; the check printed failed in a scratch copy with its
+  bound cut to 1 uV.
+- Run: `startup` with 20 samples at slow_cold_high before and after (build/su_mm, su_mm2);
+  scratch copies of sample 20's deck.
+
+## A mismatch sample's fast ramp stopped as the start-up let go (startup bench)
+- Symptom: `startup` with 20 samples at slow_cold_high: sample 7's fast ramp stopped at 9.69 us
+  on 'timestep too small' in the core's Q1 (x162). With the follower before DR-31 it ran
+  (margin 16.3); the larger follower devices, off in this bench, shift the later draws.
+- Cause, as far as the runs show: the step falls where su drops from 2.0 V and sub rises, while
+  V_REF stands at 1.75 V after the start-up's overshoot (sample 20 shows the same overshoot and
+  ran). The default current tolerance (1 pA) is coarse for the nA branches there, as in the
+  power-up decks.
+- Fix: abstol=1e-13 in the start-up deck. Sample 7 then runs: V_REF 1.0072 V, margin 15.0.
+  Gear alone, and abstol=1e-13 with chgtol=1e-16, also ran it at 37 s of CPU against 26 s;
+  chgtol=1e-16 alone at 30 s. The power-up decks' line (gear, abstol=1e-13, chgtol=1e-16) ran
+  its fast ramp to 20 us. With abstol=1e-13, V_REF of the other samples is unchanged in its
+  six printed digits and the start-up current moved by at most 0.23 %; sample 20 takes 29 s
+  of CPU (25 s without it).
+- Run: `startup` with 20 samples at slow_cold_high (build/su_mm2: every sample ran); scratch
+  copies of samples 7 and 20.
