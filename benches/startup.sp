@@ -18,9 +18,10 @@
 * for each ramp, so both are judged.
 .include $ROOT/ip/bg_analog.spice
 .include held_code.inc
-* Current tolerance 0.1 pA, not 1 pA: mismatch sample 7 at slow_cold_high stopped on 'timestep too
-* small' in the core's Q1 as the start-up let go (Design failures); gear cost half again the time.
-.option abstol=1e-13
+* The power-up decks' current and charge tolerances, still trapezoidal: with the current one alone,
+* 'timestep too small' in a core HBT as the start-up lets go moved from a mismatch sample to
+* fast_hot (Design failures).
+.option abstol=1e-13 chgtol=1e-16
 .param vdd=1.8 vddd=1.2 tramp=1u tend=45u rhold=1e15
 vdda vdda 0 pwl 0 0 {tramp} {vdd}
 vddd vddd 0 {vddd}
