@@ -154,9 +154,9 @@ unless marked extracted (bg_core and bg_ota drawn, capacitance extracted, the re
    * - DR-22
      - SP's dummy was full size (+6 mV on out at each preset).
      - low
-     - SP 1/0.5 um, twice SPd.
+     - SP twice SPd: 2/0.5 um against 1/0.5 um since the follower's offset fix (DR-30), 1/0.5 um before.
      - `decide`.
-     - Met as judged by decide (0 wrong at +-0.1 mV).
+     - Met as judged by decide (0 wrong at +-0.1 mV), at tt and slow_cold with SP 2/0.5 um.
    * - DR-23
      - Noise 1.69 uV/rtHz at 1 kHz, 53 % from the OTA's loads.
      - stretch
@@ -196,18 +196,18 @@ unless marked extracted (bg_core and bg_ota drawn, capacitance extracted, the re
    * - DR-29
      - The start-up margin rows judged a copy of bg_startup fed by controlled sources, so a mismatch sample's margin was another block's.
      - high
-     - The startup bench takes the load Mld's current from xana.xsu in the transient and the reach of its four Nsn units from an operating point after each ramp, with su held at VDDA/2 and sub at VDDA (1 POhm altered to 1 Ohm); no copy and no controlled source. i_into_vn is Mpu's drain current in the circuit (the copy's 0.0008 nA at tt was rshunt's current through its ammeter).
+     - The startup bench takes the load Mld's current from xana.xsu in the transient and the reach of its four Nsn units 4 us into the same transient continued with su held at VDDA/2 and sub at VDDA (1 POhm altered to 1 Ohm); no copy and no controlled source. An operating point in place of the continuation fell into the zero state at one sample; the margin prints as failed when V_REF moves more than 2 mV under the holds. The deck runs the power-up decks' current and charge tolerances, trapezoidal (Design failures). i_into_vn is Mpu's drain current in the circuit (the copy's 0.0008 nA at tt was rshunt's current through its ammeter).
      - `startup` at the five corners; with 20 samples at slow_cold_high.
-     - Met at the five corners: margin 29.6 (tt), 456 (slow_cold), 14.0 (fast_hot), 18.7 (slow_cold_high), 25.2 (fast_hot_low), both ramps; current into vn at most 0.0003 nA. Missed with 20 samples at slow_cold_high: 13.4 to 32.4 over 18 samples, but sample 20's operating point fell into the zero state (margin 2.4e-7, a flaw of the bench) and sample 7's fast ramp stopped at 9.7 us ('timestep too small' in the core's HBT x162; with the old follower it ran, margin 16.3) (Design failures).
+     - Met with 20 samples at slow_cold_high: margin 13.4 to 32.4 on both ramps, every sample, V_REF moved at most 22 uV under the holds (current tolerance alone, follower before its offset fix). Five corners, scratch copies of the final deck and circuit: margin 29.6 (tt), 453 (slow_cold), 14.0 (fast_hot), 18.7 (slow_cold_high), 25.2 (fast_hot_low), both ramps. Not run: the 20 samples with the final deck and circuit. Current into vn at most 0.0003 nA at the five corners.
    * - DR-30
      - The trim reference's loop and the follower of vr had no stability run.
      - high
      - `trimref_loop`: bg_trimref's amplifier is a unity follower of its vref pin, so its loop gain is H/(1 - H), with H (x over the pin) solved from current injections into vref and vg in bg_analog_open; row trimref_pm at 55 deg, the main loop's bar. `follower`: presets from either rail with out's real load through SP; rows follower_settle (1 mV within 500 ns, half the preset) and follower_offset (|vf - vr| at the preset's end at most 0.2 mV, well inside the follower's 1.5 mV sigma).
      - `trimref_loop` and `follower` at the five corners.
-     - trimref_pm met: 63.2 to 69.7 deg, unity gain at 23 to 41 kHz; at tt a scratch run of the step in `benches/trimref.sp` overshot 3.0 %, in line with 67 deg. follower_settle met: 145 to 442 ns. follower_offset missed at the cold corners' first preset: 217 uV (slow_cold), 210 uV (slow_cold_high); 5 to 84 uV elsewhere.
+     - trimref_pm met: 63.2 to 69.7 deg, unity gain at 23 to 41 kHz; at tt a scratch run of the step in `benches/trimref.sp` overshot 3.0 %, in line with 67 deg. follower_offset met since the follower's tail runs at 1.5 times its current and SP is 2/0.5 um (Design failures): 142 uV (slow_cold) and 147 uV (slow_cold_high) on the first preset, 3 to 40 uV on the other presets (217 and 210 uV before). follower_settle met: 122 to 397 ns.
    * - DR-31
      - The follower's tail at the edge of triode at slow_cold and 1.71 V.
      - medium
-     - Pair 48/0.7 um (was 16/2), two tail units, NMOS mirror 3/16 um (Design failures); row follower_tail_vsd at 0.15 V.
+     - Pair 48/0.7 um (was 16/2), tail two 9/12 um devices (three mirror units' current; two 6/12 um units at first), NMOS mirror 4.5/16 um (Design failures); row follower_tail_vsd at 0.15 V.
      - `follower` at the five corners; `decide` at tt and slow_cold; `powerup` at tt.
-     - Met: tail V_SD 0.176 V at slow_cold (0.130 V before), 0.30 to 0.47 V elsewhere; decide 0 wrong of 4 at tt and slow_cold; powerup at tt code 32, residual 14.7 uV. vr now walks 7.2 mV over the calibration at tt.
+     - Met: tail V_SD 0.166 V at slow_cold (0.130 V before the pair's change), 0.29 to 0.46 V elsewhere; decide 0 wrong of 4 at tt and slow_cold; powerup at tt code 32, residual 14.2 uV (14.6 uV at 1.71 V). vr now walks 8.3 mV over the calibration at tt.

@@ -95,7 +95,9 @@ leaves as schematics). The ready time comes from the runs at 1.71 V; the others 
 corner's own supply. Over 20 fixed-seed mismatch samples at tt (same run): residual offset 1.9
 to 245 µV (limit 1000), V_REF 1.0036 to 1.0364 V, TC 2.7 to 70.5 ppm/C (limit 80; nine
 samples above the plan's aim of 40). Over 20 samples at slow_cold_high the core started on
-both ramps with V_REF 1.0016 to 1.0534 V and a release margin of 13.2 or more.
+both ramps with V_REF 1.0016 to 1.0534 V and a release margin of 13.2 or more. The preset
+follower's three rows come from `follower` at each corner on commit 7b316cf (bg_core and bg_ota
+extracted, bg_calswitch as schematic), after its tail was raised to 1.5 times its current.
 
 Line regulation (same run, final V_REF at the found code, code 32 in each): 0.15 mV from 1.89
 to 1.71 V at fast_hot (0.8 mV/V), 0.07 mV at slow_cold (1.89 to 1.71 V, from slow_cold_high
@@ -129,9 +131,9 @@ window's floor (an open item).
 | Start-up current, settled (nA) | 33.2 | 20.6 | 60.4 | 22.3 | 35.1 | < 100 | startup |
 | Start-up release margin | 29.6 | 456 | 14.0 | 18.7 | 25.2 | ≥ 10 (project) | startup |
 | Trim reference loop phase margin (deg) | 66.7 | 69.7 | 63.5 | 69.7 | 63.2 | ≥ 55 (project) | trimref_loop |
-| Preset follower, \|vf − vr\| at a preset's end (µV) | 52 | 217 | 63 | 210 | 84 | ≤ 200 (project) | follower |
-| Preset follower, out within 1 mV after pre rises (ns) | 342 | 442 | 255 | 397 | 345 | ≤ 500 (project) | follower |
-| Preset follower, tail V_SD (V) | 0.33 | 0.18 | 0.47 | 0.30 | 0.41 | ≥ 0.15 (project) | follower |
+| Preset follower, \|vf − vr\| at a preset's end (µV) | 36 | 142 | 40 | 147 | 33 | ≤ 200 (project) | follower |
+| Preset follower, out within 1 mV after pre rises (ns) | 289 | 397 | 202 | 322 | 276 | ≤ 500 (project) | follower |
+| Preset follower, tail V_SD (V) | 0.31 | 0.17 | 0.46 | 0.29 | 0.40 | ≥ 0.15 (project) | follower |
 | Output noise at 1 kHz, .noise estimate (µV/√Hz) | 0.91 | 0.94 | 0.89 | 0.93 | 1.02 | ≤ 1.5 (stretch) | noise |
 
 ![V_REF against temperature at the five corners](plots/vref_tc.png)
@@ -147,7 +149,7 @@ no periodic noise analysis and its devices are silent in transient.
 | bg_core | 18,118 µm² (164 × 110 µm) | drawn, `signoff run signoff/bg_core.toml` (bg_core.area_um2) |
 | bg_ota | 8,872 µm² (107 × 83 µm) | drawn, `signoff run signoff/bg_ota.toml` (bg_ota.area_um2) |
 | bg_trimref | ~24,000 µm² | estimate: R_D's 57 rhigh units of 2 × 200 µm with spacing, 0.5 pF MIM, 14 MOS |
-| bg_calswitch | ~1,500 µm² | estimate: Cr 36 × 36 µm MIM, follower 48/0.7 µm pair and two 6/12 µm tail units |
+| bg_calswitch | ~1,500 µm² | estimate: Cr 36 × 36 µm MIM, follower 48/0.7 µm pair and two 9/12 µm tail devices |
 | bg_comparator, bg_startup, 9 × bg_levelshift | ~1,500 µm² | estimate from device areas, twice for routing |
 | Whole (estimate) | ~54,000 µm² | sum, before top-level routing; the 2 pF load is the user's |
 

@@ -487,13 +487,35 @@ scratch benches were block decks run by hand with the kit's models and are not k
   (margin 16.3); the larger follower devices, off in this bench, shift the later draws.
 - Cause, as far as the runs show: the step falls where su drops from 2.0 V and sub rises, while
   V_REF stands at 1.75 V after the start-up's overshoot (sample 20 shows the same overshoot and
-  ran). The default current tolerance (1 pA) is coarse for the nA branches there, as in the
-  power-up decks.
-- Fix: abstol=1e-13 in the start-up deck. Sample 7 then runs: V_REF 1.0072 V, margin 15.0.
-  Gear alone, and abstol=1e-13 with chgtol=1e-16, also ran it at 37 s of CPU against 26 s;
-  chgtol=1e-16 alone at 30 s. The power-up decks' line (gear, abstol=1e-13, chgtol=1e-16) ran
-  its fast ramp to 20 us. With abstol=1e-13, V_REF of the other samples is unchanged in its
-  six printed digits and the start-up current moved by at most 0.23 %; sample 20 takes 29 s
-  of CPU (25 s without it).
-- Run: `startup` with 20 samples at slow_cold_high (build/su_mm2: every sample ran); scratch
-  copies of samples 7 and 20.
+  ran). The default current and charge tolerances (1 pA, 10 fC) are coarse for the nA branches
+  there, as in the power-up decks.
+- Fix: the power-up decks' abstol=1e-13 and chgtol=1e-16, with trapezoidal integration kept.
+  abstol=1e-13 alone ran sample 7 and all 20 samples (build/su_mm2), but once the follower and
+  SP were resized the fast ramp at fast_hot stopped at 8.2 us in the same way (an HBT of Q3, x83,
+  V_REF at 1.53 V); without it, or with the old follower, fast_hot ran. With both tolerances,
+  scratch copies of the bench ran through at the five corners (new follower) and for samples 7
+  and 20 (old follower and new). Against the default tolerances V_REF is unchanged in its
+  printed digits, and the start-up current and the margin move by at most 0.2 and 0.3 %. The
+  cost is about 38 s of CPU a run against 27 s (the seven decks of the new circuit). Gear alone
+  also ran their fast ramps, but it stopped this bench at tt and fast_hot once before (the
+  power-up bench's entry above).
+- Run: `startup` with 20 samples at slow_cold_high (build/su_mm2, abstol alone, old follower);
+  `startup` at the five corners (build/su5_*, abstol alone, new follower: fast_hot stopped);
+  scratch copies of those decks and of samples 7 and 20 with each option set.
+
+## The follower's offset at a preset's end at the cold corners (bg_calswitch, DR-30)
+- Symptom: `follower`: |vf - vr| at the end of the first preset (out coming up from the low
+  rail) 217 uV at slow_cold and 210 uV at slow_cold_high, against 200 uV.
+- Cause: the OTA still puts about 2 nA into out at the preset's end as it recovers from the
+  rail, and SP passes it into vf. The 5T follower's output resistance is about 1/gm of its pair
+  (110 uV a nA at slow_cold), and its tail carried 0.55 uA there.
+- Fix: the tail at 1.5 times its current (two 9/12 um devices in place of two 6/12 um units)
+  with the NMOS mirror at 4.5/16 um so that fd stays near vf: 147 uV at slow_cold. Out then
+  settled within 1 mV only after 587 ns (limit 500), because halfway through the preset the
+  OTA's 10 nA dropped 0.9 mV across SP (1/0.5 um, about 85 kOhm at ss and -20 C). SP is now
+  2/0.5 um and SPd 1/0.5 um (the 2:1 balance of DR-22 kept): 142 uV and 397 ns at slow_cold.
+  In scratch copies at slow_cold, the larger tail with the old 3/16 um mirror lifted fd by
+  42 mV and gave 261 and 115 uV on the two presets; SP 2/0.5 um alone gave 199 uV and SP
+  4/0.5 um alone 204 uV.
+- Run: `follower` at the five corners before and after; scratch copies of its deck at
+  slow_cold printing SP's current.
