@@ -19,7 +19,7 @@
 * taken at 1e-4. One of 10 mismatch samples at slow_cold still stopped (Design failures).
 .option method=gear abstol=1e-13 chgtol=1e-16 reltol=1e-3
 .param vdd=1.8 vddd=1.2 hold=0 c5=1 c4=0 c3=0 c2=0 c1=0 c0=0
-.param trel=12u tstop=114u tva0=0.1n tva=10u tdd0=0 tdd=10u
+.param trel=12u tstop=114u tva0=0.1n tva=10u tdd0=0 tdd=10u nclk=1e6 tgap=0
 * the run's length and the window of the settled figures, for the control block
 .csparam tstop={tstop}
 .csparam trelease={trel}
@@ -59,7 +59,9 @@ xlog vddd 0 clkp rstp q ok t5 t4 t3 t2 t1 t0 cal pre cmpclk done flag bg_logic
 * in a trial at tt (a 10 ps time constant at every edge). A digital clock (d_osc) ran ahead of
 * the co-simulated logic whenever a time step was rejected ('XSPICE time is behind vtime'),
 * and 3 of 17 runs stopped (Design failures). Reset through 1 kOhm, at VDDD levels.
-vclk clkp 0 pulse(0 {vddd} 0.5u 1n 1n 0.499u 1u)
+* nclk cycles, a pause of tgap, then the clock again (the powerup_clock_stop record)
+vclk clkp clkr pulse(0 {vddd} 0.5u 1n 1n 0.499u 1u {nclk})
+vclkr clkr 0 pulse(0 {vddd} {0.5u+nclk*1u+tgap} 1n 1n 0.499u 1u)
 vrst rsts 0 pwl 0 0 {trel} 0 {trel+1n} {vddd}
 rrst rsts rstp 1k
 crst rstp 0 10f
