@@ -414,3 +414,34 @@ scratch benches were block decks run by hand with the kit's models and are not k
   the bench's logic outputs return at the old code, as if the logic had kept its state; a
   real logic coming back without a reset holds no known code.
 - Run: `make vddd-loss` (powerup_vddd_loss at fast_hot).
+
+## Operating points only through gmin stepping (bg_core dummies, leaf starting guesses, CI time, DR-38, open)
+- Symptom: every operating point of the whole reference takes about 850 iterations (2.2 s at
+  tt): the direct Newton meets NaN ('The temperature limiting function received NaN') and
+  ngspice falls back to dynamic gmin stepping. A tc run at tt costs 43 CPU-s, most of it in its
+  14 operating points.
+- Cause, in three parts, each seen in scratch decks on the extracted core:
+  1. npn13G2 (VBIC with self-heating) starts every junction at its critical voltage, about
+     20 mA a unit. A unit whose terminals are all held by stiff nets and which carries no
+     current in the solution cannot come back from there: its thermal node runs away to NaN,
+     and with self-heating off (selft = 0) it still stalls. Every off connection we tried for
+     the 41 dummies fails this way (c, b, e on vssa; e on v1, vn, vref, e2 or e3 with b and c
+     on vssa; c on vdda). Tied together to vssa through 100 Ohm to 1 MOhm instead of directly,
+     41 units converge in 8 to 13 iterations at 27 and 60 C, and fail again at 85 C.
+  2. With pins held at the solution, bg_trimref, bg_comparator and bg_startup each fail the
+     direct Newton alone (292, 178 and 247 iterations), bg_calswitch at 85 C: their nets held
+     only by leakage (the comparator in reset, the follower off, the start-up's idle chain) and
+     the trim reference's loop need starting guesses. These move with the corner (the idle
+     follower's ft sits at 0.09 V at tt and 1.38 V at fast_hot).
+  3. At 85 C the conducting Q1 to Q3 also run away from the junction start. Starting guesses
+     of 0 on the HBTs' thermal nodes (xNN.t of the extracted instances) cure the core alone at
+     fast_hot (21 iterations); starting guesses on v1, v2, e2 or e3 make it worse.
+- Fix (open): the dummies' collector-base net tied to vssa through one of the core's dummy
+  rhigh units, and starting guesses for the leaves' idle nets. In a scratch copy of the tc deck
+  at tt (extracted netlist edited by hand, 34 guesses) the operating points converged directly
+  (33 iterations each) with the same codes, search steps and figures (tc_ppm 7.506, V_REF
+  1.021155 to 1.021960 V), in 9.9 CPU-s against 42.9. The same edit with tt's guesses still
+  fell to gmin stepping at the other four corners; with each corner's own solution as guesses,
+  plus the thermal nodes, slow_cold and fast_hot converged in 15 and 22 iterations.
+- Run: `tc` at tt (43 CPU-s); scratch decks of one HBT, of each leaf with its pins held at the
+  whole reference's solution, and of the tc deck, at the five corners' models.
