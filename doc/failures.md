@@ -438,7 +438,7 @@ scratch benches were block decks run by hand with the kit's models and are not k
      fast_hot (21 iterations); starting guesses on v1, v2, e2 or e3 make it worse.
 - Fix (open): the dummies' collector-base net tied to vssa through one of the core's dummy
   rhigh units, and starting guesses for the leaves' idle nets. In a scratch copy of the tc deck
-  at tt (extracted netlist edited by hand, 34 guesses) the operating points converged directly
+  at tt (extracted netlist edited by hand, 47 guesses) the operating points converged directly
   (33 iterations each) with the same codes, search steps and figures (tc_ppm 7.506, V_REF
   1.021155 to 1.021960 V), in 9.9 CPU-s against 42.9. The same edit with tt's guesses still
   fell to gmin stepping at the other four corners; with each corner's own solution as guesses,
