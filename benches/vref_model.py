@@ -16,7 +16,7 @@ from model.noise import Noise, integrated, spectrum_at  # noqa: E402
 from model.vref import BITS, MID, Core, Trim, string_current, worst_difference  # noqa: E402
 
 TEMPS = np.arange(-20.0, 86.0, 5.0)
-BLOCK_TEMPS = np.arange(-20.0, 86.0, 35.0)      # mirror and amplifier: each outer step starts an op from scratch
+BLOCK_TEMPS = np.arange(-20.0, 86.0, 35.0)      # mirror and amplifier: one sweep a temperature, each from scratch
 STRING_CURRENTS = (0.3e-6, 2.4e-6, 0.3e-6)
 MIRROR_CURRENTS = (0.3e-6, 2.4e-6, 0.3e-6)
 NOISE_BAND = (10.0, 100e3)
@@ -68,8 +68,13 @@ bvn vn 0 v = 0.6 + 0.5 * tanh(2e8 * (v(set) * 1e-6 + i(vm2) - {i2}))
 btk tk 0 v = temper
 xcore vdda 0 vn vg v1 v2 vref bg_core
 .control
-dc vset {low} {high} {step} temp -20 85 35
-wrdata {out} i(vm1) i(vm2) i(vm3) v(vg) v(vn) v(tk) v(v1) v(v2) v(vref)
+set appendwrite
+foreach t {block_temps}
+  option temp=$t
+  dc vset {low} {high} {step}
+  wrdata {out} i(vm1) i(vm2) i(vm3) v(vg) v(vn) v(tk) v(v1) v(v2) v(vref)
+  destroy all
+end
 .endc
 .end
 """
@@ -97,9 +102,15 @@ xtr vdda 0 vbp vref idac bg_trimref
 .nodeset v(idac)=0.45 v(xtr.x)=1.02 v(xtr.g)=0.95 v(xtr.da)=1.1 v(xtr.sr)=1.55 v(xtr.so)=1.55
 .nodeset v(out)={out} v(d1)={out} v(inn)={inn}
 .control
-dc vsel 0 {last} 1 temp -20 85 35
-let d = v(inn) - v(inp)
-wrdata {passes} d v(sel) v(tk)
+set appendwrite
+foreach t {block_temps}
+  option temp=$t
+  dc vsel 0 {last} 1
+  let d = v(inn) - v(inp)
+  wrdata {passes} d v(sel) v(tk)
+  destroy all
+end
+option temp={temp}
 noise v(out) vin dec 10 {start} {stop}
 setplot previous
 wrdata {spectrum} inoise_spectrum
@@ -247,7 +258,7 @@ def fit_trim(offsets):
 
 def main():
     header, netlist, folder, temp = tc.signoff_run("model")
-    common = dict(header=header, netlist=netlist)
+    common = dict(header=header, netlist=netlist, block_temps=" ".join(f"{t:g}" for t in BLOCK_TEMPS), temp=f"{temp:g}")
 
     # ---- core: strings ----
     path = folder / "model_strings.txt"

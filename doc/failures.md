@@ -550,3 +550,19 @@ scratch benches were block decks run by hand with the kit's models and are not k
   plus the thermal nodes, slow_cold and fast_hot converged in 15 and 22 iterations.
 - Run: `tc` at tt (43 CPU-s); scratch decks of one HBT, of each leaf with its pins held at the
   whole reference's solution, and of the tc deck, at the five corners' models.
+
+## The model bench hung under the Q2 fault at fast_hot (model)
+- Symptom: in the whole run the planted fault core_q2_units_short held the model bench at
+  fast_hot for over 25 minutes in its mirror deck, against about 1 s for that deck without the
+  fault.
+- Cause: the deck swept vset inside a temperature sweep (`dc vset ... temp -20 85 35`). At the
+  fourth temperature ngspice continued from the last point of the third, the operating point
+  failed (dynamic and true gmin stepping, then source stepping) and the sweep crawled on. Each
+  temperature alone converged in under 0.5 s.
+- Fix: the mirror and amplifier decks loop over the four temperatures in the control block,
+  one sweep each from its own operating point, and set the corner's temperature back before the
+  amplifier's noise run. Same figures at tt and fast_hot to every printed digit (77.5 and
+  64.5 uV); under the fault at fast_hot the bench ran through and model_ptat_ratio caught it
+  (0.958).
+- Run: the whole run's fault folder; the mirror deck alone at each temperature and looped;
+  `model` at tt and fast_hot, and at fast_hot with the fault applied in a scratch clone.
