@@ -28,12 +28,12 @@ def test_known_rows():
     assert vref[2] == "1.02"
     assert vref[3] == "1.006 to 1.03"
     assert vref[4] == "1.003 to 1.04 (2)"
-    assert vref[5] == "extracted, schematic"
+    assert vref[5] == "core and OTA extracted, extracted"
     assert vref[6] == "met"
     agree = cells(text, "Model against transistors")
     assert agree[3] == "69 to 124"
     assert agree[4] == ""
-    assert agree[5] == "model against extracted"
+    assert agree[5] == "model, core and OTA extracted"
 
 
 def test_span_either_order():

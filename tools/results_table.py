@@ -7,13 +7,16 @@ CONFIG is signoff/bandgap.toml; SPEC_DIR holds the run's values.csv and table.md
 """
 
 import csv
+import re
 import sys
 import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ["tt", "slow_cold", "fast_hot", "slow_cold_high", "fast_hot_low"]
-SOURCES = {"layout": "extracted", "schematic": "schematic"}
+# signoff marks a row "schematic" while any leaf is simulated from its schematic; bg_core and
+# bg_ota always carry their layouts, so such a row ran them extracted
+SOURCES = {"layout": "extracted", "schematic": "core and OTA extracted"}
 
 
 def rows_of(config):
@@ -58,15 +61,21 @@ def read_status(path):
     lines = [line for line in path.read_text().splitlines() if line.startswith("|")]
     if len(lines) < 2 or "Status" not in lines[0]:
         raise ValueError(f"{path}: not a sign-off table")
-    header = [cell.strip() for cell in lines[0].strip("|").split("|")]
+    header = split_row(lines[0])
     found = {}
     for line in lines[2:]:
-        cells = [cell.strip() for cell in line.strip("|").split("|")]
+        cells = split_row(line)
         if len(cells) != len(header):
             raise ValueError(f"{path}: a row has {len(cells)} cells, not {len(header)}")
         cell = dict(zip(header, cells))
         found[cell["Row"]] = (cell["Limit"], cell["Status"])
     return found
+
+
+def split_row(line):
+    """The cells of a markdown table row; a pipe escaped as \\| stays in its cell."""
+    cells = re.split(r"(?<!\\)\|", line.strip()[1:-1])
+    return [cell.strip().replace("\\|", "|") for cell in cells]
 
 
 def corner_of(where):
@@ -84,7 +93,7 @@ def span(values):
 def source_of(figure, netlists):
     bench = figure.split(".")[0]
     if bench == "model":
-        return "model against extracted"
+        return "model, core and OTA extracted"
     if bench == "logic":
         return "logic simulation"
     if bench == "flow":
@@ -111,7 +120,7 @@ def table(config, spec_dir):
         mismatch = f"{span(samples)} ({len(samples)})" if samples else ""
         cells = [about, f"{limit} {unit}".strip(), span(typical), span([value for _, value in nominal]), mismatch,
                  source_of(figure, {netlist for _, _, _, netlist in points}), state]
-        lines.append("| " + " | ".join(cells) + " |")
+        lines.append("| " + " | ".join(cell.replace("|", "\\|") for cell in cells) + " |")
     return "\n".join(lines)
 
 
