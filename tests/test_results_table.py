@@ -76,3 +76,8 @@ def test_table_without_status_fails(tmp_path):
     (tmp_path / "table.md").write_text("| Row | Limit |\n|---|---|\n")
     with pytest.raises(ValueError, match="not a sign-off table"):
         results_table.table(CASES / "bandgap.toml", tmp_path)
+
+
+def test_escaped_pipe_stays_in_its_cell():
+    assert results_table.split_row(r"| \|vf - vr\| at the end | at most 200 | met |") == [
+        "|vf - vr| at the end", "at most 200", "met"]
