@@ -42,39 +42,28 @@ def test_span_either_order():
     assert results_table.span([2.5]) == "2.5"
 
 
-def copy_cases(tmp_path):
+def garble(name, old, new):
+    def change(folder):
+        path = folder / name
+        path.write_text(path.read_text().replace(old, new) if old else new)
+    return change
+
+
+def remove(name):
+    return lambda folder: (folder / name).unlink()
+
+
+@pytest.mark.parametrize("change, message", [
+    (remove("values.csv"), "no such file"),
+    (garble("values.csv", "1.006", "1.0o6"), "not a number"),
+    (garble("values.csv", "slow_cold,1.03", "nocorner,1.03"), "not the five"),
+    (garble("table.md", "", "| Row | Limit |\n|---|---|\n"), "not a sign-off table"),
+])
+def test_bad_run_fails(tmp_path, change, message):
     for name in ("values.csv", "table.md"):
         shutil.copy(CASES / name, tmp_path / name)
-    return tmp_path
-
-
-def test_missing_values_fail(tmp_path):
-    copy_cases(tmp_path)
-    (tmp_path / "values.csv").unlink()
-    with pytest.raises(ValueError, match="no such file"):
-        results_table.table(CASES / "bandgap.toml", tmp_path)
-
-
-def test_garbled_value_fails(tmp_path):
-    copy_cases(tmp_path)
-    path = tmp_path / "values.csv"
-    path.write_text(path.read_text().replace("1.006", "1.0o6"))
-    with pytest.raises(ValueError, match="not a number"):
-        results_table.table(CASES / "bandgap.toml", tmp_path)
-
-
-def test_other_corner_fails(tmp_path):
-    copy_cases(tmp_path)
-    path = tmp_path / "values.csv"
-    path.write_text(path.read_text().replace("slow_cold,1.03", "nocorner,1.03"))
-    with pytest.raises(ValueError, match="not the five"):
-        results_table.table(CASES / "bandgap.toml", tmp_path)
-
-
-def test_table_without_status_fails(tmp_path):
-    copy_cases(tmp_path)
-    (tmp_path / "table.md").write_text("| Row | Limit |\n|---|---|\n")
-    with pytest.raises(ValueError, match="not a sign-off table"):
+    change(tmp_path)
+    with pytest.raises(ValueError, match=message):
         results_table.table(CASES / "bandgap.toml", tmp_path)
 
 
