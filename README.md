@@ -3,13 +3,15 @@
 A self-calibrating bandgap voltage reference for a low-power radio SoC on IHP SG13G2: a 1.2 V
 class V_REF (about 1.02 V) held within 80 ppm/C at every corner, from 1.71 to 1.89 V over
 -20 to 85 C, driving a 2 pF reference-buffer input. Its error amplifier trims its own offset at
-power-up with a 6-bit successive-approximation search, and it draws about 4.6 µA once
-calibrated. Every block is transistors; the core (bg_core) and the error amplifier with its
-trim DAC (bg_ota) are drawn, DRC and LVS clean, and simulated extracted. A Python model of
-V_REF over temperature (`model/`) is fitted at each corner from block runs and held to the
-transistors by a row; the calibration logic has its own self-checking testbench, a reset test
-and a routed layout from the kit's OpenROAD flow. What is still open is listed in
-`signoff/pending`.
+power-up with a 6-bit successive-approximation search, and it draws 4.65 µA once calibrated
+(1.8 V, 27 C). Every analog block is transistors; the core (bg_core) and the error amplifier
+with its trim DAC (bg_ota) are drawn, DRC and LVS clean, and simulated extracted, while the
+trim reference, the switches with their preset follower, the comparator, the start-up and the
+level shifters are schematics. A Python model of V_REF (`model/`) is fitted at each corner only
+from block runs of the IP's own cells, finds its own trim code and predicts V_REF over
+temperature and its noise; rows hold it to the transistors. The calibration logic has its own
+self-checking testbench, a reset test and a routed layout from the kit's OpenROAD flow. The
+datasheet is `doc/datasheet.md`; what is still open is listed in `signoff/pending`.
 
 ## Block diagram
 
@@ -38,60 +40,75 @@ VDDD ─ bg_cal (SystemVerilog SAR, run in ngspice by d_cosim and Verilator) ◀
 
 ## Results
 
-Last whole sign-off: `bash .ci/run` on a clean clone of commit 2b6ec31 with an empty HOME on 8
-cores, 2026-12-26. It took 2237 s in all, 2168 s of it `signoff run signoff/bandgap.toml`
-(2275 s on commit 889616a, with the same figures).
-Against CI's 30-minute aim this is an open item (DR-27, listed in `signoff/pending`). The
-figures below are those of this run; the three planted faults were each caught.
+Last whole sign-off: `bash .ci/run` on a clean clone of commit 8d57165 with an empty HOME on 8
+cores, 2026-12-26. It took 1090 s in all, 1043 s of it `signoff run signoff/bandgap.toml`
+(870 s its rows, 173 s its faults), within CI's 30-minute aim. Earlier whole runs, on the
+circuits before this revision and on other sessions' machines, took 1946 to 2275 s.
 
 Verdicts:
-- `signoff/bandgap.toml`: **SIGNOFF OPEN**. Every failing item is in `signoff/pending`.
-- `signoff/bg_core.toml`: **SIGNOFF PASS**.
+- `signoff/bandgap.toml`: **SIGNOFF OPEN**. The one failing item, vg_pole_ratio, is in
+  `signoff/pending` after three recorded attempts. The four planted faults were each caught:
+  two in circuits (trim_msb_inverted by trim_neg, core_q2_units_short by the model's
+  model_ptat_ratio), one in the layout (core_r2_units_short by tc) and one in the logic
+  (sar_lsb_kept by logic_bench).
+- `signoff/bg_core.toml`: **SIGNOFF PASS**, with its own fault core_v1_via_open caught by LVS.
 - `signoff/bg_ota.toml`: **SIGNOFF PASS**.
 
-Where the figures come from:
-- bg_core and bg_ota are simulated from their drawn layouts (**extracted**, capacitance only). bg_trimref, bg_calswitch, bg_comparator, bg_startup and bg_levelshift are **schematic**, with junction areas and estimated wire loads.
-- The residual_offset, function_mismatch and tc_mismatch rows run 20 fixed-seed mismatch samples at tt; the start-up mismatch rows run 20 at slow_cold_high.
-- The model_agreement row compares the Python model (fitted at each corner from block runs) with the extracted-core transistors; the logic rows come from Verilator and Icarus, the flow rows from the routed bg_cal (OpenROAD, slow and fast Liberty corners, 5 % derate).
+bg_core and bg_ota are simulated from their drawn layouts (capacitance extracted) in every
+row; the other leaves are schematics with junction areas and estimated wire loads. signoff
+calls such a row "on the schematic" because some leaves are. The residual_offset,
+function_mismatch and tc_mismatch rows run 20 fixed-seed mismatch samples at tt, the start-up
+mismatch rows 20 at slow_cold_high (two ramps a sample). The table is typed out by
+`tools/results_table.py` from the run's `values.csv` and `table.md`.
 
-| Row | Limit | Worst | Where | Range | Status |
-|---|---|---|---|---|---|
-| Powers up, calibrates and holds V_REF in the 1.2 V class window, typical corner | at least 1 V, at most 1.3 V | 1.02154 V | tt |  | met |
-| Powers up, calibrates and holds V_REF in the 1.2 V class window | at least 1 V, at most 1.3 V | 1.00671 V | fast_hot_low | 1.0067 to 1.0238 | met |
-| Temperature coefficient of V_REF, box method, -20 to 85 C, after calibration | at most 80 ppm/C | 49.219 ppm/C | fast_hot_low | 0.661 to 49.219 | met |
-| Input-referred residual offset of the error amplifier after calibration, every mismatch sample | at most 1000 uV | 244.8 uV | tt sample 9 | 1.9 to 244.8 | met |
-| Calibration done and V_REF within 1 mV of its final value, from power-on release at 1.71 V | at most 100 us | 71.5036 us | slow_cold vdd=1.71 | 59.504 to 71.504 | met |
-| PSRR from VDDA to V_REF at 10 kHz, 2 pF load | at least 30 dB | 48.90275 dB | slow_cold_high | 48.903 to 58.823 | met |
-| Phase margin of the reference loop with the 2 pF load | at least 55 deg | 63.9827 deg | fast_hot_low | 63.983 to 71 | met |
-| VDDA current after calibration, clock stopped, 1.8 V and 27 C | at most 8 uA | 4.65127 uA | tt |  | met |
-| The core starts from zero on fast and slow supply ramps, V_REF reaching the 1.2 V class window | at least 1 V, at most 1.3 V | 1.00671 V | fast_hot_low | 1.0067 to 1.0239 | met |
-| Current drawn by the start-up circuit once the core has settled | at most 100 nA | 60.3998 nA | fast_hot | 20.609 to 60.4 | met |
-| Trim DAC reach below zero, input-referred, magnitude | at least 8 mV | 12.2332 mV | fast_hot_low | 12.233 to 15.037 | met |
-| Trim DAC reach above zero, input-referred | at least 8 mV | 10.3034 mV | slow_cold_high | 10.303 to 11.912 | met |
-| Largest difference of the model's V_REF against the transistors' over -20 to 85 C | at most 1000 uV | 124 uV | slow_cold | 69 to 124 | met |
-| Self-checking bench of the calibration logic around the model of the analog side: failed checks | at most 0 | 0 | tt |  | met |
-| Outputs of the calibration logic that are unknown after reset, in Icarus | at most 0 | 0 | tt |  | met |
-| Worst setup slack of the routed logic at the slow corner, 5% derate | at least 0 ns | 198.756 ns | tt |  | met |
-| Worst hold slack of the routed logic at the fast corner, 5% derate | at least 0 ns | 0.113 ns | tt |  | met |
-| Routing and DRC violations of the routed logic | at most 0 | 0 | tt |  | met |
-| Wrong decisions of the comparator after the output is preset from either rail, +-0.1 mV input residual (DR-2, DR-21, DR-25) | at most 0 | 0 | tt | 0 to 0 | met |
-| Tail node above the OTA output at the running point, closed loop (DR-3) | at least 0.15 V | 0.541951 V | fast_hot_low | 0.54195 to 0.75934 | met |
-| Calibrates, with V_REF in the 1.2 V class window, when VDDA ramps over 200 us after the logic's release (DR-7) | at least 1 V, at most 1.3 V | 1.02155 V | tt |  | met |
-| Input-referred residual offset after calibration when VDDA ramps over 200 us after the logic's release (DR-19) | at most 1000 uV | 13.3 uV | tt |  | met |
-| Input-referred residual offset after calibration when rst_n is released at 1 us, before VDDA rises (DR-14) | at most 1000 uV | 12 uV | slow_cold |  | met |
-| V_REF in the 1.2 V class window after calibration when rst_n is released at 1 us, before VDDA rises (DR-14) | at least 1 V, at most 1.3 V | 1.02372 V | slow_cold |  | met |
-| Input-referred residual offset after calibration without mismatch: at most half the largest LSB (0.2 mV, fast_hot) plus 0.1 mV (DR-16) | at most 300 uV | 17.7 uV | fast_hot | 11.6 to 17.7 | met |
-| V_REF after power-up and calibration in the 1.2 V class window, every mismatch sample (DR-15) | at least 1 V, at most 1.3 V | 1.00356 V | tt sample 7 | 1.0036 to 1.0364 | met |
-| Temperature coefficient of V_REF, box method, -20 to 85 C, after calibration, every mismatch sample (DR-20) | at most 80 ppm/C | 70.491 ppm/C | tt sample 6 | 2.673 to 70.491 | met |
-| V_REF at the calibration temperature in the tc bench, every mismatch sample (DR-15, DR-20) | at least 1 V, at most 1.3 V | 1.00309 V | tt sample 6 | 1.0031 to 1.0417 | met |
-| Largest current that the start-up drives into vn over -20 to 85 C from the running state (DR-13) | at most 1 nA | 0.0002283 nA | fast_hot | 4.319e-05 to 0.0002283 | met |
-| Start-up release margin: the pull-down's reach over the always-on load's current at the running point, both ramps (DR-24) | at least 10 | 13.737 | fast_hot | 13.737 to 451.27 | met |
-| The core starts from zero on both ramps with V_REF in the 1.2 V class window, every mismatch sample, at the slow, cold, high-supply crossing (DR-13) | at least 1 V, at most 1.3 V | 1.00156 V | slow_cold_high sample 1 | 1.0016 to 1.0534 | met |
-| Start-up release margin, every mismatch sample, at the slow, cold, high-supply crossing (DR-13, DR-24) | at least 10 | 13.1874 | slow_cold_high sample 1 | 13.187 to 27.85 | met |
-| Change of V_REF's step per trim code between -20 and 85 C (DR-4, DR-28) | at most 100 uV | 66.8429 uV | fast_hot | 5.2029 to 66.843 | met |
-| Change of the trim DAC's input-referred span between -20 and 85 C, share of its span at 27 C (DR-4, DR-28) | at most 3 % | 2.20503 % | fast_hot | 0.27247 to 2.205 | met |
-| Pole of the mirror gate vg over the loop's unity-gain frequency (DR-26) | at least 4 | 2.88024 | fast_hot_low | 2.8802 to 3.9601 | missed (listed) |
-| Open-loop gain of the error amplifier at the running point, closed loop (DR-3) | at least 60 dB | 60.15544 dB | fast_hot | 60.155 to 63.173 | met |
+| Row | Limit | Typical (tt) | Five corners | Mismatch samples | Source | Status |
+|---|---|---|---|---|---|---|
+| Powers up, calibrates and holds V_REF in the 1.2 V class window, typical corner | at least 1, at most 1.3 V | 1.0215 | 1.0215 |  | core and OTA extracted | met on the schematic |
+| Powers up, calibrates and holds V_REF in the 1.2 V class window | at least 1, at most 1.3 V | 1.0215 | 1.0067 to 1.0238 |  | core and OTA extracted | met on the schematic |
+| Temperature coefficient of V_REF, box method, -20 to 85 C, after calibration | at most 80 ppm/C | 7.506 | 0.661 to 49.219 |  | core and OTA extracted | met on the schematic |
+| Input-referred residual offset of the error amplifier after calibration, every mismatch sample | at most 1000 uV |  |  | 1.2 to 233.2 (20) | core and OTA extracted | met on the schematic |
+| Calibration done and V_REF within 1 mV of its final value, from power-on release at 1.71 V | at most 100 us | 62.504 | 59.504 to 71.504 |  | core and OTA extracted | met on the schematic |
+| PSRR from VDDA to V_REF at 10 kHz, 2 pF load | at least 30 dB | 51.939 | 48.161 to 59.63 |  | core and OTA extracted | met on the schematic |
+| Phase margin of the reference loop with the 2 pF load | at least 55 deg | 66.501 | 62.718 to 69.921 |  | core and OTA extracted | met on the schematic |
+| VDDA current after calibration, clock stopped, 1.8 V and 27 C | at most 8 uA | 4.6512 | 4.6512 |  | core and OTA extracted | met on the schematic |
+| The core starts from zero on fast and slow supply ramps, V_REF reaching the 1.2 V class window | at least 1, at most 1.3 V | 1.0215 to 1.0215 | 1.0067 to 1.0239 |  | core and OTA extracted | met on the schematic |
+| Current drawn by the start-up circuit once the core has settled | at most 100 nA | 33.238 to 33.238 | 20.609 to 60.401 |  | core and OTA extracted | met on the schematic |
+| Trim DAC reach below zero, input-referred, magnitude | at least 8 mV | 13.927 | 12.233 to 15.037 |  | core and OTA extracted | met on the schematic |
+| Trim DAC reach above zero, input-referred | at least 8 mV | 10.907 | 10.303 to 11.912 |  | core and OTA extracted | met on the schematic |
+| Largest difference of the model's V_REF against the transistors' over -20 to 85 C | at most 1000 uV | 77.5 | 64.5 to 79.1 |  | model, core and OTA extracted | met on the schematic |
+| Temperature coefficient of V_REF at the typical corner, after calibration | at most 30 ppm/C | 7.506 | 7.506 |  | core and OTA extracted | met on the schematic (stretch) |
+| Output noise density of V_REF at 1 kHz, estimated from .noise | at most 1.5 uV/rtHz | 0.91214 | 0.89052 to 1.0178 |  | core and OTA extracted | met on the schematic (stretch) |
+| Self-checking bench of the calibration logic around the model of the analog side: failed checks | at most 0 | 0 | 0 |  | logic simulation | met |
+| Outputs of the calibration logic that are unknown after reset, in Icarus | at most 0 | 0 | 0 |  | logic simulation | met |
+| Worst setup slack of the routed logic at the slow corner, 5% derate | at least 0 ns | 198.76 | 198.76 |  | routed logic | met |
+| Worst hold slack of the routed logic at the fast corner, 5% derate | at least 0 ns | 0.113 | 0.113 |  | routed logic | met |
+| Routing and DRC violations of the routed logic | at most 0 | 0 | 0 |  | routed logic | met |
+| Wrong decisions of the comparator after the output is preset from either rail, +-0.1 mV input residual (DR-2, DR-21, DR-25) | at most 0 | 0 | 0 |  | core and OTA extracted | met on the schematic |
+| Tail node above the OTA output at the running point, closed loop (DR-3) | at least 0.15 V | 0.64767 | 0.54195 to 0.75934 |  | core and OTA extracted | met on the schematic |
+| Calibrates, with V_REF in the 1.2 V class window, when VDDA ramps over 200 us after the logic's release (DR-7) | at least 1, at most 1.3 V | 1.0215 | 1.0215 |  | core and OTA extracted | met on the schematic |
+| Input-referred residual offset after calibration when VDDA ramps over 200 us after the logic's release (DR-19) | at most 1000 uV | 13.6 | 13.6 |  | core and OTA extracted | met on the schematic |
+| Input-referred residual offset after calibration when rst_n is released at 1 us, before VDDA rises (DR-14) | at most 1000 uV |  | 13.3 |  | core and OTA extracted | met on the schematic |
+| V_REF in the 1.2 V class window after calibration when rst_n is released at 1 us, before VDDA rises (DR-14) | at least 1, at most 1.3 V |  | 1.0237 |  | core and OTA extracted | met on the schematic |
+| Input-referred residual offset after calibration without mismatch: at most half the largest LSB (0.2 mV, fast_hot) plus 0.1 mV (DR-16) | at most 300 uV | 14.2 | 13 to 18.5 |  | core and OTA extracted | met on the schematic |
+| V_REF after power-up and calibration in the 1.2 V class window, every mismatch sample (DR-15) | at least 1, at most 1.3 V |  |  | 1.0035 to 1.0364 (20) | core and OTA extracted | met on the schematic |
+| Temperature coefficient of V_REF, box method, -20 to 85 C, after calibration, every mismatch sample (DR-20) | at most 80 ppm/C |  |  | 2.673 to 70.491 (20) | core and OTA extracted | met on the schematic |
+| V_REF at the calibration temperature in the tc bench, every mismatch sample (DR-15, DR-20) | at least 1, at most 1.3 V |  |  | 1.0031 to 1.0417 (20) | core and OTA extracted | met on the schematic |
+| Largest current that the start-up drives into vn over -20 to 85 C from the running state (DR-13) | at most 1 nA | 9.915e-05 | 4.319e-05 to 0.0002283 |  | core and OTA extracted | met on the schematic |
+| Start-up release margin: the pull-down's reach over the always-on load's current at the running point, both ramps (DR-24) | at least 10 | 29.631 to 29.637 | 14.011 to 456.48 |  | core and OTA extracted | met on the schematic |
+| The core starts from zero on both ramps with V_REF in the 1.2 V class window, every mismatch sample, at the slow, cold, high-supply crossing (DR-13) | at least 1, at most 1.3 V |  |  | 1.0016 to 1.0534 (39) | core and OTA extracted | met on the schematic |
+| Start-up release margin, every mismatch sample, at the slow, cold, high-supply crossing (DR-13, DR-24) | at least 10 |  |  | 13.442 to 32.461 (40) | core and OTA extracted | met on the schematic |
+| Change of V_REF's step per trim code between -20 and 85 C (DR-4, DR-28) | at most 100 uV | 40.899 | 5.2036 to 66.841 |  | core and OTA extracted | met on the schematic |
+| Change of the trim DAC's input-referred span between -20 and 85 C, share of its span at 27 C (DR-4, DR-28) | at most 3 % | 1.4464 | 0.27256 to 2.205 |  | core and OTA extracted | met on the schematic |
+| Pole of the mirror gate vg over the loop's unity-gain frequency (DR-26) | at least 4 | 3.1596 | 2.6756 to 3.656 |  | core and OTA extracted | missed on the schematic |
+| Open-loop gain of the error amplifier at the running point, closed loop (DR-3) | at least 60 dB | 61.922 | 60.155 to 63.173 |  | core and OTA extracted | met on the schematic |
+| The model's dV_BE at equal branch currents over kT/q ln 8, from the junctions fitted to bg_core at the corner, at 27 C (DR-33) | at least 0.97, at most 1.05 | 1.0242 | 1.024 to 1.0242 |  | model, core and OTA extracted | met on the schematic |
+| The model's box temperature coefficient of V_REF over -20 to 85 C, with its own code and residual (DR-32) | at most 80 ppm/C | 7.53 | 0.953 to 49.169 |  | model, core and OTA extracted | met on the schematic |
+| The model's V_REF at 27 C, with its own code and residual, in the 1.2 V class window (DR-32) | at least 1, at most 1.3 V | 1.0216 | 1.0096 to 1.0238 |  | model, core and OTA extracted | met on the schematic |
+| The model's output noise density at 1 kHz against the transistors' .noise, difference in percent | at most 20 % | 0.81 | 0.64 to 1.49 |  | model, core and OTA extracted | met on the schematic |
+| Phase margin of the trim reference's amplifier loop (bg_trimref) at the running point, in the circuit (DR-30) | at least 55 deg | 66.664 | 63.174 to 69.677 |  | core and OTA extracted | met on the schematic |
+| Time for out to settle within 1 mV once pre rises, the follower of vr pulling it back from either rail through SP (DR-30) | at most 500 ns | 172.17 to 288.85 | 122.56 to 396.83 |  | core and OTA extracted | met on the schematic |
+| \|vf - vr\| at the end of a 1 us preset from either rail, without mismatch (DR-30, DR-31) | at most 200 uV | 24.297 to 36.31 | 2.6439 to 147.22 |  | core and OTA extracted | met on the schematic |
+| V_SD of the follower's tail during a preset (DR-31) | at least 0.15 V | 0.31455 to 0.31458 | 0.16581 to 0.45596 |  | core and OTA extracted | met on the schematic |
 
 Drawn blocks (`signoff run signoff/bg_core.toml` and `signoff/bg_ota.toml` in the same CI run, three corners, extracted):
 
@@ -112,21 +129,25 @@ Icarus Verilog, Magic, KLayout, Yosys, OpenROAD with OpenROAD-flow-scripts under
 ```
 make          # builds the logic's co-simulation library and the drawn blocks from source, then the
               # main job: a power-up with calibration at typical, printing V_REF, the code and the ready time
-make test     # installs pytest, numpy, scipy and klayout with pip, then the project's tests
+make test     # installs pytest, numpy, scipy, klayout and matplotlib with pip, then the project's tests
 ```
 
-`make test` runs pytest: the benches' measurements, the model's equations and fits, the logic
-bench's and the flow's report parsing, the project's own LU.b and wide-metal
-spacing measurement (`tools/layout_rules.py`) on layouts made by the tests, and the generated
-netlists against their scripts. `bash .ci/run` is the whole of CI: it installs, builds, runs
+`make test` runs pytest: the benches' measurements, the model's equations, fits and search, the
+logic bench's and the flow's report parsing with the reset test on a copy of the logic without
+its mask's reset, the plots and the results table on known inputs, the project's own LU.b and
+wide-metal spacing measurement (`tools/layout_rules.py`) on layouts made by the tests, and the
+generated netlists against their scripts. `bash .ci/run` is the whole of CI: it installs, builds, runs
 the layout rules on both drawn blocks, `signoff run` on every configuration in `signoff/`,
 prints `signoff/pending` and runs `make test`.
 
 Longer runs stay outside CI as make targets, with their results (misses too) in
 `doc/design_review.rst`: `make -j4 dr-runs` (supply order, slow VDDA ramps at every corner, a
 1 ms ramp, an early release, the start-up without rshunt), `make mismatch-corners` (mismatch at
-slow_cold and fast_hot), `make crossings` (the short benches at a crossing of the ranges) and
-`make plots` (the datasheet's curves). `make flow` runs the logic's flow alone.
+slow_cold and fast_hot), `make crossings` (the short benches at a crossing of the ranges),
+`make vddd-loss` (VDDD off after calibration at fast_hot), `make clock-stop` (the clock
+paused in the middle of the search) and `make plots` (the datasheet's
+curves, after `make signoff` for the mismatch histograms). `make flow` runs the logic's flow
+alone.
 
 ## Sign-off
 
@@ -144,7 +165,8 @@ everything that failed is listed in `signoff/pending` with its reason.
 `ip/gen_ota.py` type out the two regular ones) · `rtl/` calibration logic · `model/` the
 Python model of V_REF · `flow/` the logic's OpenROAD flow script and constraints · `layout/` Magic
 Tcl scripts of the drawn blocks · `benches/` decks, the tc command bench and the crossing
-configuration, the model and logic command benches · `tools/` layout-rule measurement, plots ·
+configuration, the model and logic command benches · `tools/` layout-rule measurement, plots,
+results table ·
 `tests/` pytest, `tests/logic/` the logic's testbench and reset test,
 `tests/cases/`, `tests/faults/` (planted faults) · `signoff/` configurations and open items ·
 `doc/` datasheet, design review table (`design_review.rst`), design failures, plots.

@@ -1,17 +1,17 @@
 # rudder-bandgap datasheet
 
-Self-calibrating bandgap voltage reference for a low-power radio SoC on IHP SG13G2
-(ihp-sg13g2 0.3.0). At power-up its error amplifier trims its own offset with a 6-bit
-successive-approximation search, then the loop closes and the logic stops its clock. Every
-figure below names the run that made it and says where it comes from: **extracted** means
-that bg_core and bg_ota are simulated from their drawn layouts (capacitance extracted) with the
-other leaves as schematics; **schematic** means transistor netlists with junction areas and
-estimated wire loads. Runs are `signoff sim signoff/bandgap.toml BENCH --corner C`, or the
-whole `signoff run signoff/bandgap.toml` where this sheet says so. The Python model of V_REF
-(`model/`) is fitted at each corner from block runs of the core's HBTs, rhigh strings and
-mirror; in the whole run on commit 889616a it stayed within 69 to 124 µV of the extracted
-transistors' V_REF over -20 to 85 C at the five corners (limit 1000 µV). **model** marks its
-figures.
+rudder-bandgap is a self-calibrating bandgap voltage reference for a low-power radio SoC on IHP
+SG13G2 (ihp-sg13g2 0.3.0). It gives a V_REF of about 1.02 V from a 1.71 to 1.89 V supply over
+-20 to 85 C into a 2 pF reference-buffer input. At power-up its error amplifier trims its own
+offset with a 6-bit successive-approximation search, then the loop closes and the logic stops
+its clock. Once calibrated it draws 4.65 µA at 1.8 V and 27 C.
+
+Every figure on this sheet comes from one run unless it names another: `bash .ci/run` on a
+clean clone of commit 8d57165 (2026-12-26), whose `signoff run signoff/bandgap.toml` we call the
+whole run. It simulates bg_core and bg_ota from their drawn layouts (capacitance extracted) and
+bg_trimref, bg_calswitch, bg_comparator, bg_startup and bg_levelshift as schematics with
+junction areas and estimated wire loads. Figures of the Python model say so. Runs outside CI
+are make targets or `signoff sim signoff/bandgap.toml BENCH --corner C`, named where used.
 
 ## Pins
 
@@ -37,8 +37,7 @@ The trim DAC's unit current is a copy of V_REF/R_D with R_D of the same rhigh as
 
 The start-up block fires by default: its load is a PMOS whose gate is V_REF, fully on while the
 core is off. It lifts vn until a copy of the mirror's current pulls its node down, which
-happens with a margin of 14 to 456 (release_margin, startup bench) over the load once V_REF is
-up. ok (VDDD) rises once the start-up has let go, VDDA - V_REF is large enough for the
+happens with a margin of 14 to 456 over the load once V_REF is up (release_margin, whole run). ok (VDDD) rises once the start-up has let go, VDDA - V_REF is large enough for the
 amplifier and the mirror, and the loop regulates: the amplifier's output sits within about
 50 mV of its diode node, which a short supply pulls it away from (or starves). It rests low
 while either supply is missing.
@@ -71,105 +70,186 @@ done     ______________________________________|‾‾‾‾‾
    back. A new rst_n low restarts from mid-code: V_REF moves by up to the trim's reach (about
    ±80 mV at V_REF for ±10 mV input-referred) until done rises again, about 60 µs later.
 
+## Results
+
+| Row | Limit | Typical (tt) | Five corners | Mismatch samples | Source | Status |
+|---|---|---|---|---|---|---|
+| Powers up, calibrates and holds V_REF in the 1.2 V class window, typical corner | at least 1, at most 1.3 V | 1.0215 | 1.0215 |  | core and OTA extracted | met on the schematic |
+| Powers up, calibrates and holds V_REF in the 1.2 V class window | at least 1, at most 1.3 V | 1.0215 | 1.0067 to 1.0238 |  | core and OTA extracted | met on the schematic |
+| Temperature coefficient of V_REF, box method, -20 to 85 C, after calibration | at most 80 ppm/C | 7.506 | 0.661 to 49.219 |  | core and OTA extracted | met on the schematic |
+| Input-referred residual offset of the error amplifier after calibration, every mismatch sample | at most 1000 uV |  |  | 1.2 to 233.2 (20) | core and OTA extracted | met on the schematic |
+| Calibration done and V_REF within 1 mV of its final value, from power-on release at 1.71 V | at most 100 us | 62.504 | 59.504 to 71.504 |  | core and OTA extracted | met on the schematic |
+| PSRR from VDDA to V_REF at 10 kHz, 2 pF load | at least 30 dB | 51.939 | 48.161 to 59.63 |  | core and OTA extracted | met on the schematic |
+| Phase margin of the reference loop with the 2 pF load | at least 55 deg | 66.501 | 62.718 to 69.921 |  | core and OTA extracted | met on the schematic |
+| VDDA current after calibration, clock stopped, 1.8 V and 27 C | at most 8 uA | 4.6512 | 4.6512 |  | core and OTA extracted | met on the schematic |
+| The core starts from zero on fast and slow supply ramps, V_REF reaching the 1.2 V class window | at least 1, at most 1.3 V | 1.0215 to 1.0215 | 1.0067 to 1.0239 |  | core and OTA extracted | met on the schematic |
+| Current drawn by the start-up circuit once the core has settled | at most 100 nA | 33.238 to 33.238 | 20.609 to 60.401 |  | core and OTA extracted | met on the schematic |
+| Trim DAC reach below zero, input-referred, magnitude | at least 8 mV | 13.927 | 12.233 to 15.037 |  | core and OTA extracted | met on the schematic |
+| Trim DAC reach above zero, input-referred | at least 8 mV | 10.907 | 10.303 to 11.912 |  | core and OTA extracted | met on the schematic |
+| Largest difference of the model's V_REF against the transistors' over -20 to 85 C | at most 1000 uV | 77.5 | 64.5 to 79.1 |  | model, core and OTA extracted | met on the schematic |
+| Temperature coefficient of V_REF at the typical corner, after calibration | at most 30 ppm/C | 7.506 | 7.506 |  | core and OTA extracted | met on the schematic (stretch) |
+| Output noise density of V_REF at 1 kHz, estimated from .noise | at most 1.5 uV/rtHz | 0.91214 | 0.89052 to 1.0178 |  | core and OTA extracted | met on the schematic (stretch) |
+| Self-checking bench of the calibration logic around the model of the analog side: failed checks | at most 0 | 0 | 0 |  | logic simulation | met |
+| Outputs of the calibration logic that are unknown after reset, in Icarus | at most 0 | 0 | 0 |  | logic simulation | met |
+| Worst setup slack of the routed logic at the slow corner, 5% derate | at least 0 ns | 198.76 | 198.76 |  | routed logic | met |
+| Worst hold slack of the routed logic at the fast corner, 5% derate | at least 0 ns | 0.113 | 0.113 |  | routed logic | met |
+| Routing and DRC violations of the routed logic | at most 0 | 0 | 0 |  | routed logic | met |
+| Wrong decisions of the comparator after the output is preset from either rail, +-0.1 mV input residual (DR-2, DR-21, DR-25) | at most 0 | 0 | 0 |  | core and OTA extracted | met on the schematic |
+| Tail node above the OTA output at the running point, closed loop (DR-3) | at least 0.15 V | 0.64767 | 0.54195 to 0.75934 |  | core and OTA extracted | met on the schematic |
+| Calibrates, with V_REF in the 1.2 V class window, when VDDA ramps over 200 us after the logic's release (DR-7) | at least 1, at most 1.3 V | 1.0215 | 1.0215 |  | core and OTA extracted | met on the schematic |
+| Input-referred residual offset after calibration when VDDA ramps over 200 us after the logic's release (DR-19) | at most 1000 uV | 13.6 | 13.6 |  | core and OTA extracted | met on the schematic |
+| Input-referred residual offset after calibration when rst_n is released at 1 us, before VDDA rises (DR-14) | at most 1000 uV |  | 13.3 |  | core and OTA extracted | met on the schematic |
+| V_REF in the 1.2 V class window after calibration when rst_n is released at 1 us, before VDDA rises (DR-14) | at least 1, at most 1.3 V |  | 1.0237 |  | core and OTA extracted | met on the schematic |
+| Input-referred residual offset after calibration without mismatch: at most half the largest LSB (0.2 mV, fast_hot) plus 0.1 mV (DR-16) | at most 300 uV | 14.2 | 13 to 18.5 |  | core and OTA extracted | met on the schematic |
+| V_REF after power-up and calibration in the 1.2 V class window, every mismatch sample (DR-15) | at least 1, at most 1.3 V |  |  | 1.0035 to 1.0364 (20) | core and OTA extracted | met on the schematic |
+| Temperature coefficient of V_REF, box method, -20 to 85 C, after calibration, every mismatch sample (DR-20) | at most 80 ppm/C |  |  | 2.673 to 70.491 (20) | core and OTA extracted | met on the schematic |
+| V_REF at the calibration temperature in the tc bench, every mismatch sample (DR-15, DR-20) | at least 1, at most 1.3 V |  |  | 1.0031 to 1.0417 (20) | core and OTA extracted | met on the schematic |
+| Largest current that the start-up drives into vn over -20 to 85 C from the running state (DR-13) | at most 1 nA | 9.915e-05 | 4.319e-05 to 0.0002283 |  | core and OTA extracted | met on the schematic |
+| Start-up release margin: the pull-down's reach over the always-on load's current at the running point, both ramps (DR-24) | at least 10 | 29.631 to 29.637 | 14.011 to 456.48 |  | core and OTA extracted | met on the schematic |
+| The core starts from zero on both ramps with V_REF in the 1.2 V class window, every mismatch sample, at the slow, cold, high-supply crossing (DR-13) | at least 1, at most 1.3 V |  |  | 1.0016 to 1.0534 (39) | core and OTA extracted | met on the schematic |
+| Start-up release margin, every mismatch sample, at the slow, cold, high-supply crossing (DR-13, DR-24) | at least 10 |  |  | 13.442 to 32.461 (40) | core and OTA extracted | met on the schematic |
+| Change of V_REF's step per trim code between -20 and 85 C (DR-4, DR-28) | at most 100 uV | 40.899 | 5.2036 to 66.841 |  | core and OTA extracted | met on the schematic |
+| Change of the trim DAC's input-referred span between -20 and 85 C, share of its span at 27 C (DR-4, DR-28) | at most 3 % | 1.4464 | 0.27256 to 2.205 |  | core and OTA extracted | met on the schematic |
+| Pole of the mirror gate vg over the loop's unity-gain frequency (DR-26) | at least 4 | 3.1596 | 2.6756 to 3.656 |  | core and OTA extracted | missed on the schematic |
+| Open-loop gain of the error amplifier at the running point, closed loop (DR-3) | at least 60 dB | 61.922 | 60.155 to 63.173 |  | core and OTA extracted | met on the schematic |
+| The model's dV_BE at equal branch currents over kT/q ln 8, from the junctions fitted to bg_core at the corner, at 27 C (DR-33) | at least 0.97, at most 1.05 | 1.0242 | 1.024 to 1.0242 |  | model, core and OTA extracted | met on the schematic |
+| The model's box temperature coefficient of V_REF over -20 to 85 C, with its own code and residual (DR-32) | at most 80 ppm/C | 7.53 | 0.953 to 49.169 |  | model, core and OTA extracted | met on the schematic |
+| The model's V_REF at 27 C, with its own code and residual, in the 1.2 V class window (DR-32) | at least 1, at most 1.3 V | 1.0216 | 1.0096 to 1.0238 |  | model, core and OTA extracted | met on the schematic |
+| The model's output noise density at 1 kHz against the transistors' .noise, difference in percent | at most 20 % | 0.81 | 0.64 to 1.49 |  | model, core and OTA extracted | met on the schematic |
+| Phase margin of the trim reference's amplifier loop (bg_trimref) at the running point, in the circuit (DR-30) | at least 55 deg | 66.664 | 63.174 to 69.677 |  | core and OTA extracted | met on the schematic |
+| Time for out to settle within 1 mV once pre rises, the follower of vr pulling it back from either rail through SP (DR-30) | at most 500 ns | 172.17 to 288.85 | 122.56 to 396.83 |  | core and OTA extracted | met on the schematic |
+| \|vf - vr\| at the end of a 1 us preset from either rail, without mismatch (DR-30, DR-31) | at most 200 uV | 24.297 to 36.31 | 2.6439 to 147.22 |  | core and OTA extracted | met on the schematic |
+| V_SD of the follower's tail during a preset (DR-31) | at least 0.15 V | 0.31455 to 0.31458 | 0.16581 to 0.45596 |  | core and OTA extracted | met on the schematic |
+
+The typical column is the tt corner (1.8 V, 27 C). The five-corner column spans tt, slow_cold
+(ss, 1.71 V, -20 C), fast_hot (ff, 1.89 V, 85 C), slow_cold_high (ss, 1.89 V, -20 C) and
+fast_hot_low (ff, 1.71 V, 85 C, high-resistance rhigh against high-Is HBTs); the ready time is
+taken at 1.71 V at each of them. The mismatch column gives the range over the fixed-seed samples
+(20 at tt, or at slow_cold_high for the start-up rows, whose two ramps give two values a sample)
+and, in parentheses, the number of values. signoff calls a row "on the schematic" while any leaf
+is simulated from its schematic; bg_core and bg_ota are extracted in every row. The one miss,
+vg's pole against the loop's crossover, stands in `signoff/pending` after three recorded
+attempts; the loop's phase margin itself is met at every corner.
+
+### Details at the five corners
+
+| Figure | tt | slow_cold | fast_hot | slow_cold_high | fast_hot_low | Bench |
+|---|---|---|---|---|---|---|
+| V_REF after calibration, final (V) | 1.02155 | 1.02372 | 1.02286 | 1.02379 | 1.00672 | powerup |
+| Trim code found | 32 | 32 | 32 | 32 | 32 | powerup |
+| Residual offset, no mismatch (µV) | 14.2 | 14.1 | 18.5 | 13.0 | 15.4 | powerup |
+| Ready time at 1.71 V, from the release (µs) | 62.5 | 71.5 | 59.5 | 65.5 | 59.5 | powerup |
+| VDDA current after calibration (µA) | 4.65 | 2.84 | 8.44 | 2.84 | 5.09 | powerup |
+| vr's walk over the calibration (mV) | 8.3 | 6.3 | 12.4 | 6.4 | 10.2 | powerup |
+| vn's step as the loop closes (mV) | 1.25 | 0.55 | 1.79 | 1.01 | 1.51 | powerup |
+| Loop crossover (kHz) | 65 | 48 | 89 | 48 | 72 | loop |
+| Trim LSB, input-referred (mV) | 0.377 | 0.369 | 0.401 | 0.366 | 0.353 | trim |
+| PSRR at 100 Hz (dB) | 66.0 | 66.7 | 63.8 | 71.0 | 61.5 | psrr |
+| PSRR at 1 MHz (dB) | 22.6 | 26.8 | 21.1 | 23.4 | 21.5 | psrr |
+| Output noise at 100 Hz, .noise estimate (µV/√Hz) | 2.31 | 2.21 | 2.43 | 2.20 | 2.54 | noise |
+| Start-up: V_REF within 1 % after a 1 µs / 200 µs ramp (µs) | 18 / 172 | 25 / 198 | 14 / 149 | 21 / 179 | 18 / 155 | startup |
+
+The supply current exceeds 8 µA only at fast_hot (8.44 µA), where the specification sets no
+limit; it is judged at tt. Line regulation from the final V_REF at the found code: 0.15 mV
+from 1.89 to 1.71 V at fast_hot (0.8 mV/V), 0.07 mV at -20 C (slow_cold_high against
+slow_cold) and 0.05 mV at tt from 1.8 to 1.71 V.
+
+Outside CI, `make mismatch-corners` on the circuits of commit 839116b (before the follower's
+resize and the regulation check) gave: powerup with 10 samples at fast_hot, residual 4.2 to
+161 µV, V_REF 1.0025 to 1.0337 V; at slow_cold residual 13 to 319 µV over nine samples, the
+tenth's transient stopped ('timestep too small', listed); tc with 20 samples, 3.7 to
+62.7 ppm/C at slow_cold and 1.6 to 66.4 ppm/C at fast_hot, where one sample's V_REF is
+0.99997 V, 33 µV under the window (listed). These records have not been run again on the
+present circuits.
+
+## Curves
+
+![V_REF against temperature at the five corners, transistors and model](plots/vref_tc.png)
+
+V_REF against temperature with the code held after the tc bench's DC trim search (solid) and
+the model's prediction from its block runs (dashed), at the five corners.
+
+![PSRR against frequency](plots/psrr.png)
+
+![Output noise density against frequency](plots/noise.png)
+
+PSRR from VDDA and the output noise density of V_REF at the five corners. The noise is an
+estimate from .noise with the loop closed: ngspice has no periodic noise analysis and its
+devices are silent in transient.
+
+![Power-up and calibration at tt](plots/powerup_tt.png)
+
+One power-up at tt and 1.8 V: V_REF, the trim code, cal (VDDA side) and done against time.
+
+![TC and residual offset over the mismatch samples](plots/mismatch_tt.png)
+
+The temperature coefficient and the residual offset over the 20 mismatch samples at tt of the
+whole run.
+
+These curves come from `make plots` on commit 8d57165 (bg_core and bg_ota extracted); the
+histograms read the whole run's values.
+
+## Model
+
+The Python model (`model/`) predicts V_REF from the core equation,
+V_REF = V_BE3 + k3·(R3/R2)·(ΔV_BE + V_OS,res). Every parameter comes from block runs of the
+IP's own cells at the corner, with bg_core and bg_ota extracted. bg_core with its mirror off
+gives the three diode strings; with its ports held at their running levels it gives the
+mirror's current ratios. bg_ota with its trim reference gives the untrimmed offset, each bit's
+weight and the half-LSB unit. The model then runs the SAR search itself and keeps the residual
+at the code it finds. In the whole run it found code 32 at the five corners, as the
+transistors did, and matched their V_REF from -20 to 85 C within 64.5 to 79.1 µV (limit
+1 mV). Its noise at 1 kHz, from block .noise runs of the core and the amplifier, is within
+0.64 to 1.49 % of the transistors' .noise, and its ΔV_BE over kT/q ln 8 is 1.024.
+
+## Logic
+
 The logic's own testbench (`logic` bench, Verilator and Icarus) runs 259 calibrations with
-8,635 checks against a model of the amplifier, DAC and comparator, and found no failure; its
-reset test leaves no output unknown. Routed by the kit's OpenROAD flow (`flow` bench,
-`make flow`), bg_cal has 190 cells on about 146 × 146 µm, 198.8 ns of setup slack at the slow
-corner and 0.11 ns of hold slack at the fast corner, both with a 5 % derate, and no routing,
-antenna or DRC violation outside the whole-block density rules, which belong to the chip.
-
-## Model against transistors
-
-| Corner | tt | slow_cold | fast_hot | slow_cold_high | fast_hot_low |
-|---|---|---|---|---|---|
-| Largest model error over -20..85 C (µV), at 85 C | 104.8 | 124.0 | 69.0 | 113.9 | 80.8 |
-
-The model takes V_OS,res from the transistors at the corner's temperature; it has no noise
-part yet (`signoff/pending`, model).
-
-## Figures at the five corners
-
-From the whole `signoff run signoff/bandgap.toml` inside `bash .ci/run` on a clean clone of
-commit e31d842 (2026-12-25), **extracted** (bg_core and bg_ota from their layouts, the other
-leaves as schematics). The ready time comes from the runs at 1.71 V; the others from the
-corner's own supply. Over 20 fixed-seed mismatch samples at tt (same run): residual offset 1.9
-to 245 µV (limit 1000), V_REF 1.0036 to 1.0364 V, TC 2.7 to 70.5 ppm/C (limit 80; nine
-samples above the plan's aim of 40). Over 20 samples at slow_cold_high the core started on
-both ramps with V_REF 1.0016 to 1.0534 V and a release margin of 13.2 or more. The preset
-follower's three rows come from `follower` at each corner on commit 7b316cf (bg_core and bg_ota
-extracted, bg_calswitch as schematic), after its tail was raised to 1.5 times its current.
-
-Line regulation (same run, final V_REF at the found code, code 32 in each): 0.15 mV from 1.89
-to 1.71 V at fast_hot (0.8 mV/V), 0.07 mV at slow_cold (1.89 to 1.71 V, from slow_cold_high
-and its 1.71 V point), 0.05 mV at tt (1.8 to 1.71 V); PSRR at 100 Hz 61.5 to 71.0 dB.
-
-Outside CI (`make mismatch-corners` on commit 839116b, extracted): powerup with 10 samples at
-fast_hot: residual 4.2 to 161 µV, V_REF 1.0025 to 1.0337 V; at slow_cold: residual 13 to
-319 µV, V_REF 1.0076 to 1.0319 V over nine samples, the tenth's transient stopped ('timestep
-too small', an open item). tc with 20 samples: 3.7 to 62.7 ppm/C at slow_cold, 1.6 to
-66.4 ppm/C at fast_hot, where one sample's V_REF is 0.99997 V, 33 µV under the 1.2 V class
-window's floor (an open item).
-
-| Figure | tt | slow_cold | fast_hot | slow_cold_high | fast_hot_low | Limit | Run |
-|---|---|---|---|---|---|---|---|
-| V_REF after calibration (V) | 1.0215 | 1.0237 | 1.0229 | 1.0238 | 1.0067 | 1.00-1.30 | powerup |
-| Trim code found | 32 | 32 | 32 | 32 | 32 |  | powerup |
-| Residual offset, nominal (µV) | 13.6 | 12.3 | 17.7 | 11.6 | 14.3 | ≤ 300 (project), ≤ 1000 | powerup |
-| VDDA current after calibration (µA) | 4.65 | 2.84 | 8.44 | 2.84 | 5.09 | ≤ 8 at tt only | powerup |
-| vr's walk over the calibration (mV) | 4.3 | 3.0 | 6.7 | 3.3 | 5.3 |  | powerup |
-| vn's step as the loop closes (mV) | 0.73 | 0.39 | 1.10 | 0.59 | 0.90 |  | powerup |
-| TC, box -20..85 C, after a DC trim search (ppm/C) | 7.5 | 1.0 | 2.6 | 0.7 | 49.2 | ≤ 80 (30 stretch at tt) | tc |
-| PSRR at 10 kHz (dB) | 52.9 | 58.8 | 54.4 | 48.9 | 51.7 | ≥ 30 | psrr |
-| Phase margin, 2 pF load (deg) | 67.7 | 71.0 | 65.3 | 70.2 | 64.0 | ≥ 55 | loop |
-| Loop crossover (kHz) | 66 | 48 | 90 | 48 | 73 |  | loop |
-| vg's pole over the crossover | 3.41 | 3.96 | 3.03 | 3.93 | 2.88 | ≥ 4 (project, open) | loop |
-| OTA gain at the running point (dB) | 61.9 | 63.1 | 60.2 | 63.2 | 60.4 | ≥ 60 (project) | loop |
-| Trim reach above zero (mV) | 10.9 | 10.4 | 11.9 | 10.3 | 10.5 | ≥ 8 | trim |
-| Trim reach below zero (mV) | 13.9 | 15.0 | 13.9 | 14.8 | 12.2 | ≥ 8 | trim |
-| Trim LSB, input-referred (mV) | 0.377 | 0.369 | 0.401 | 0.366 | 0.353 |  | trim |
-| V_REF step drift -20..85 C (µV/LSB) | 40.9 | 26.4 | 66.8 | 28.2 | 5.2 | ≤ 100 (project) | trim |
-| Start-up current, settled (nA) | 33.2 | 20.6 | 60.4 | 22.3 | 35.1 | < 100 | startup |
-| Start-up release margin | 29.6 | 456 | 14.0 | 18.7 | 25.2 | ≥ 10 (project) | startup |
-| Trim reference loop phase margin (deg) | 66.7 | 69.7 | 63.5 | 69.7 | 63.2 | ≥ 55 (project) | trimref_loop |
-| Preset follower, \|vf − vr\| at a preset's end (µV) | 36 | 142 | 40 | 147 | 33 | ≤ 200 (project) | follower |
-| Preset follower, out within 1 mV after pre rises (ns) | 289 | 397 | 202 | 322 | 276 | ≤ 500 (project) | follower |
-| Preset follower, tail V_SD (V) | 0.31 | 0.17 | 0.46 | 0.29 | 0.40 | ≥ 0.15 (project) | follower |
-| Output noise at 1 kHz, .noise estimate (µV/√Hz) | 0.91 | 0.94 | 0.89 | 0.93 | 1.02 | ≤ 1.5 (stretch) | noise |
-
-![V_REF against temperature at the five corners](plots/vref_tc.png)
-
-The curves are the tc bench at each corner (code held after its DC trim search), drawn by
-`make plots` on the circuits of commit 839116b, extracted; their TCs equal the whole run's. The noise is an estimate from .noise with the loop closed: ngspice has
-no periodic noise analysis and its devices are silent in transient.
+8,635 checks against a model of the amplifier, DAC and comparator; the whole run counted no
+failure. Its reset test in Icarus clocks a whole search after reset and found no unknown
+output on any clock edge. Routed by the kit's OpenROAD flow (`flow` bench), bg_cal has
+198.8 ns of setup slack at the slow corner and 0.11 ns of hold slack at the fast corner, both
+with a 5 % derate, on a die of 146.4 × 146.4 µm, with no routing, antenna or DRC violation
+outside the whole-block density rules, which belong to the chip.
 
 ## Area
 
-| Block | Area | Source |
+| Block | Area (µm²) | Source |
 |---|---|---|
-| bg_core | 18,118 µm² (164 × 110 µm) | drawn, `signoff run signoff/bg_core.toml` (bg_core.area_um2) |
-| bg_ota | 8,872 µm² (107 × 83 µm) | drawn, `signoff run signoff/bg_ota.toml` (bg_ota.area_um2) |
-| bg_trimref | ~24,000 µm² | estimate: R_D's 57 rhigh units of 2 × 200 µm with spacing, 0.5 pF MIM, 14 MOS |
-| bg_calswitch | ~1,500 µm² | estimate: Cr 36 × 36 µm MIM, follower 48/0.7 µm pair and two 9/12 µm tail devices |
-| bg_comparator, bg_startup, 9 × bg_levelshift | ~1,500 µm² | estimate from device areas, twice for routing |
-| Whole (estimate) | ~54,000 µm² | sum, before top-level routing; the 2 pF load is the user's |
+| bg_core | 18,118 (164 × 110 µm) | drawn (`signoff run signoff/bg_core.toml`, bg_core.area_um2) |
+| bg_ota | 8,872 (107 × 83 µm) | drawn (`signoff run signoff/bg_ota.toml`, bg_ota.area_um2) |
+| bg_trimref | ~24,000 | estimate: R_D's 57 rhigh units of 2 × 200 µm with spacing, 0.5 pF MIM, 14 MOS |
+| bg_calswitch | ~1,800 | estimate: Cr 36 × 36 µm MIM, follower 48/0.7 µm pair and two 9/12 µm tail devices |
+| bg_comparator, bg_startup, 9 × bg_levelshift | ~1,500 | estimate from device areas, twice for routing |
+| bg_cal (routed logic) | 21,433 (146.4 × 146.4 µm) | `flow` bench, die_area_um2 |
+| Whole | ~75,700 | sum, before top-level routing; the 2 pF load is the user's |
 
 ## Integration
 
-- Supply order is free: with VDDD absent the level shifters rest low, so the loop stays closed,
-  and ok stays low until VDDA is in range; with VDDA absent ok is held low in the VDDD domain.
-- Release rst_n at any time; the logic waits for ok, and ok rises only once the reference loop
-  regulates (the error amplifier's output at its diode node, VDDA - V_REF in range). On 1 ms
-  VDDA ramps with rst_n released at 12 µs the search started at VDDA 1.52 V (tt), 1.67 V
-  (slow_cold) and 1.33 V (fast_hot_low) and ended at code 32 with 11.8 to 13.7 µV left, as at
-  full supply (`signoff sim … powerup_1ms_vdda`, schematic leaves with bg_core and bg_ota
-  extracted). Keep the clock running until done.
-- A clock stopped during the search leaves cal = 1 and vn drifting on Cc until the clock
-  returns or rst_n is pulsed (no guard is built).
-- To recalibrate (for example after a large temperature change), pulse rst_n: V_REF is not
-  valid until done rises again.
+- Supply order is free. With VDDD absent the level shifters rest low, so cal, pre and cmp_clk
+  are low and the loop stays closed; ok stays low until VDDA is in range and the loop
+  regulates, and with VDDA absent ok is held low on the VDDD side.
+- Release rst_n at any time; the logic waits for ok before it searches. On 1 ms VDDA ramps
+  with rst_n released at 12 µs the search started at VDDA 1.52 V (tt), 1.67 V (slow_cold) and
+  1.33 V (fast_hot_low) and ended at code 32 with 11.8 to 13.7 µV left (`powerup_1ms_vdda`, an
+  older record on the circuits of commit 42cdd5f).
+- V_REF is valid once done is high, 59.5 to 71.5 µs after the release at 1.71 V in the whole
+  run. Before that it overshoots as the start-up lets go (1.60 V at tt in the power-up curve,
+  about 1.75 V at slow_cold_high in scratch runs of the startup bench), so a buffer on V_REF
+  must tolerate up to VDDA until done.
+- Keep the clock running until done. A clock stopped during the search leaves cal = 1: vn and
+  vr hold on their capacitors and V_REF drifts slowly. With the clock paused for 200 µs after
+  45 cycles at tt, V_REF moved by about -0.1 mV, vn by -0.06 mV and vr by -0.34 mV, and once
+  the clock came back the search ended at code 32 with 14.2 µV left, as without the pause
+  (`make clock-stop` on commit 8d57165's circuits).
+- Keep VDDD up while V_REF is used. The code lives in the level shifters on the VDDA side,
+  which hold it only while VDDD is present: at fast_hot the code (32) held through 10 µs of
+  VDDD off and was lost to 000000 after 1 ms and 10 ms, with V_REF at 0.911 V, under the
+  1.2 V class window (`make vddd-loss` on commit 8d57165's circuits). After a loss of VDDD,
+  pulse rst_n to calibrate again.
+- To recalibrate (for example after a large temperature change), pulse rst_n. The search starts
+  again from mid-code, so V_REF moves by up to the trim's reach (about ±80 mV at V_REF for
+  ±10 mV input-referred) until done rises again, about 60 µs later.
 - Load V_REF with a gate only (2 pF): any DC current from V_REF adds to R3's branch.
 - A part whose offset lies beyond the trim's reach ends the search at code 0 or 63 with
-  flag = 1. At code 0 a part without offset sits at 0.918 V (tt), 0.911 V (slow_cold) and
-  0.916 V (fast_hot_low), below the 1.2 V class window, on both the 1 us and the 200 us VDDA
-  ramps (scratch copy of the startup deck with the code held at 000000, schematic leaves); it
-  did not fall to the 0.71 V operating point that a DC search once found there.
+  flag = 1.
