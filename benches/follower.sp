@@ -1,11 +1,4 @@
-* follower: the preset follower of vr (bg_calswitch) pulling out back from either rail through SP
-* bg_analog_open with cal = 1 from 4 us, as in a search: the code runs out to a rail for 5 us
-* (000000, then 111111), then returns to 100000 as pre rises for one 1 us clock. Prints, for each
-* preset (first, from the rail of code 000000; second, from the other): out_settle_first_ns, the time from pre's rise
-* until out stays within 1 mV of its level at the preset's end, and vf_vr_first_uv, |vf - vr| over
-* the preset's last 100 ns; tail_vsd_first_v (the tail's V_SD, ft - ftail) and tail_first_ua (the
-* follower's tail current) at the same time. out_settle_ns, vf_vr_uv and tail_vsd_v, once for each
-* preset, are judged.
+* follower: the preset follower of vr pulling out back from either rail through SP
 .include $ROOT/ip/bg_analog.spice
 .option method=gear
 .param vdd=1.8 vddd=1.2

@@ -1,7 +1,6 @@
-* powerup_clock_stop: the clock stopped for 200 us in the middle of the search (DR-12)
-* The powerup deck with the clock paused after 45 cycles (at tt the fourth decision's step),
-* run to 314 us. Also prints V_REF, vn and vr where the pause begins and ends.
+* powerup_clock_stop: the clock paused for 200 us in the middle of the search
 .include powerup.sp
+* 45 cycles: at tt, the fourth decision's step
 .param nclk=45 tgap=200u tstop=314u
 .csparam tpause0={0.5u+nclk*1u}
 .csparam tpause1={0.5u+nclk*1u+tgap}

@@ -1,10 +1,4 @@
-* powerup_vddd_loss: DR-35, VDDD lost after calibration with VDDA up, then back with no new search
-* First a power-up as in the powerup bench (ramps of 10 us, release at 12 us, 1 MHz clock, to
-* 100 us) finds the code. Then the analog half alone starts from the operating point with that
-* code held, and VDDD falls (1 us) at 10 us, stays off for toff and comes back (1 us); the
-* clock is stopped throughout. For each of toff = 10 us, 1 ms and 10 ms it prints the code that
-* the trim DAC sees (the level shifters' outputs) and V_REF at the end of the off interval
-* (code_off_*, vref_off_*_v) and 30 us after VDDD is back (code_back_*, vref_back_*_v).
+* powerup_vddd_loss: VDDD lost after calibration with VDDA up, then back with no new search
 .include $ROOT/ip/bg.spice
 .option method=gear abstol=1e-13 chgtol=1e-16 reltol=1e-3
 .param vdd=1.8 vddd=1.2 hold=0 c5=1 c4=0 c3=0 c2=0 c1=0 c0=0

@@ -1,21 +1,4 @@
 * startup: the core starts from zero on a fast (1 us) and a slow (200 us) VDDA ramp
-* Each runs 44 us (fast) or 100 us (slow) past the ramp's end: V_REF was within 1 % of its end
-* value 24 us and 203 us from the start at the slowest corner (slow_cold); the sign-off runs this
-* deck 25 times, so its length counts in CI's time.
-* bg_analog_open with the logic held in reset (trim 100000, cal = pre = cmpclk = 0); VDDD is
-* up first. The start-up block's VDDA pin runs through the ammeter vsu.
-* Prints for each ramp (suffix _fast, _slow): V_REF at the end, the start-up block's current
-* once settled (nA), the release margin (DR-24, DR-29: at least 10), the core's VDDA current
-* when ok rises as a share of its final value (DR-1), and the time from the ramp's start until
-* V_REF stays within 1 % of its end value. Also prints the current that the start-up block's
-* Mpu drives into vn once settled (DR-11: an untrimmed offset at ~70 uV a nA).
-* Release margin: the pull-down's reach (xsu's four Nsn units with su held at VDDA/2, sub at
-* VDDA as when running) over the load Mld's current at the end of the ramp's transient, both
-* from the block in the circuit. The reach is taken 4 us into a continuation of the same
-* transient with the holds applied, so it is the running point of the same sample; an operating
-* point can land in the zero state instead. Where V_REF at that point is more than 2 mV from its
-* value before the holds, the margin prints as failed. vref_v and i_startup_na are printed once
-* for each ramp, so both are judged.
 .include $ROOT/ip/bg_analog.spice
 .include held_code.inc
 * The power-up decks' current and charge tolerances, still trapezoidal: with the current one alone,
@@ -40,6 +23,7 @@ rhsb hsb xana.xsu.sub {rhold}
 .control
 set ramps = ( fast slow )
 set tramps = ( 1u 200u )
+* 44 and 100 us past the ramps: V_REF was within 1 % by 24 and 203 us at slow_cold
 set tends = ( 45u 300u )
 set tholds = ( 49u 304u )
 foreach k 1 2
@@ -87,7 +71,9 @@ foreach k 1 2
   let ild = mean(abs(@n.xana.xsu.xmld.nsg13_hv_pmos[ids])*last)/mean(last)
   set iload = "$&ild"
 
-  * reach: the same transient continued with the holds
+  * reach of the four Nsn units: the same transient continued with su and sub held. An
+  * operating point can land in the zero state instead, so a V_REF that moves over 2 mV
+  * under the holds fails the margin.
   alter rhsu = 1
   alter rhsb = 1
   delete all

@@ -1,10 +1,7 @@
 * trimref_loop: loop gain of the trim reference's amplifier (bg_trimref) in the circuit
-* bg_analog_open at its running point, code 100000, cal = pre = cmpclk = 0. The amplifier forces
-* x to the block's vref pin, a unity follower, so its loop gain is T = H/(1 - H) with H the
-* response of x to that pin. The loop has no net outside the block to break for a probe.
-* x also follows the bias vbp (the core's vg), which moves with vref, so two runs inject a
-* current into vref and into vg, and H is solved from both. Prints pm_deg, ugf_hz,
-* loop_gain_db (at 10 Hz) and gm_db (gain margin, where the phase reaches -180 deg).
+* The loop closes inside the block, so there is no net to break for a probe: x follows the
+* vref pin, T = H/(1 - H), and H is solved from two current injections (vref and vg),
+* because x also follows vg.
 .include $ROOT/ip/bg_analog.spice
 .include held_code.inc
 .nodeset v(vn)=0.77 v(xana.vg)=0.88 v(xana.v1)=0.61 v(xana.v2)=0.61 v(vref)=1.02
