@@ -186,7 +186,7 @@ whole run have bg_core and bg_ota extracted and the other leaves as schematics.
      - medium
      - Power-up to 114 us with a 250 ns step limit; one extracted powerup timed first; the clock straight into the logic's bridge and the default relative tolerance in the transient; the start-up bench 44 and 100 us past its ramps; the tc search without a reset between operating points (Design failures).
      - Wall time of `.ci/run`.
-     - Met: 1090 s on a clean clone of commit 8d57165 (the whole run, this session's machine); 1946 to 2275 s in the runs of earlier sessions.
+     - Met: 1103 s on a clean clone of commit ec6385f and 1090 s on commit 8d57165 (this session's machine); 1946 to 2275 s in the runs of earlier sessions.
    * - DR-28
      - A trim voltage flat only within 10 % leaves up to 29 ppm/C.
      - medium
@@ -252,7 +252,7 @@ whole run have bg_core and bg_ota extracted and the other leaves as schematics.
      - medium
      - Cause found: every operating point falls to gmin stepping (held-off dummy HBTs, leaves' idle nets, HBTs at 85 C). A scratch tc at tt with the dummies tied through a resistor ran in 9.9 against 42.9 CPU-s. Not built.
      - Wall time of `.ci/run`.
-     - Met: 1090 s for the whole of CI on a clean clone of commit 8d57165 (1043 s the main sign-off: 870 s rows, 173 s faults). The operating points still take gmin stepping.
+     - Met: 1103 s for the whole of CI on a clean clone of commit ec6385f (1054 s the main sign-off: 869 s rows, 184 s faults). The operating points still take gmin stepping.
    * - DR-39
      - At V_REF 1.10 to 1.15 V, ok would never rise at slow_cold and 1.71 V.
      - high

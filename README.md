@@ -40,9 +40,10 @@ VDDD ─ bg_cal (SystemVerilog SAR, run in ngspice by d_cosim and Verilator) ◀
 
 ## Results
 
-Last whole sign-off: `bash .ci/run` on a clean clone of commit 8d57165 with an empty HOME on 8
-cores, 2026-12-26. It took 1090 s in all, 1043 s of it `signoff run signoff/bandgap.toml`
-(870 s its rows, 173 s its faults), within CI's 30-minute aim. Earlier whole runs, on the
+Last whole sign-off: `bash .ci/run` on a clean clone of commit ec6385f with an empty HOME on 8
+cores, 2026-12-26. It took 1103 s in all, 1054 s of it `signoff run signoff/bandgap.toml`
+(869 s its rows, 184 s its faults), within CI's 30-minute aim. The run of commit 8d57165
+before it, on the same circuits, gave the same figures in 1090 s. Earlier whole runs, on the
 circuits before this revision and on other sessions' machines, took 1946 to 2275 s.
 
 Verdicts:

@@ -7,8 +7,8 @@ offset with a 6-bit successive-approximation search, then the loop closes and th
 its clock. Once calibrated it draws 4.65 µA at 1.8 V and 27 C.
 
 Every figure on this sheet comes from one run unless it names another: `bash .ci/run` on a
-clean clone of commit 8d57165 (2026-12-26), whose `signoff run signoff/bandgap.toml` we call the
-whole run. It simulates bg_core and bg_ota from their drawn layouts (capacitance extracted) and
+clean clone of commit ec6385f (2026-12-26), whose `signoff run signoff/bandgap.toml` we call the
+whole run; commit 8d57165 has the same circuits and gave the same figures. It simulates bg_core and bg_ota from their drawn layouts (capacitance extracted) and
 bg_trimref, bg_calswitch, bg_comparator, bg_startup and bg_levelshift as schematics with
 junction areas and estimated wire loads. Figures of the Python model say so. Runs outside CI
 are make targets or `signoff sim signoff/bandgap.toml BENCH --corner C`, named where used.

@@ -377,10 +377,10 @@ scratch benches were block decks run by hand with the kit's models and are not k
   (1 us) stopped on 'timestep too small'.
 - Run: `.ci/run` on clean clones; `signoff sim` of decide, startup and tc at tt on the old and
   new trees side by side; the profiled power-up and operating-point decks (scratch).
-- Later: on this session's machine `.ci/run` on a clean clone of commit 8d57165, with the new
-  rows, took 1090 s (1043 s the main sign-off). A tt power-up took 109 s of CPU alone there.
-  We changed nothing that explains the difference from the earlier 1977 to 2275 s, so the
-  earlier figures are taken as those machines' own.
+- Later: on this session's machine `.ci/run` on clean clones of commits 8d57165 and ec6385f,
+  with the new rows, took 1090 and 1103 s (1043 and 1054 s the main sign-off). A tt power-up
+  took 109 s of CPU alone there. We changed nothing that explains the difference from the
+  earlier 1977 to 2275 s, so we take those figures as their machines' own.
 
 ## The model missed the transistors by 0.6 mV at 85 C (model)
 - Symptom: `model at tt`: vref_err_uv 579 uV, worst at 85 C, with a single exponential for each
