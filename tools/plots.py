@@ -9,13 +9,13 @@
 """
 
 import argparse
-import csv
 import re
 import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import measure  # noqa: E402
+import results_table  # noqa: E402
 
 # powerup_wave.txt: time, vref, cal (VDDA side), done, t5 .. t0
 WAVE_COLUMNS = 10
@@ -62,27 +62,14 @@ def read_wave(path):
 
 def read_samples(path, row_name, unit, corner="tt"):
     """One row's values over the mismatch samples at a corner, by sample number."""
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"{path}: no such file (the whole sign-off run writes it)")
-    with open(path, newline="") as stream:
-        table = list(csv.reader(stream))
-    if not table or table[0][:4] != ["row", "where", "value", "unit"]:
-        raise ValueError(f"{path}: not a signoff values.csv (header {table[0] if table else 'missing'})")
     where = re.compile(rf"{re.escape(corner)} sample (\d+)")
     found = {}
-    for number, line in enumerate(table[1:], 2):
-        if len(line) < 4:
-            raise ValueError(f"{path}:{number}: {len(line)} fields, not 5")
-        match = where.fullmatch(line[1])
-        if line[0] != row_name or not match:
+    for place, value, row_unit, _ in results_table.read_values(path).get(row_name, []):
+        match = where.fullmatch(place)
+        if not match:
             continue
-        if line[3] != unit:
-            raise ValueError(f"{path}:{number}: {row_name} in '{line[3]}', not '{unit}'")
-        try:
-            value = float(line[2])
-        except ValueError:
-            raise ValueError(f"{path}:{number}: {row_name} '{line[2]}' is not a number") from None
+        if row_unit != unit:
+            raise ValueError(f"{path}: {row_name} in '{row_unit}', not '{unit}'")
         found[int(match.group(1))] = value
     if len(found) < 2:
         raise ValueError(f"{path}: {len(found)} samples of {row_name} at {corner}, not a histogram")
