@@ -24,17 +24,23 @@ NOISE_BAND = (10.0, 100e3)
 # The block runs tighten reltol to 1e-6: at the sign-off's 1e-4 the amplifier's servo stopped
 # with v(inn) - v(inp) up to 26 uV off, which the core multiplies by 8.
 
+# every block deck: the sign-off's header and cells, the supply
+HEAD = """.include "{header}"
+.include "{netlist}"
+.option reltol=1e-6
+vdda vdda 0 {{vdd}}
+"""
+
+# the core's mirror off: vg at VDDA, Mx off
+MIRROR_OFF = """vvg vg 0 {{vdd}}
+vvn vn 0 0
+"""
+
 # The core with its mirror off (vg at VDDA, Mx off): each port sees one diode string. v1 and v2
 # take one swept current; vref is driven along a line up to 0.2 V under VDDA, so P3's drain
 # junction never opens.
 STRINGS = """* model: bg_core's diode strings, mirror off
-.include "{header}"
-.include "{netlist}"
-.option reltol=1e-6
-vdda vdda 0 {{vdd}}
-vvg vg 0 {{vdd}}
-vvn vn 0 0
-i1 0 s1 {low}
+""" + HEAD + MIRROR_OFF + """i1 0 s1 {low}
 vm1 s1 v1 0
 f2 0 v2 vm1 1
 bv3 s3 0 v = 0.8 + ({{vdd}} - 1.0) / {high} * i(vm1)
@@ -53,11 +59,7 @@ wrdata {out} i(vm1) v(v1) v(v2) i(vm3) v(vref) v(tk)
 # A servo on vn sets P2's current to the swept value: port v2's current, out of the core, and
 # the model's current of R2's branch, which its string carries at the held level.
 MIRROR = """* model: bg_core's mirror, ports at their running levels
-.include "{header}"
-.include "{netlist}"
-.option reltol=1e-6
-vdda vdda 0 {{vdd}}
-bp1 p1 0 v = {v1}
+""" + HEAD + """bp1 p1 0 v = {v1}
 vm1 p1 v1 0
 bp2 p2 0 v = {v1}
 vm2 p2 v2 0
@@ -84,11 +86,7 @@ end
 # and cal each) at every temperature, so the whole run needs one operating point from scratch.
 # The noise run refers out's noise to vin, in series with inn, which the servo leaves alone.
 OTA = """* model: bg_ota and bg_trimref at the core's running levels
-.include "{header}"
-.include "{netlist}"
-.option reltol=1e-6
-vdda vdda 0 {{vdd}}
-bvbp vbp 0 v = {vg}
+""" + HEAD + """bvbp vbp 0 v = {vg}
 bvref vref 0 v = {vref}
 bvin inp 0 v = {v1}
 bvr vr 0 v = {vn}
@@ -123,13 +121,7 @@ wrdata {spectrum} inoise_spectrum
 # (1 V a uA); the differences between two ports leave out what the loop cancels, the part
 # common to every branch. vref carries the user's 2 pF.
 CORE_NOISE = """* model: bg_core's noise terms at the running point
-.include "{header}"
-.include "{netlist}"
-.option reltol=1e-6
-vdda vdda 0 {{vdd}}
-vvg vg 0 {{vdd}}
-vvn vn 0 0
-i1 0 v1 dc {i1}
+""" + HEAD + MIRROR_OFF + """i1 0 v1 dc {i1}
 i2 0 v2 dc {i2}
 i3 0 vref dc {i3} ac 1
 xs vdda 0 vn vg v1 v2 vref bg_core
