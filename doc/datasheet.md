@@ -198,9 +198,8 @@ gives the three diode strings; with its ports held at their running levels it gi
 mirror's current ratios. bg_ota with its trim reference gives the untrimmed offset, each bit's
 weight and the half-LSB unit. The model then runs the SAR search itself and keeps the residual
 at the code it finds. In the whole run it found code 32 at the five corners, as the
-transistors did, and matched their V_REF from -20 to 85 C within 64.5 to 79.1 µV (limit
-1 mV). Its noise at 1 kHz, from block .noise runs of the core and the amplifier, is within
-0.64 to 1.49 % of the transistors' .noise, and its ΔV_BE over kT/q ln 8 is 1.024.
+transistors did; its agreement with their V_REF from -20 to 85 C, its noise against their
+.noise and its ΔV_BE over kT/q ln 8 are the model rows of the results table.
 
 ## Logic
 
@@ -233,10 +232,10 @@ outside the whole-block density rules, which belong to the chip.
   with rst_n released at 12 µs the search started at VDDA 1.52 V (tt), 1.67 V (slow_cold) and
   1.33 V (fast_hot_low) and ended at code 32 with 11.8 to 13.7 µV left (`powerup_1ms_vdda`, an
   older record on the circuits of commit 42cdd5f).
-- V_REF is valid once done is high, 59.5 to 71.5 µs after the release at 1.71 V in the whole
-  run. Before that it overshoots as the start-up lets go (1.60 V at tt in the power-up curve,
-  about 1.75 V at slow_cold_high in scratch runs of the startup bench), so a buffer on V_REF
-  must tolerate up to VDDA until done.
+- V_REF is valid once done is high (the ready time in the results table). Before that it
+  overshoots as the start-up lets go (1.60 V at tt in the power-up curve, about 1.75 V at
+  slow_cold_high in scratch runs of the startup bench), so a buffer on V_REF must tolerate up
+  to VDDA until done.
 - Keep the clock running until done. A clock stopped during the search leaves cal = 1: vn and
   vr hold on their capacitors and V_REF drifts slowly. With the clock paused for 200 µs after
   45 cycles at tt, V_REF moved by about -0.1 mV, vn by -0.06 mV and vr by -0.34 mV, and once
