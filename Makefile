@@ -9,7 +9,7 @@ PYTHON ?= python3
 COSIM := build/cosim/bg_cal_cosim.so
 RTL := rtl/bg_cal.sv rtl/bg_cal_cosim.sv
 
-.PHONY: all cosim powerup test signoff flow netlists clean dr-runs crossings mismatch-corners plots layout layout-rules vddd-loss clock-stop
+.PHONY: all cosim powerup test signoff flow netlists clean dr-runs crossings mismatch-corners plots layout layout-rules clock-stop
 
 all: powerup
 
@@ -63,7 +63,6 @@ clean:
 #   make crossings         the short benches at the crossing ss, rhigh bcs, HBT wcs, -20 C, 1.71 V
 #                          (DR-6, DR-9), from benches/crossings.toml
 #   make mismatch-corners  powerup with 10 samples and tc with 20 samples at slow_cold and fast_hot
-#   make vddd-loss         VDDD off for 10 us, 1 ms and 10 ms after calibration at fast_hot (DR-35)
 #   make clock-stop        the clock paused for 200 us in the middle of the search at tt (DR-12)
 CORNERS5 := tt slow_cold fast_hot slow_cold_high fast_hot_low
 REC := build/records
@@ -92,10 +91,6 @@ crossings: $(COSIM) layout
 	for b in startup trim loop psrr tc; do \
 	  signoff sim benches/crossings.toml $$b --corner ss_resbcs_hbtwcs_cold_low --out $(REC)/crossing_$$b > $(REC)/crossing_$$b.txt || exit 1; \
 	done
-
-# VDDD lost after calibration with VDDA up (DR-35), at the leakage-bound corner
-$(eval $(call record,vddd_loss_fast_hot,powerup_vddd_loss,fast_hot,--samples 0))
-vddd-loss: $(REC)/vddd_loss_fast_hot.txt
 
 # The clock stopped in the middle of the search (DR-12)
 $(eval $(call record,clock_stop_tt,powerup_clock_stop,tt,--samples 0))

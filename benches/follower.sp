@@ -4,9 +4,13 @@
 .param vdd=1.8 vddd=1.2
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
-xana vdda vddd 0 vref t5 t4 t3 t2 t1 t0 cal pre clk q ok vn vn vdda bg_analog_open
+xana vdda vddd 0 vref t5 t4 t3 t2 t1 t0 cal pre clk done flag q ok valid endc vn vn vdda bg_analog_open
+rlod done 0 1k
+rlof flag 0 1k
 cq q 0 10f
 cok ok 0 10f
+cva valid 0 10f
+cen endc 0 10f
 xcl vref 0 cap_cmim w=36.5u l=36.5u
 
 * controls at VDDD levels through 1 kOhm, as the logic drives them

@@ -13,11 +13,13 @@
 .param vdd=1.8 vddd=1.2
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
-xhold vddd t5 t4 t3 t2 t1 t0 cal pre clk held_code
-xana vdda vddd 0 vref t5 t4 t3 t2 t1 t0 cal pre clk q ok vn vns vdda bg_analog_open
+xhold vddd t5 t4 t3 t2 t1 t0 cal pre clk done flag held_code
+xana vdda vddd 0 vref t5 t4 t3 t2 t1 t0 cal pre clk done flag q ok valid endc vn vns vdda bg_analog_open
 * q and ok load: the logic's input routes, 10 fF each
 cq q 0 10f
 cok ok 0 10f
+cva valid 0 10f
+cen endc 0 10f
 * 2 pF load on V_REF: the kit's MIM
 xcl vref 0 cap_cmim w=36.5u l=36.5u
 * Tian probe

@@ -18,7 +18,7 @@
 * the 22 runs at tt the same codes and residuals; the final V_REF's operating point below is
 * taken at 1e-4. One of 10 mismatch samples at slow_cold still stopped (Design failures).
 .option method=gear abstol=1e-13 chgtol=1e-16 reltol=1e-3
-.param vdd=1.8 vddd=1.2 hold=0 c5=1 c4=0 c3=0 c2=0 c1=0 c0=0
+.param vdd=1.8 vddd=1.2 keep=0 hold=0 c5=1 c4=0 c3=0 c2=0 c1=0 c0=0
 .param trel=12u tstop=114u tva0=0.1n tva=10u tdd0=0 tdd=10u nclk=1e6 tgap=0
 * the run's length and the window of the settled figures, for the control block
 .csparam tstop={tstop}
@@ -27,9 +27,9 @@
 xcl vref 0 cap_cmim w=36.5u l=36.5u
 * bg's two halves, so that the held-code run below changes only the logic half: the analog
 * half is the same instance (xana) in both, and a mismatch sample draws the same devices
-xana vdda vddd 0 vref t5 t4 t3 t2 t1 t0 cal pre cmpclk q ok bg_analog
+xana vdda vddd 0 vref t5 t4 t3 t2 t1 t0 cal pre cmpclk done flag q ok valid endc bg_analog
 .if (hold == 1)
-* the code found, held by DC sources through 1 kOhm; cal = pre = cmpclk = 0
+* the code found, held by DC sources through 1 kOhm; cal = pre = cmpclk = done = flag = 0
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}
 vh5 s5 0 {c5*vddd}
@@ -47,13 +47,17 @@ rh0 s0 t0 1k
 rhc cal 0 1k
 rhp pre 0 1k
 rhk cmpclk 0 1k
+rhd done 0 1k
+rhf flag 0 1k
 chq q 0 10f
 cho ok 0 10f
+chv valid 0 10f
+che endc 0 10f
 .include nodeset_xana.inc
 .else
 vdda vdda 0 pwl 0 0 {tva0} 0 {tva0+tva} {vdd}
 vddd vddd 0 pwl 0 0 {tdd0} 0 {tdd0+tdd} {vddd}
-xlog vddd 0 clkp rstp q ok t5 t4 t3 t2 t1 t0 cal pre cmpclk done flag bg_logic
+xlog vddd 0 clkp rstp keepp q ok valid endc t5 t4 t3 t2 t1 t0 cal pre cmpclk done flag bg_logic
 * 1 MHz clock with 1 ns edges, straight into the logic's input bridge: the analog half never
 * sees the clock, and a 1 kOhm / 10 fF route here cost about a quarter of the run's time steps
 * in a trial at tt (a 10 ps time constant at every edge). A digital clock (d_osc) ran ahead of
@@ -65,6 +69,9 @@ vclkr clkr 0 pulse(0 {vddd} {0.5u+nclk*1u+tgap} 1n 1n 0.499u 1u)
 vrst rsts 0 pwl 0 0 {trel} 0 {trel+1n} {vddd}
 rrst rsts rstp 1k
 crst rstp 0 10f
+vkeep keeps 0 {keep*vddd}
+rkeep keeps keepp 1k
+ckeep keepp 0 10f
 .endif
 .control
 save vref done flag v(vddd) v(xana.xa.cala) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(xana.xa.v1) v(xana.xa.v2) i(vdda)

@@ -9,10 +9,12 @@
 vdda vdda 0 pwl 0 0 {tramp} {vdd}
 vddd vddd 0 {vddd}
 vsu vdda vddsu 0
-xhold vddd t5 t4 t3 t2 t1 t0 cal pre clk held_code
-xana vdda vddd 0 vref t5 t4 t3 t2 t1 t0 cal pre clk q ok vn vn vddsu bg_analog_open
+xhold vddd t5 t4 t3 t2 t1 t0 cal pre clk done flag held_code
+xana vdda vddd 0 vref t5 t4 t3 t2 t1 t0 cal pre clk done flag q ok valid endc vn vn vddsu bg_analog_open
 cq q 0 10f
 cok ok 0 10f
+cva valid 0 10f
+cen endc 0 10f
 xcl vref 0 cap_cmim w=36.5u l=36.5u
 * su and sub held for the reach; open (1 POhm) until then
 * corner at tend: the transient lands on it, as on its end before the holds
@@ -59,6 +61,8 @@ foreach k 1 2
   let pct = irel/ifin*100
   let tokus = tok*1e6
   echo "t_ok_$ramps[$k]_us = $&tokus"
+  let okend = okh[n]
+  set ok$k = "$&okend"
   let outside = (abs(v(vref) - vend) gt 0.01*vend) and upto
   let t1pct = maximum(time*outside)*1e6
   echo "vref_$ramps[$k]_v = $&vend"
@@ -102,5 +106,8 @@ echo "i_startup_na = $&ilo"
 echo "i_startup_na = $&ihi"
 echo "release_margin = $mg1"
 echo "release_margin = $mg2"
+* ok high at the end of each ramp (DR-39)
+echo "ok_high = $ok1"
+echo "ok_high = $ok2"
 .endc
 .end

@@ -37,9 +37,13 @@ vddd vddd 0 {{vddd}}
 rloc cal 0 1k
 rlop pre 0 1k
 rlok clk 0 1k
-xana vdda vddd 0 vref t5 t4 t3 t2 t1 t0 cal pre clk q ok bg_analog
+rlod done 0 1k
+rlof flag 0 1k
+xana vdda vddd 0 vref t5 t4 t3 t2 t1 t0 cal pre clk done flag q ok valid endc bg_analog
 cq q 0 10f
 cok ok 0 10f
+cva valid 0 10f
+cen endc 0 10f
 xcl vref 0 cap_cmim w=36.5u l=36.5u
 .include "{root}/benches/nodeset_xana.inc"
 * the digital supply as a number for the control block (the search sets the code with it)

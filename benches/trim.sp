@@ -29,9 +29,13 @@ r0 s0 t0 1k
 rloc cal 0 1k
 rlop pre 0 1k
 rlok clk 0 1k
-xana vdda vddd 0 vref t5 t4 t3 t2 t1 t0 cal pre clk q ok bg_analog
+xana vdda vddd 0 vref t5 t4 t3 t2 t1 t0 cal pre clk done flag q ok valid endc bg_analog
+rlod done 0 1k
+rlof flag 0 1k
 cq q 0 10f
 cok ok 0 10f
+cva valid 0 10f
+cen endc 0 10f
 xcl vref 0 cap_cmim w=36.5u l=36.5u
 .include nodeset_xana.inc
 * starting guesses for the trim DAC's reference current and its diode node

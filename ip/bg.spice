@@ -1,28 +1,41 @@
 * bg: the whole self-calibrating reference as the benches see it (IHP SG13G2). Hand-written.
-* bg_analog (transistors) and bg_logic: the calibration logic bg_cal running as a d_cosim
-* instance (rtl/bg_cal.sv through Verilator; bridges at {vddd} levels) with its routes. Each
-* logic output reaches its analog input through a 1 kOhm route with an estimated 10 fF wire
-* load, and q and ok reach the logic's input bridges the same way.
+* bg_analog (transistors) and bg_logic: the calibration logic bg_cal as a d_cosim instance
+* (rtl/bg_cal.sv through Verilator), its output drivers on VDDD and its routes.
 .include bg_analog.spice
 .include bg_cal_cosim.inc
-.subckt bg vdda vddd vssa clk rst_n vref done flag
-xana vdda vddd vssa vref t5 t4 t3 t2 t1 t0 cal pre cmpclk q ok bg_analog
-xlog vddd vssa clk rst_n q ok t5 t4 t3 t2 t1 t0 cal pre cmpclk done flag bg_logic
+.subckt bg vdda vddd vssa clk rst_n keep vref done flag
+xana vdda vddd vssa vref t5 t4 t3 t2 t1 t0 cal pre cmpclk done flag q ok valid endc bg_analog
+xlog vddd vssa clk rst_n keep q ok valid endc t5 t4 t3 t2 t1 t0 cal pre cmpclk done flag bg_logic
 .ends bg
 
-* the logic and its routes to and from the analog part
-.subckt bg_logic vddd vssa clk rst_n q ok t5 t4 t3 t2 t1 t0 cal pre cmpclk done flag
-xdig vddd clk rst_n qd okd d5 d4 d3 d2 d1 d0 cald pred cmpclkd done flag bg_cal_dig
-* routes from the logic to the analog part: ~1 kOhm of driver and wire, ~10 fF
-r5 d5 t5 1k
-r4 d4 t4 1k
-r3 d3 t3 1k
-r2 d2 t2 1k
-r1 d1 t1 1k
-r0 d0 t0 1k
-rc cald cal 1k
-rp pred pre 1k
-rk cmpclkd cmpclk 1k
+* The bridges work at the parameter vddd's levels, so every output passes a buffer powered
+* from the vddd pin: with VDDD off, the logic's outputs fall to 0 V as a gated rail's cells do.
+.subckt bg_logic vddd vssa clk rst_n keep q ok valid endc t5 t4 t3 t2 t1 t0 cal pre cmpclk done flag
+xdig vddd clk rst_n qd okd keep validd endcd d5 d4 d3 d2 d1 d0 cald pred cmpclkd doned flagd bg_cal_dig
+* output drivers
+xb5 d5 b5 vddd vssa bg_drive
+xb4 d4 b4 vddd vssa bg_drive
+xb3 d3 b3 vddd vssa bg_drive
+xb2 d2 b2 vddd vssa bg_drive
+xb1 d1 b1 vddd vssa bg_drive
+xb0 d0 b0 vddd vssa bg_drive
+xbc cald bc vddd vssa bg_drive
+xbp pred bp vddd vssa bg_drive
+xbk cmpclkd bk vddd vssa bg_drive
+xbd doned bd vddd vssa bg_drive
+xbf flagd bf vddd vssa bg_drive
+* routes to the analog part: ~1 kOhm of wire, ~10 fF
+r5 b5 t5 1k
+r4 b4 t4 1k
+r3 b3 t3 1k
+r2 b2 t2 1k
+r1 b1 t1 1k
+r0 b0 t0 1k
+rc bc cal 1k
+rp bp pre 1k
+rk bk cmpclk 1k
+rd bd done 1k
+rf bf flag 1k
 c5 t5 vssa 10f
 c4 t4 vssa 10f
 c3 t3 vssa 10f
@@ -32,9 +45,24 @@ c0 t0 vssa 10f
 cc cal vssa 10f
 cp pre vssa 10f
 ck cmpclk vssa 10f
-* routes from the analog part to the logic
+cd done vssa 10f
+cf flag vssa 10f
+* routes from the analog part
 rq q qd 1k
 rok ok okd 1k
+rv valid validd 1k
+re endc endcd 1k
 cqd qd vssa 10f
 cokd okd vssa 10f
+cvd validd vssa 10f
+ced endcd vssa 10f
 .ends bg_logic
+
+* output driver: two inverters of 1.2 V devices
+.subckt bg_drive a y vddd vssa
+XN1 m a vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XP1 m a vddd vddd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+XN2 y m vssa vssa sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u
+XP2 y m vddd vddd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.374p ad=0.374p ps=2.88u pd=2.88u
+Cm m vssa 1f
+.ends bg_drive
