@@ -3,10 +3,11 @@
 
 Run by signoff as a command bench with no corner. In $SIGNOFF_DIR it builds the bench
 tests/logic/bg_cal_tb.sv in Verilator and in Icarus and runs both, then the reset test
-tests/logic/bg_cal_reset_tb.sv in Icarus, which clocks one search from reset to done.
-Prints failures (both simulators added), failures_verilator, failures_icarus and
-unknown_outputs. Exits non-zero when a simulator is missing, a build or a run fails, a
-figure is missing from a simulator's output, or the reset test's search never finished.
+tests/logic/bg_cal_reset_tb.sv in Icarus, which clocks one search from reset to done and
+then a wake. Prints failures (both simulators added), failures_verilator, failures_icarus
+and unknown_outputs. Exits non-zero when a simulator is missing, a build or a run fails, a
+figure is missing from a simulator's output, or the reset test's search or wake never
+finished.
 """
 
 import os
@@ -85,9 +86,11 @@ def reset_test(rtl, work):
     run(["iverilog", "-g2012", "-s", "bg_cal_reset_tb", "-o", image, rtl, RESET_TEST], work, "reset_build.log")
     output = run(["vvp", "-n", image], work, "reset_run.log")
     unknown = figure(output, "unknown_outputs")
-    # a clean count from a search that never finished has not seen every state
+    # a clean count from a search or a wake that never finished has not seen every state
     if unknown == 0 and figure(output, "search_done") != 1:
         raise BenchError("reset test: the search did not reach done (see reset_run.log)")
+    if unknown == 0 and figure(output, "wake_done") != 1:
+        raise BenchError("reset test: the wake did not reach done (see reset_run.log)")
     return unknown
 
 

@@ -19,10 +19,10 @@ set outside [at_mean_arrival clk]
 set_input_delay {*}$outside -max 800 [get_ports cmp]
 set_input_delay {*}$outside -min 20 [get_ports cmp]
 
-# ok and rst_n are asynchronous, each caught by two flops: bounded, no hold
-set_input_delay {*}$outside 0 [get_ports {ok rst_n}]
-set_max_delay -ignore_clock_latency 500 -from [get_ports {ok rst_n}]
-set_false_path -hold -from [get_ports {ok rst_n}]
+# Asynchronous inputs, each caught by two flops: bounded, no hold
+set_input_delay {*}$outside 0 [get_ports {ok rst_n keep valid endc}]
+set_max_delay -ignore_clock_latency 500 -from [get_ports {ok rst_n keep valid endc}]
+set_false_path -hold -from [get_ports {ok rst_n keep valid endc}]
 
 # Level shifters into VDDA
 set_output_delay {*}$outside -max 100 [all_outputs]

@@ -1,10 +1,8 @@
-// bg_cal_cosim: bg_cal with one input and one output vector, for ngspice d_cosim
-// (Verilator through vlnggen, which would otherwise reorder scalar ports).
-// d_cosim lists a vector MSB first, so the instance's port arrays read
-//   [ok cmp rst_n clk]  and  [flag done cmp_clk pre cal trim5 ... trim0].
+// bg_cal_cosim: bg_cal with one input and one output vector, for ngspice d_cosim.
+// vlnggen reorders scalar ports, so the wrapper has one vector each way.
 
 module bg_cal_cosim (
-  input  logic [3:0]  din,   // {ok, cmp, rst_n, clk}
+  input  logic [6:0]  din,   // {endc, valid, keep, ok, cmp, rst_n, clk}
   output logic [10:0] dout   // {flag, done, cmp_clk, pre, cal, trim[5:0]}
 );
 
@@ -13,6 +11,9 @@ module bg_cal_cosim (
     .rst_n   (din[1]),
     .cmp     (din[2]),
     .ok      (din[3]),
+    .keep    (din[4]),
+    .valid   (din[5]),
+    .endc    (din[6]),
     .trim    (dout[5:0]),
     .cal     (dout[6]),
     .pre     (dout[7]),

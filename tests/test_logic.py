@@ -9,19 +9,21 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 import logic  # noqa: E402
 
+# a reset assignment and what replaces it
 RESET_LINES = {
-    "flag": "      flag  <= 1'b0;\n",
-    "trim": "      trim  <= 6'b100000;\n",
+    "flag": ("    if (!rst_s_n)     flag <= 1'b0;\n    else if (wake)", "    if (wake)"),
+    "trim": ("      trim  <= 6'b100000;\n", ""),
 }
-MASK_RESET = "      m     <= 6'b100000;\n"
+MASK_RESET = ("      m     <= 6'b100000;\n", "")
 
 
-def rtl_without(tmp_path, line):
-    """A scratch copy of bg_cal with the first occurrence of line (a reset assignment) removed."""
+def rtl_without(tmp_path, reset):
+    """A scratch copy of bg_cal with the first occurrence of a reset assignment taken out."""
+    line, replacement = reset
     text = logic.RTL.read_text()
     assert line in text
     copy = tmp_path / "bg_cal.sv"
-    copy.write_text(text.replace(line, "", 1))
+    copy.write_text(text.replace(line, replacement, 1))
     return copy
 
 
@@ -74,11 +76,14 @@ def test_reset_test_sees_the_trial_bit_left_unknown(tmp_path):
     assert "trim 1xxxxx" in (tmp_path / "reset_run.log").read_text()
 
 
-def test_reset_test_without_done_fails(tmp_path):
+# the wake's done is the first in the file, the search's the second
+@pytest.mark.parametrize("which, what", [(0, "wake"), (1, "search")])
+def test_reset_test_without_done_fails(tmp_path, which, what):
+    parts = logic.RTL.read_text().split("done <= 1'b1;")
+    assert len(parts) == 3
     stuck = tmp_path / "bg_cal.sv"
-    stuck.write_text(logic.RTL.read_text().replace("done <= 1'b1;", "done <= 1'b0;", 1))
-    assert stuck.read_text() != logic.RTL.read_text()
-    with pytest.raises(logic.BenchError, match="did not reach done"):
+    stuck.write_text("done <= 1'b1;".join(parts[:which + 1]) + "done <= 1'b0;" + "done <= 1'b1;".join(parts[which + 1:]))
+    with pytest.raises(logic.BenchError, match=f"the {what} did not reach done"):
         logic.reset_test(stuck, tmp_path)
 
 

@@ -1,4 +1,4 @@
-// Reset test of bg_cal in Icarus: every output known on every clock edge, from reset through a whole search to done.
+// Reset test of bg_cal in Icarus: every output known on every clock edge, from reset through a whole search to done, then a wake.
 
 `timescale 1ns / 1ps
 
@@ -11,10 +11,13 @@ module bg_cal_reset_tb;
   logic       rst_n;
   logic       cmp = 1'b0;
   logic       ok = 1'b0;
+  logic       keep = 1'b0;
+  logic       valid = 1'b0;
+  logic       endc = 1'b0;
   logic [5:0] trim;
   logic       cal, pre, cmp_clk, done, flag;
 
-  bg_cal dut (.clk, .rst_n, .cmp, .ok, .trim, .cal, .pre, .cmp_clk, .done, .flag);
+  bg_cal dut (.clk, .rst_n, .cmp, .ok, .keep, .valid, .endc, .trim, .cal, .pre, .cmp_clk, .done, .flag);
 
   // Comparator model
   // An unknown code gives an unknown answer, as a real comparator would give an arbitrary one.
@@ -25,10 +28,10 @@ module bg_cal_reset_tb;
   bit [5:0] unknown = '0;
   int       reports = 0;
 
-  task automatic sample();
+  task automatic sample(input bit with_flag);
     bit [5:0] now;
     now = {$isunknown(trim), $isunknown(cal), $isunknown(pre), $isunknown(cmp_clk), $isunknown(done),
-           $isunknown(flag)};
+           with_flag && $isunknown(flag)};
     if (now != 0 && reports < 20) begin
       reports++;
       $display("at %0.1f us: trim %b cal %b pre %b cmp_clk %b done %b flag %b", $realtime / 1000.0, trim, cal, pre,
@@ -37,7 +40,7 @@ module bg_cal_reset_tb;
     unknown |= now;
   endtask
 
-  always @(clk) #1 sample();
+  always @(clk) #1 sample(1'b1);
 
   task automatic clocks(input int n);
     repeat (n) begin
@@ -46,11 +49,13 @@ module bg_cal_reset_tb;
     end
   endtask
 
-  int n;
+  int  n;
+  bit  search_done, wake_done;
 
   initial begin
+    // flag clears on the first clock edge in reset, the rest at once
     #100 rst_n = 1'b0;
-    #1 sample();
+    #1 sample(1'b0);
     clocks(4);
 
     // release with ok low: idle
@@ -65,12 +70,30 @@ module bg_cal_reset_tb;
       n++;
     end
     clocks(4);
-
-    if (done === 1'b1)
+    search_done = done === 1'b1;
+    if (search_done)
       $display("search ended at code %0d after %0d clocks with ok high", trim, n);
     else
       $display("no done within %0d clocks with ok high", MAX_CLOCKS);
-    $display("search_done = %0d", done === 1'b1);
+
+    // wake: keep with a valid end code held on VDDA
+    #100 rst_n = 1'b0;
+    keep = 1'b1;
+    valid = 1'b1;
+    endc = 1'b1;
+    clocks(2);
+    rst_n = 1'b1;
+    n = 0;
+    while (done !== 1'b1 && n < MAX_CLOCKS) begin
+      clocks(1);
+      n++;
+    end
+    clocks(4);
+    wake_done = done === 1'b1 && flag === 1'b1 && cal === 1'b0;
+    $display("wake: done %b flag %b cal %b after %0d clocks", done, flag, cal, n);
+
+    $display("search_done = %0d", search_done);
+    $display("wake_done = %0d", wake_done);
     $display("unknown_outputs = %0d", $countones(unknown));
     $finish;
   end

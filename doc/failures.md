@@ -570,3 +570,14 @@ scratch benches were block decks run by hand with the kit's models and are not k
   (0.958).
 - Run: the whole run's fault folder; the mirror deck alone at each temperature and looped;
   `model` at tt and fast_hot, and at fast_hot with the fault applied in a scratch clone.
+
+## flag lost on the way to the end-code latch (bg_cal, first cut of the wake)
+- Symptom: logic bench, Icarus: every wake after a calibration that ended at 000000 or 111111
+  reported flag = 0, with the VDDA side's endc at 0 (15 failures); Verilator passed the same
+  bench until the model's vset gate was given its 1 ns.
+- Cause: rst_n cleared done and flag asynchronously, together. The end-code latch follows flag
+  while vset (done and not cal) is high, and vset comes through one more gate than flag, so
+  the latch closed after flag had already fallen.
+- Fix: flag has no asynchronous reset. It is cleared on the first clock edge in reset, so it is
+  steady while done falls, and it is set only on the edge that raises done.
+- Run: `logic` (Icarus and Verilator), with the VDDA model's vset delayed by 1 ns.
