@@ -1,28 +1,22 @@
-* bg_startup: start-up of the reference core and its ok flag (IHP SG13G2). Hand-written.
-* su high means starting: Mpu lifts vn (Mx's gate), so Mx, P0, the mirror and the OTA's tail
-* conduct and the OTA takes vn over. su is the node between the load Mld and the pull-down Nsn,
-* a 4x NMOS copy of a PMOS copy of the mirror. Mld's gate is V_REF: with the core off it is fully
-* on (V_SG = VDDA), so the zero state always fires; as V_REF rises it fades to nA, so the running
-* state sees the pull-down's ~40 nA against a few nA of load and never fires (DR-13, DR-24).
-* Release is its own hysteresis: V_REF up weakens the load, and Mhy adds pull-down once sub is high.
-* ok (VDDD) = okA shifted down, okA = NOR(su, vsn, urg) on VDDA: vsn is high while VDDA - V_REF
-* is too small for the OTA's tail and the mirror to saturate (vsa: Mva at V_SG = VDDA - V_REF
-* against a copy of the core current); urg is high while the loop is out of regulation (the OTA's
-* output away from its diode node d1, or its tail starved). VDDA - V_REF alone cannot see a short
-* supply, since V_REF falls with it (DR-19), so ok rests low until the loop regulates (DR-14, DR-19).
-* Ports out, d1 and calb: the OTA's output and diode node (gates only) and cal's VDDA complement.
-.subckt bg_startup vdda vddd vssa vg vref vn out d1 calb ok
+* bg_startup: start-up, ok flag and VDDA-side supervisor of the reference (IHP SG13G2). Hand-written.
+* su is high while the core starts: the load Mld (gate on V_REF) beats the pull-down Nsn, a copy of
+* the mirror's current, only while V_REF is low (DR-13, DR-24). okA = NOR(su, vsn, urg): vsn is high
+* while P3 is out of saturation (DR-39), urg while the loop is out of regulation (DR-19).
+.subckt bg_startup vdda vddd vssa vg vref vn out d1 cala calab doneab valida endca ok por vlost
++ follow vset vclr valid endc
 * sense copy: 0.5/48 um against the mirror's 6/12 um unit (W/L 1/48 of it): ~10 nA at tt
 XMpsn nd vg vdda vdda sg13_hv_pmos w=0.5u l=48u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* Nd: diode; Nsn: four units of it pull su down with ~40 nA; Nvs: one unit sinks ~10 nA from vsa
+* Nd: diode; Nsn: four units of it pull su down with ~40 nA
 XMnd nd nd vssa vssa sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMnsn1 su nd vssa vssa sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMnsn2 su nd vssa vssa sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMnsn3 su nd vssa vssa sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMnsn4 su nd vssa vssa sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMnvs vsa nd vssa vssa sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * load: 0.3/80 um with its gate on V_REF: ~0.1 uA with the core off, ~1 nA once V_REF is up
 XMld su vref vdda vdda sg13_hv_pmos w=0.3u l=80u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* Csu: 3x3 um MIM (~14 fF) from vdda, so su rides a VDDA ramp against the kick of sub through
+* Min and Mip (su read -50 mV at VDDA 0.9 V without it, and por rose only at 1.35 V, tt)
+XCsu vdda su cap_cmim w=3u l=3u
 * hysteresis: one more pull-down unit once released (sub high)
 XMhy su sub hy vssa sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMhyn hy nd vssa vssa sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -31,12 +25,20 @@ XMip sub su vdda vdda sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u
 XMin sub su vssa vssa sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * Mpu: lifts vn while starting, ~1 uA at most (0.3/4 um); off (gate at vdda) it leaks pA
 XMpu vn sub vdda vdda sg13_hv_pmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* supply check: Mva (V_SG = VDDA - V_REF, weak inversion, wide so that ss at -20 C still passes at
-* 1.71 V) against Nvs's copy; vsa high once VDDA - V_REF passes ~0.4 V (VDDA ~1.45 V at tt)
-XMva vsa vref vdda vdda sg13_hv_pmos w=20u l=1u ng=1 as=6.8p ad=6.8p ps=40.68u pd=40.68u
-* vsn = not vsa, on VDDA
-XMsp vsn vsa vdda vdda sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMsn vsn vsa vssa vssa sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* supply check: Msc is a copy of one P3 unit with its source and well at V_REF, so it conducts
+* only as P3's V_SD falls towards saturation's edge: its current is at least P3's reverse share
+* in any inversion. Against Mks's ~1.2 nA (0.25 % of a unit) vsa stays low while P3 is within
+* about 0.2 % of saturated; once it is not, Mvg pulls vok low against Mpv (~10 nA)
+XMsc vsa vg vref vref sg13_hv_pmos w=6u l=12u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+XMks1 vsa nd ks1 vssa sg13_hv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMks2 ks1 nd ks2 vssa sg13_hv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMks3 ks2 nd ks3 vssa sg13_hv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMks4 ks3 nd vssa vssa sg13_hv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMvg vok vsa vssa vssa sg13_hv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMpv vok vg vdda vdda sg13_hv_pmos w=0.5u l=48u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* vsn = not vok, on VDDA
+XMsp vsn vok vdda vdda sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsn vsn vok vssa vssa sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * regulation check (DR-19): the loop is in regulation when the OTA's output out sits at its
 * diode node d1 (Mx and the load unit carry the same current) with the OTA's tail conducting.
 * A short supply either rails out away from d1 or starves the tail (d1 near 0).
@@ -65,7 +67,7 @@ XMf2 f1 nd f2 vssa sg13_hv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.6
 XMf3 f2 nd f3 vssa sg13_hv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMf4 f3 nd vssa vssa sg13_hv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * Mpc: holds rg high while cal = 1 (out is off the loop and swings with the search)
-XMpc rg calb vdda vdda sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMpc rg calab vdda vdda sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * urg = not rg, on VDDA
 XMgp urg rg vdda vdda sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMgn urg rg vssa vssa sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -85,12 +87,66 @@ XMbn okb oka bs vssa sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u 
 XMbd bs bs vssa vssa sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMop ok okb vddd vddd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMon ok okb vssa vssa sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* por = not sub: high while starting
+XMpop por sub vdda vdda sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMpon por sub vssa vssa sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* VDDD-low detector: Mvl (gate on VDDD) against Mpl, a 1:1 mirror of Mkd's ~1.2 nA (four 1/8 um
+* in series from Nd). Mpl's gate is its own diode pb, not vg: dl swings rail to rail, and Mpl's
+* channel charge on vg moved V_REF by 1 to 3 mV at each VDDD edge (tt)
+XMkd1 pb nd kd1 vssa sg13_hv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMkd2 kd1 nd kd2 vssa sg13_hv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMkd3 kd2 nd kd3 vssa sg13_hv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMkd4 kd3 nd vssa vssa sg13_hv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMpb pb pb vdda vdda sg13_hv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMpl dl pb vdda vdda sg13_hv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMvl dl vddd vssa vssa sg13_hv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMdlp dlb dl vdda vdda sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMdln dlb dl vssa vssa sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* vlost = NAND(dlb, sub): also high while starting, since dl floats until the mirror runs
+XMlp1 vlost dlb vdda vdda sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMlp2 vlost sub vdda vdda sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMln1 vlost dlb ln vssa sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMln2 ln sub vssa vssa sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* follow = NAND(calab, valida)
+XMfp1 follow calab vdda vdda sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMfp2 follow valida vdda vdda sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMfn1 follow calab fn vssa sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMfn2 fn valida vssa vssa sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* vset = NOR(cala, doneab)
+XMsp1 vs1 cala vdda vdda sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsp2 vset doneab vs1 vdda sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsn1 vset cala vssa vssa sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMsn2 vset doneab vssa vssa sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* vclr = NAND(calab, sub) = cala OR por
+XMcp1 vclr calab vdda vdda sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMcp2 vclr sub vdda vdda sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMcn1 vclr calab cn vssa sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMcn2 cn sub vssa vssa sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* valid and endc down to VDDD, as ok
+XMvbp validb valida vddd vddd sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMvbn validb valida vbs vssa sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMvbd vbs vbs vssa vssa sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMvop valid validb vddd vddd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMvon valid validb vssa vssa sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMebp endcb endca vddd vddd sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMebn endcb endca ebs vssa sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMebd ebs ebs vssa vssa sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMeop endc endcb vddd vddd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMeon endc endcb vssa vssa sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
 * estimated wire loads
 Cw_su su vssa 3f
 Cw_sub sub vssa 2f
 Cw_nd nd vssa 2f
 Cw_hy hy vssa 1f
 Cw_vsa vsa vssa 2f
+Cw_ks ks1 vssa 1f
+Cw_vok vok vssa 1f
 Cw_vsn vsn vssa 2f
 Cw_oka oka vssa 2f
 Cw_oka1 oka1 vssa 1f
@@ -103,4 +159,23 @@ Cw_urg urg vssa 2f
 Cw_okb okb vssa 2f
 Cw_bs bs vssa 1f
 Cw_ok ok vssa 3f
+Cw_por por vssa 1f
+Cw_dl dl vssa 2f
+Cw_pb pb vssa 1f
+Cw_kd kd1 vssa 1f
+Cw_dlb dlb vssa 1f
+Cw_vlost vlost vssa 1f
+Cw_ln ln vssa 0.5f
+Cw_follow follow vssa 1f
+Cw_fn fn vssa 0.5f
+Cw_vs1 vs1 vssa 0.5f
+Cw_vset vset vssa 1f
+Cw_vclr vclr vssa 1f
+Cw_cn cn vssa 0.5f
+Cw_validb validb vssa 1f
+Cw_vbs vbs vssa 1f
+Cw_valid valid vssa 3f
+Cw_endcb endcb vssa 1f
+Cw_ebs ebs vssa 1f
+Cw_endc endc vssa 3f
 .ends bg_startup
