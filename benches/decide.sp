@@ -46,16 +46,24 @@ xota vdda 0 vg idac inpx inn out cala calab ta5 ta4 ta3 ta2 ta1 ta0 tab5 tab4 ta
 xtr vdda 0 vg vref idac bg_trimref
 xsw vdda 0 vg cala calab prea preab v2 v1 inn out vn vr bg_calswitch
 xcmp vdda vddd 0 out vr clka q bg_comparator
-xsu vdda vddd 0 vg vref vn out d1 calab ok bg_startup
-xls5 vddd vdda 0 t5 ta5 tab5 bg_levelshift
-xls4 vddd vdda 0 t4 ta4 tab4 bg_levelshift
-xls3 vddd vdda 0 t3 ta3 tab3 bg_levelshift
-xls2 vddd vdda 0 t2 ta2 tab2 bg_levelshift
-xls1 vddd vdda 0 t1 ta1 tab1 bg_levelshift
-xls0 vddd vdda 0 t0 ta0 tab0 bg_levelshift
-xlsc vddd vdda 0 cal cala calab bg_levelshift
-xlsp vddd vdda 0 pre prea preab bg_levelshift
-xlsk vddd vdda 0 clk clka clkab bg_levelshift
+xsu vdda vddd 0 vg vref vn out d1 cala calab doneab valida endca ok por vlost follow vset vclr valid endc bg_startup
+xls5 vddd vdda 0 t5 follow por 0 ta5 tab5 bg_levelshift
+xls4 vddd vdda 0 t4 follow 0 por ta4 tab4 bg_levelshift
+xls3 vddd vdda 0 t3 follow 0 por ta3 tab3 bg_levelshift
+xls2 vddd vdda 0 t2 follow 0 por ta2 tab2 bg_levelshift
+xls1 vddd vdda 0 t1 follow 0 por ta1 tab1 bg_levelshift
+xls0 vddd vdda 0 t0 follow 0 por ta0 tab0 bg_levelshift
+xlsc vddd vdda 0 cal vdda 0 vlost cala calab bg_levelshift
+xlsp vddd vdda 0 pre vdda 0 vlost prea preab bg_levelshift
+xlsk vddd vdda 0 clk vdda 0 vlost clka clkab bg_levelshift
+xlsd vddd vdda 0 done vdda 0 vlost donea doneab bg_levelshift
+xlsv vddd vdda 0 0 0 vset vclr valida validab bg_levelshift
+xlse vddd vdda 0 flag vset 0 por endca endcab bg_levelshift
+* done and flag low, as the logic holds them during a search
+rlod done 0 1k
+rlof flag 0 1k
+* valid held at 0 (benches/nodeset_xana.inc gives the reason)
+vvalid0 xlsv.n1 0 {vdd}
 * loads as in bg_analog: wire loads, the logic's input routes, 2 pF on V_REF
 cw_vn vn 0 10f
 cw_vg vg 0 15f
@@ -65,8 +73,20 @@ cw_inn inn 0 5f
 cw_out out 0 10f
 cw_vr vr 0 5f
 cw_clka clka 0 5f
+cw_por por 0 10f
+cw_follow follow 0 10f
+cw_vlost vlost 0 8f
+cw_cala cala 0 5f
+cw_calab calab 0 5f
+cw_doneab doneab 0 5f
+cw_vset vset 0 5f
+cw_vclr vclr 0 5f
+cw_valida valida 0 5f
+cw_endca endca 0 5f
 cq q 0 10f
 cok ok 0 10f
+cva valid 0 10f
+cen endc 0 10f
 xcl vref 0 cap_cmim w=36.5u l=36.5u
 * starting guesses near the running point, as benches/nodeset_xana.inc gives bg_analog (with
 * four of them only, the operating point at fast_hot failed once the input pair was 3 um long)

@@ -58,7 +58,7 @@ meas tran calhi max v(xbg.xana.xa.cala) from=$&toff0 to=$&ton0
 let ts1 = (toff0 + ton0)/2
 meas tran isl avg i(vdda) from=$&ts1 to=$&ton0
 let dcs = abs(coff - ccal)
-let dvs = maximum(abs(v(vref) - vcal)*asleep)*1e3
+let dvs = maximum(abs(v(vref) - vcal)*asleep)*1e6
 let isu = -isl*1e6
 echo "cal_sleep_max_v = $&calhi"
 
@@ -67,7 +67,7 @@ let dw = (v(done) gt 0.6)*(time ge twake)
 let tdw = minimum(time + (1 - dw))
 let awake = time ge ton0
 let dcw = abs(code[n] - ccal)
-let dvw = maximum(abs(v(vref) - vcal)*awake)*1e3
+let dvw = maximum(abs(v(vref) - vcal)*awake)*1e6
 let clk = (tdw - twake)/1u
 
 * the figures of a calibrated part only
@@ -88,10 +88,10 @@ if dn
   end
 end
 echo "code_change_sleep = $f1"
-echo "vref_sleep_dev_mv = $f2"
+echo "vref_sleep_dev_uv = $f2"
 echo "i_sleep_ua = $f3"
 echo "wake_done_clocks = $f4"
 echo "code_change_wake = $f5"
-echo "vref_wake_dev_mv = $f6"
+echo "vref_wake_dev_uv = $f6"
 .endc
 .end

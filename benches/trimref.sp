@@ -36,7 +36,7 @@ vstp vrefb vref pwl(0 0 50u 0 50.1u 5m)
 xtr vddt 0 vg vrefb idac bg_trimref
 xcl vref 0 cap_cmim w=36.5u l=36.5u
 vddd vddd 0 {vddd}
-xsu vdda vddd 0 vg vref vn vn d1 vdda ok bg_startup
+xsu vdda vddd 0 vg vref vn vn d1 0 vdda vdda 0 0 ok por vlost follow vset vclr valid endc bg_startup
 cok ok 0 10f
 Cw_vn vn 0 10f
 Cw_vg vg 0 15f

@@ -15,6 +15,8 @@ cq q 0 10f
 cok ok 0 10f
 cva valid 0 10f
 cen endc 0 10f
+* valid held at 0 (benches/nodeset_xana.inc gives the reason)
+vvalid0 xana.xlsv.n1 0 {vdd}
 xcl vref 0 cap_cmim w=36.5u l=36.5u
 
 * injections, zero at DC
