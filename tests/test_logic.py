@@ -102,3 +102,23 @@ def test_bench_stops_at_its_cycle_limit(tmp_path):
     # with the mask's reset deleted cal never falls, and the bench used to run without end
     assert logic.icarus_bench(rtl_without(tmp_path, MASK_RESET), tmp_path) > 0
     assert "cycle limit of 25000 clocks reached" in (tmp_path / "icarus_run.log").read_text()
+
+
+# known faults of the wake and of the end of a search, each in a scratch copy
+SLEEP_FAULTS = {
+    "wake without valid": ("ok_q[1] && keep_q[1] && valid_q[1]", "ok_q[1] && keep_q[1]"),
+    "cal falls with the last decision": ("              st   <= S_LAST;",
+                                         "              st   <= S_SETTLE;\n              cal  <= 1'b0;"),
+    "flag cleared with done": ("  always_ff @(posedge gclk)\n    if (!rst_s_n)     flag",
+                               "  always_ff @(posedge gclk or negedge rst_s_n)\n    if (!rst_s_n)     flag"),
+}
+
+
+@pytest.mark.parametrize("fault", sorted(SLEEP_FAULTS))
+def test_bench_counts_a_sleep_fault(tmp_path, fault):
+    old, new = SLEEP_FAULTS[fault]
+    text = logic.RTL.read_text()
+    assert text.count(old) == 1
+    copy = tmp_path / "bg_cal.sv"
+    copy.write_text(text.replace(old, new))
+    assert logic.icarus_bench(copy, tmp_path) > 0

@@ -12,6 +12,7 @@ module bg_cal_tb;
   localparam int  N_SETTLE   = 16;
   localparam int  CAL_CLOCKS = 2 + 6 * 3 + 1;
   localparam int  WAKE_CLOCKS = 10;     // release to done on a wake
+  localparam int  READY_CLOCKS = 4 + 1 + N_WAIT + CAL_CLOCKS + N_SETTLE;  // release to done of a search
   localparam int  MAX_CLOCKS = 200;     // bound on any one wait
   localparam int  RUN_CLOCKS = 25000;   // bound on the whole run
 
@@ -157,10 +158,22 @@ module bg_cal_tb;
   real t_decided = 0.0;
   bit  searched = 1'b0;  // cal rose since rst_n last fell
   int  edges = 0;        // clock edges since rst_n or ok rose
+  int  release_edges = 0;
+  bit  ok_steady = 1'b0;  // ok high since the release
 
   always @(negedge rst_n) searched = 1'b0;
   always @(posedge rst_n or posedge ok) edges = 0;
-  always @(posedge clk) edges++;
+  always @(negedge ok) ok_steady = 1'b0;
+
+  always @(posedge rst_n) begin
+    release_edges = 0;
+    ok_steady = ok === 1'b1;
+  end
+
+  always @(posedge clk) begin
+    edges++;
+    release_edges++;
+  end
   always @(trim) t_trim = $realtime;
 
   always @(posedge cal) begin
@@ -227,6 +240,9 @@ module bg_cal_tb;
       if (timed)
         check($realtime - t_cal_end == N_SETTLE * T_CLK,
               $sformatf("done %0.1f clocks after cal fell, not %0d", ($realtime - t_cal_end) / T_CLK, N_SETTLE));
+      if (timed && ok_steady)
+        check(release_edges == READY_CLOCKS,
+              $sformatf("done %0d clock edges after the release, not %0d", release_edges, READY_CLOCKS));
     end else begin
       wakes++;
       check(edges <= WAKE_CLOCKS, $sformatf("wake: done %0d clocks after the release", edges));
