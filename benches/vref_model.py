@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 import measure  # noqa: E402
 import tc  # noqa: E402
-from model.fit import fit_alike, fit_junction, fit_mirror, fit_string  # noqa: E402
+from model.fit import fit_junction, fit_mirror, fit_multiplier, fit_string  # noqa: E402
 from model.noise import Noise, integrated, spectrum_at  # noqa: E402
 from model.vref import BITS, MID, Core, Trim, string_current, worst_difference  # noqa: E402
 
@@ -38,7 +38,7 @@ vvn vn 0 0
 
 # The core with its mirror off (vg at VDDA, Mx off): each port sees one diode string. v1 and v2
 # take one swept current; vref is driven along a line up to 0.2 V under VDDA, so P3's drain
-# junction never opens.
+# junction never opens. Q3's collector and base (e3, b3, labelled in the layout) are read too.
 STRINGS = """* model: bg_core's diode strings, mirror off
 """ + HEAD + MIRROR_OFF + """i1 0 s1 {low}
 vm1 s1 v1 0
@@ -49,7 +49,7 @@ btk tk 0 v = temper
 xcore vdda 0 vn vg v1 v2 vref bg_core
 .control
 dc i1 {low} {high} {step} temp -20 85 15
-wrdata {out} i(vm1) v(v1) v(v2) i(vm3) v(vref) v(tk)
+wrdata {out} i(vm1) v(v1) v(v2) i(vm3) v(vref) v(tk) v(xcore.e3) v(xcore.b3)
 .endc
 .end
 """
@@ -179,11 +179,14 @@ def columns(path, count):
 
 
 def read_strings(path):
-    """Temperature, the v1 and v2 current, V1, V2, the vref current and V_REF of the strings run."""
-    current, v1, v2, i3, v3, temps = columns(path, 6)
+    """Temperature, the v1 and v2 current, V1, V2, the vref current, V_REF and Q3's collector
+    and base voltages of the strings run."""
+    current, v1, v2, i3, v3, temps, collector, base = columns(path, 8)
     if np.any(current <= 0) or np.any(i3 <= 0):
         raise ValueError(f"{path}: a port current is not positive")
-    return temps, current, v1, v2, i3, v3
+    if not np.all((0 < base) & (base < collector) & (collector < v3)):
+        raise ValueError(f"{path}: Q3's base and collector are not between ground and vref")
+    return temps, current, v1, v2, i3, v3, collector, base
 
 
 def read_mirror(path, core):
@@ -192,7 +195,7 @@ def read_mirror(path, core):
     i1, i2, i3, vg, vn, temps, v1, v2, v3 = columns(path, 9)
     p1 = -i1 + core.q1.current(v1, temps)
     p2 = -i2 + string_current(core.q2, core.r2, v2, temps)
-    p3 = -i3 + string_current(core.q3, core.r3, v3, temps)
+    p3 = -i3 + string_current(core.m3, core.r3, v3, temps)
     if np.any(p1 <= 0) or np.any(p2 <= 0) or np.any(p3 <= 0):
         raise ValueError(f"{path}: a mirror current is not positive")
     return temps, p2, p1 / p2, p3 / p2, vg, vn
@@ -257,13 +260,13 @@ def main():
     low, high, step = STRING_CURRENTS
     simulate(folder, "model_strings", STRINGS, outputs=[path], out=path, low=low, high=high, step=step, **common)
     try:
-        temps, current, v1, v2, i3, v3 = read_strings(path)
+        temps, current, v1, v2, i3, v3, c3, b3 = read_strings(path)
         q1, rms1 = fit_junction(current, temps, v1)
         q2, r2, rms2 = fit_string(current, temps, v2, q1.scaled(8), v2.mean() / current.mean())
-        q3, r3, rms3 = fit_alike(i3, temps, v3, q1, 1.0, v3.mean() / i3.mean())
+        m3, r3, rms3 = fit_multiplier(i3, temps, v3, c3, b3, q1, 1.0)
     except ValueError as error:
         sys.exit(f"model: {error}")
-    core = Core(q1=q1, q2=q2, q3=q3, r2=r2, r3=r3)
+    core = Core(q1=q1, q2=q2, m3=m3, r2=r2, r3=r3)
 
     # ---- core: mirror ----
     try:
@@ -382,7 +385,7 @@ def main():
     for name, value in noise.shares(1e3).items():
         print(f"noise_1k_{name}_uv = {value * 1e6:.4f}")
     print(f"i_branch_ua = {current * 1e6:.4f}")
-    for name, junction, rms in (("q1", q1, rms1), ("q2", q2, rms2), ("q3", q3, rms3)):
+    for name, junction, rms in (("q1", q1, rms1), ("q2", q2, rms2), ("q3", m3.q3, rms3)):
         print(f"{name}_is0_a = {np.exp(junction.log_is0):.4e}")
         print(f"{name}_n = {junction.n:.5f}")
         print(f"{name}_eg_v = {junction.eg:.5f}")
@@ -391,6 +394,10 @@ def main():
         print(f"{name}_kohm = {resistor.r0 / 1e3:.4f}")
         print(f"{name}_tc1_ppm = {resistor.tc1 * 1e6:.2f}")
     print(f"r_ratio = {r3.r0 / r2.r0:.5f}")
+    print(f"ra_kohm = {m3.ra.r0 / 1e3:.4f}")
+    print(f"rb_kohm = {m3.rb.r0 / 1e3:.4f}")
+    print(f"k_mult = {1 + m3.ratio():.5f}")
+    print(f"base_fraction = {m3.base:.4e}")
     for name, mirror, worst_fit in (("k1", core.k1, worst_k1), ("k3", core.k3, worst_k3)):
         print(f"{name} = {mirror.g0:.6f}")
         print(f"{name}_fit_err_ppm = {worst_fit * 1e6:.2f}")
@@ -399,7 +406,7 @@ def main():
 def core_at(core, trim, code, temp):
     """The model's V_REF at one temperature with the code held at code."""
     code = min(max(code, 0), (1 << BITS) - 1)
-    other = Core(core.q1, core.q2, core.q3, core.r2, core.r3, core.k1, core.k3, vos=trim.offset(code, temp))
+    other = Core(core.q1, core.q2, core.m3, core.r2, core.r3, core.k1, core.k3, vos=trim.offset(code, temp))
     return other.levels(temp)[2]
 
 

@@ -11,8 +11,13 @@ set CC_W 74.0
 set R_W 2.0
 set R_L 10.0
 set N_R2 8
-set N_R3 60
+set N_R3 64
 set N_RD 4
+set M_W 0.5
+set M_L 10.0
+set N_RA 10
+set N_RB 136
+set N_MD 4
 
 # npn13G2 cell of the kit (its bounding box in the GDS) and the array's 11 x 11 places
 set HPX 6.7
@@ -74,6 +79,7 @@ proc device {args} {
 set pmos [device sg13g2::sg13_hv_pmos w $PW l $PL nf 1]
 set nmos [device sg13g2::sg13_hv_nmos w $NW l $NL nf 1]
 set rhigh [device sg13g2::rhigh w $R_W l $R_L bar 0 guard 0 vias 0]
+set rmult [device sg13g2::rhigh w $M_W l $M_L bar 0 guard 0 vias 0]
 set cmim [device sg13g2::cap_cmim w $CC_W l $CC_W]
 
 # Magic's own npn generator fails the DRC deck, so the kit's cell is read as it is.
@@ -103,16 +109,16 @@ proc hbt_net {c r} {
 }
 
 # tracks over each column, at these offsets from the cell's centre
-set hoff [dict create v1 1.4 e2 2.0 e3 2.6]
+set hoff [dict create v1 1.4 e2 2.0 e3 2.6 b3 3.2]
 set htop [expr {$hy0 + $HN * $HPY}]
-set hbus [dict create v1 [expr {$htop + 1.0}] e2 [expr {$htop + 2.1}] e3 [expr {$htop + 3.2}]]
+set hbus [dict create v1 [expr {$htop + 1.0}] e2 [expr {$htop + 2.1}] e3 [expr {$htop + 3.2}] b3 [expr {$htop + 4.3}]]
 set hright [expr {$hx0 + $HN * $HPX}]
 set spine_x1 0.5
 set spine_x2 2.5
 set bus_y1 1.0
 set bus_y2 3.0
 
-set used [dict create v1 {} e2 {} e3 {}]
+set used [dict create v1 {} e2 {} e3 {} b3 {}]
 for {set r 0} {$r < $HN} {incr r} {
     set y [expr {$hy0 + 3.33 + $r * $HPY}]
     for {set c 0} {$c < $HN} {incr c} {
@@ -125,19 +131,26 @@ for {set r 0} {$r < $HN} {incr r} {
         rect metal1 [expr {$x - 2.78}] [expr {$y - 0.50}] [expr {$x - 2.10}] [expr {$y + 0.50}]
         via via1 [expr {$x - 2.40}] $y 0.3 0.7
 
-        # collector to base
-        rect metal1 [expr {$x - 0.925}] [expr {$y - 1.26}] [expr {$x - 0.625}] [expr {$y + 1.25}]
+        # collector to base, but for Q3, whose collector rises to e3 and base drops to b3
+        if {$net ne "e3"} {
+            rect metal1 [expr {$x - 0.925}] [expr {$y - 1.26}] [expr {$x - 0.625}] [expr {$y + 1.25}]
+        }
 
         if {$net eq "vssa"} {
             via via1 [expr {$x - 0.775}] $y 0.26 0.6
             continue
         }
-        set tx [expr {$x + [dict get $hoff $net]}]
-        rect metal1 [expr {$x - 0.95}] [expr {$y - 2.20}] [expr {$x - 0.45}] [expr {$y - 1.26}]
-        via via1 [expr {$x - 0.70}] [expr {$y - 1.95}]
-        rect metal2 [expr {$x - 0.90}] [expr {$y - 2.15}] [expr {$tx + 0.2}] [expr {$y - 1.75}]
-        via via2 $tx [expr {$y - 1.95}]
-        dict lappend used $net [list $tx [expr {$y - 1.95}]]
+        set stubs [list $net -1]
+        if {$net eq "e3"} { set stubs {b3 -1 e3 1} }
+        foreach {node side} $stubs {
+            set tx [expr {$x + [dict get $hoff $node]}]
+            set ys [expr {$y + $side * 1.95}]
+            rect metal1 [expr {$x - 0.95}] [expr {$y + min($side * 1.1, $side * 2.2)}] [expr {$x - 0.45}] [expr {$y + max($side * 1.1, $side * 2.2)}]
+            via via1 [expr {$x - 0.70}] $ys
+            rect metal2 [expr {$x - 0.90}] [expr {$ys - 0.2}] [expr {$tx + 0.2}] [expr {$ys + 0.2}]
+            via via2 $tx $ys
+            dict lappend used $node [list $tx $ys]
+        }
     }
     # emitter strap of the row, to the spine
     rect metal2 $spine_x1 [expr {$y - 0.77}] [expr {$hx0 + 3.35 + ($HN - 1) * $HPX + 0.925}] [expr {$y + 0.785}]
@@ -145,7 +158,7 @@ for {set r 0} {$r < $HN} {incr r} {
 rect metal2 $spine_x1 $bus_y1 $spine_x2 [expr {$htop + 0.5}]
 
 # column tracks up to the buses
-foreach net {v1 e2 e3} {
+foreach net {v1 e2 e3 b3} {
     set xs {}
     foreach p [dict get $used $net] { lappend xs [lindex $p 0] }
     foreach tx [lsort -unique -real $xs] {
@@ -279,105 +292,38 @@ rect metal5 [expr {$xt - 1.5}] $bus_y1 [expr {$xt + 1.5}] [expr {$yc - $CC_W / 2
 foreach layer {metal3 metal4} { rect $layer [expr {$xt - 1.5}] $bus_y1 [expr {$xt + 1.5}] $bus_y2 }
 foreach cut {via2 via3 via4} { via $cut $xt [expr {($bus_y1 + $bus_y2) / 2}] 2.6 1.6 }
 
-# ---- resistor row ----------------------------------------------------------------
-# One row with two dummies at each end and R2's units spread evenly among R3's, R2's centroid
-# on the row's centre. Each string alternates ends. Neighbours in one string join on Metal1
-# at their ends, and every other join runs on a Metal2 track below or above the row.
-set nact [expr {$N_R2 + $N_R3}]
-set half [expr {$N_RD / 2}]
-set rslot {}
-for {set i 0} {$i < $nact} {incr i} { lappend rslot R3 }
-for {set k 0} {$k < $N_R2 / 2} {incr k} {
-    set i [expr {int(($k + 0.5) * $nact / $N_R2)}]
-    lset rslot $i R2
-    lset rslot [expr {$nact - 1 - $i}] R2
+# ---- resistor rows ---------------------------------------------------------------
+# Two rows, two dummies at each end of each, the short string's units spread evenly among the
+# long one's, its centroid on the row's centre: R2 among R3 above the array, and Ra among Rb
+# (the V_BE multiplier, narrower units) above that. Each string alternates ends and starts and
+# ends below its row. Neighbours in one string join on Metal1 at their ends, and every other
+# join runs on a Metal2 track below or above the row.
+proc row_slots {short n_short long n_long n_dummy} {
+    set nact [expr {$n_short + $n_long}]
+    set slots {}
+    for {set i 0} {$i < $nact} {incr i} { lappend slots $long }
+    for {set k 0} {$k < $n_short / 2} {incr k} {
+        set i [expr {int(($k + 0.5) * $nact / $n_short)}]
+        lset slots $i $short
+        lset slots [expr {$nact - 1 - $i}] $short
+    }
+    set ends {}
+    for {set i 0} {$i < $n_dummy / 2} {incr i} { lappend ends D }
+    return [concat $ends $slots $ends]
 }
-set rrow {}
-for {set i 0} {$i < $half} {incr i} { lappend rrow D }
-set rrow [concat $rrow $rslot]
-for {set i 0} {$i < $half} {incr i} { lappend rrow D }
 
-set rpitch [expr {$R_W + $GAP}]
 set rx0 4.0
-set rend [expr {$R_L / 2 + 0.28}]
-set rbot_free [expr {max($ptop + $gy2, [dict get $hbus e3] + 0.25) + 1.0}]
-
-# Both strings start and end below the row, toward the HBT array and the mirror.
-if {$N_R2 % 2 || $N_R3 % 2} { error "R2 and R3 need even unit counts" }
-
-# strings: their units in series order; ends are 0 (bottom) and 1 (top)
-set chain [dict create R2 {} R3 {}]
-for {set i 0} {$i < [llength $rrow]} {incr i} {
-    set s [lindex $rrow $i]
-    if {$s ne "D"} { dict lappend chain $s $i }
-}
-# joins {end a b kind}: units a and b joined on a track, or unit a leaving the row as net kind
-set joins {}
-set straps {}
-foreach s {R2 R3} {
-    set units [dict get $chain $s]
-    set n [llength $units]
-    for {set k 0} {$k < $n - 1} {incr k} {
-        set a [lindex $units $k]
-        set b [lindex $units [expr {$k + 1}]]
-        set end [expr {$k % 2 == 0 ? 1 : 0}]
-        if {$b == $a + 1} {
-            lappend straps [list $end $a $b]
-        } else {
-            lappend joins [list $end $a $b link]
-        }
-    }
-}
-set first2 [lindex [dict get $chain R2] 0]
-set last2 [lindex [dict get $chain R2] end]
-set first3 [lindex [dict get $chain R3] 0]
-set last3 [lindex [dict get $chain R3] end]
-# e2 and e3 drop to their buses beside HBT column 8, where no column track runs
+# e2 and e3 drop to their buses beside HBT column 8, where no column track runs; b3 drops on
+# column 7's own b3 track
 set xdrop [expr {$hx0 + 3.35 + 8 * $HPX}]
-set drop [dict create e2 [expr {$xdrop - 2.0}] e3 [expr {$xdrop - 1.0}] v2 [dict get $ch v2] vref [dict get $ch vref]]
-foreach {net unit} [list v2 $first2 e2 $last2 vref $first3 e3 $last3] {
-    lappend joins [list 0 $unit $unit $net]
-}
+set drop [dict create e2 [expr {$xdrop - 2.0}] e3 [expr {$xdrop - 1.0}] v2 [dict get $ch v2] vref [dict get $ch vref] \
+    b3 [expr {$hx0 + 3.35 + 7 * $HPX + [dict get $hoff b3]}]]
 
-# tracks, by first fit over the span of each join
-set ntracks [dict create 0 0 1 0]
-set tracks_end [dict create]
-set spans {}
-foreach j $joins {
-    lassign $j end a b kind
-    set x1 [expr {$rx0 + $a * $rpitch}]
-    set x2 [expr {$rx0 + $b * $rpitch}]
-    if {$kind ne "link"} {
-        set xd [dict get $drop $kind]
-        set x2 [expr {max($x1, $xd)}]
-        set x1 [expr {min($x1, $xd)}]
-    }
-    lappend spans [list $end $a $b $kind $x1 $x2]
-}
-set placed {}
-foreach j [lsort -real -index 4 $spans] {
-    lassign $j end a b kind x1 x2
-    set t 0
-    while {[dict exists $tracks_end $end,$t] && [dict get $tracks_end $end,$t] > $x1 - 1.0} { incr t }
-    dict set tracks_end $end,$t $x2
-    if {$t + 1 > [dict get $ntracks $end]} { dict set ntracks $end [expr {$t + 1}] }
-    lappend placed [list $end $a $b $kind $t $x1 $x2]
-}
-set ry [expr {$rbot_free + [dict get $ntracks 0] * $TRACK + 0.6 + $rend + 0.2}]
-proc track_y {end t} {
-    global ry rend TRACK
-    if {$end == 0} { return [expr {$ry - $rend - 0.8 - $t * $TRACK}] }
-    return [expr {$ry + $rend + 0.8 + $t * $TRACK}]
-}
-
-for {set i 0} {$i < [llength $rrow]} {incr i} {
-    place $rhigh [expr {$rx0 + $i * $rpitch}] $ry
-}
 proc pad {i end} {
-    global rx0 rpitch ry rend R_W
-    set x [expr {$rx0 + $i * $rpitch}]
-    set y [expr {$end ? $ry + $rend : $ry - $rend}]
-    return [list [expr {$x - $R_W / 2 + 0.02}] [expr {$y - 0.08}] [expr {$x + $R_W / 2 - 0.02}] [expr {$y + 0.08}]]
+    global rx0 row_pitch row_y row_end row_w
+    set x [expr {$rx0 + $i * $row_pitch}]
+    set y [expr {$end ? $row_y + $row_end : $row_y - $row_end}]
+    return [list [expr {$x - $row_w / 2 + 0.02}] [expr {$y - 0.08}] [expr {$x + $row_w / 2 - 0.02}] [expr {$y + 0.08}]]
 }
 proc endstrap {end i1 i2 {xa ""} {xb ""}} {
     lassign [pad $i1 $end] x1 y1
@@ -386,48 +332,150 @@ proc endstrap {end i1 i2 {xa ""} {xb ""}} {
     if {$xb ne ""} { set x2 $xb }
     if {$end} { rect metal1 $x1 $y1 $x2 [expr {$y2 + 0.24}] } else { rect metal1 $x1 [expr {$y1 - 0.24}] $x2 $y2 }
 }
-foreach s $straps { endstrap {*}$s }
-foreach p $placed {
-    lassign $p end a b kind t x1 x2
-    set ty [track_y $end $t]
-    set ylim [expr {$end ? $ry + $rend : $ry - $rend}]
-    foreach u [lsort -unique [list $a $b]] {
-        set x [expr {$rx0 + $u * $rpitch}]
-        vwire metal1 $x $ylim [expr {$ty + ($end ? 0.2 : -0.2)}] 0.3
-        via via1 $x $ty
+
+# One row of unit cell, its strings' end nets in ends ({string {first last}}), its lowest
+# track above rbot. A last net of vssa joins the right-hand dummies on Metal1. The right tap
+# reaches vssa down on Metal2 (tie down) or over the row on a Metal2 rail (tie rail). Returns
+# the row's y, its right tap's x2 and its top.
+proc resistor_row {cell w l rrow ends rbot left_bottom tie} {
+    global rx0 GAP TRACK hbus drop chhigh spine_x1 spine_x2 bus_y1 row_pitch row_y row_end row_w
+    set row_w $w
+    set row_pitch [expr {$w + $GAP}]
+    set row_end [expr {$l / 2 + 0.28}]
+    set nr [llength $rrow]
+
+    # strings: their units in series order; ends are 0 (bottom) and 1 (top)
+    set chain [dict create]
+    foreach s [dict keys $ends] { dict set chain $s {} }
+    for {set i 0} {$i < $nr} {incr i} {
+        set s [lindex $rrow $i]
+        if {$s ne "D"} { dict lappend chain $s $i }
     }
-    hwire metal2 $x1 $x2 $ty 0.3
-    if {$kind ne "link"} {
-        set xd [dict get $drop $kind]
-        via via2 $xd $ty
-        if {$kind in {e2 e3}} {
-            vwire metal3 $xd [expr {$ty + 0.15}] [expr {[dict get $hbus $kind] - 0.25}] 0.3
-            via via2 $xd [dict get $hbus $kind]
+    # joins {end a b kind}: units a and b joined on a track, or unit a leaving the row as net kind
+    set joins {}
+    set straps {}
+    set tovssa ""
+    foreach s [dict keys $ends] {
+        set units [dict get $chain $s]
+        set n [llength $units]
+        if {$n % 2} { error "$s needs an even unit count" }
+        for {set k 0} {$k < $n - 1} {incr k} {
+            set a [lindex $units $k]
+            set b [lindex $units [expr {$k + 1}]]
+            set end [expr {$k % 2 == 0 ? 1 : 0}]
+            if {$b == $a + 1} {
+                lappend straps [list $end $a $b]
+            } else {
+                lappend joins [list $end $a $b link]
+            }
+        }
+        lassign [dict get $ends $s] first last
+        lappend joins [list 0 [lindex $units 0] [lindex $units 0] $first]
+        if {$last eq "vssa"} {
+            set tovssa [lindex $units end]
         } else {
-            dict lappend chhigh $kind $ty
+            lappend joins [list 0 [lindex $units end] [lindex $units end] $last]
         }
     }
+
+    # tracks, by first fit over the span of each join
+    set ntracks [dict create 0 0 1 0]
+    set tracks_end [dict create]
+    set spans {}
+    foreach j $joins {
+        lassign $j end a b kind
+        set x1 [expr {$rx0 + $a * $row_pitch}]
+        set x2 [expr {$rx0 + $b * $row_pitch}]
+        if {$kind ne "link"} {
+            set xd [dict get $drop $kind]
+            set x2 [expr {max($x1, $xd)}]
+            set x1 [expr {min($x1, $xd)}]
+        }
+        lappend spans [list $end $a $b $kind $x1 $x2]
+    }
+    set placed {}
+    foreach j [lsort -real -index 4 $spans] {
+        lassign $j end a b kind x1 x2
+        set t 0
+        while {[dict exists $tracks_end $end,$t] && [dict get $tracks_end $end,$t] > $x1 - 1.0} { incr t }
+        dict set tracks_end $end,$t $x2
+        if {$t + 1 > [dict get $ntracks $end]} { dict set ntracks $end [expr {$t + 1}] }
+        lappend placed [list $end $a $b $kind $t $x1 $x2]
+    }
+    set ry [expr {$rbot + [dict get $ntracks 0] * $TRACK + 0.6 + $row_end + 0.2}]
+    set row_y $ry
+
+    for {set i 0} {$i < $nr} {incr i} {
+        place $cell [expr {$rx0 + $i * $row_pitch}] $ry
+    }
+    foreach s $straps { endstrap {*}$s }
+    foreach p $placed {
+        lassign $p end a b kind t x1 x2
+        set ty [expr {$end ? $ry + $row_end + 0.8 + $t * $TRACK : $ry - $row_end - 0.8 - $t * $TRACK}]
+        set ylim [expr {$end ? $ry + $row_end : $ry - $row_end}]
+        foreach u [lsort -unique [list $a $b]] {
+            set x [expr {$rx0 + $u * $row_pitch}]
+            vwire metal1 $x $ylim [expr {$ty + ($end ? 0.2 : -0.2)}] 0.3
+            via via1 $x $ty
+        }
+        hwire metal2 $x1 $x2 $ty 0.3
+        if {$kind ne "link"} {
+            set xd [dict get $drop $kind]
+            via via2 $xd $ty
+            if {$kind in {e2 e3 b3}} {
+                vwire metal3 $xd [expr {$ty + 0.15}] [expr {[dict get $hbus $kind] - 0.25}] 0.3
+                via via2 $xd [dict get $hbus $kind]
+            } else {
+                dict lappend chhigh $kind $ty
+            }
+        }
+    }
+    set top [expr {$ry + $row_end + 0.8 + max([dict get $ntracks 1] - 1, 0) * $TRACK + 0.4}]
+
+    # dummies shorted to vssa through substrate ties at the row's ends
+    set half 0
+    while {[lindex $rrow $half] eq "D"} { incr half }
+    set rtop [expr {$ry + $row_end + 0.4}]
+    set rbot_tap [expr {$ry - $row_end - 0.4}]
+    tap psd psc $spine_x1 [expr {$ry - $l / 2}] $spine_x2 [expr {$ry + $l / 2}]
+    rect metal1 $spine_x1 [expr {min($left_bottom, $rbot_tap)}] $spine_x2 $rtop
+    endstrap 0 0 [expr {$half - 1}] $spine_x1
+    endstrap 1 0 [expr {$half - 1}] $spine_x1
+    set rx_end [expr {$rx0 + ($nr - 1) * $row_pitch}]
+    set rs_x1 [expr {$rx_end + $w / 2 + 1.0}]
+    set rs_x2 [expr {$rs_x1 + 2.0}]
+    tap psd psc $rs_x1 [expr {$ry - $l / 2}] $rs_x2 [expr {$ry + $l / 2}]
+    rect metal1 $rs_x1 $rbot_tap $rs_x2 $rtop
+    set first [expr {$nr - $half}]
+    if {$tovssa ne ""} {
+        if {$tovssa != $first - 1} { error "the unit to vssa is not beside the right-hand dummies" }
+        set first $tovssa
+    }
+    endstrap 0 $first [expr {$nr - 1}] "" $rs_x2
+    endstrap 1 [expr {$nr - $half}] [expr {$nr - 1}] "" $rs_x2
+    if {$tie eq "down"} {
+        via via1 [expr {($rs_x1 + $rs_x2) / 2}] [expr {$ry - $l / 2 - 0.45}] 0.6 0.3
+        rect metal2 $rs_x1 $bus_y1 $rs_x2 [expr {$ry - $l / 2 - 0.2}]
+    } else {
+        set top [expr {$top + 0.6}]
+        rect metal1 $rs_x1 $rtop $rs_x2 [expr {$top + 0.3}]
+        rect metal1 $spine_x1 $rtop $spine_x2 [expr {$top + 0.3}]
+        hwire metal2 $spine_x1 $rs_x2 $top 0.6
+        via via1 [expr {($spine_x1 + $spine_x2) / 2}] $top 0.6 0.3
+        via via1 [expr {($rs_x1 + $rs_x2) / 2}] $top 0.6 0.3
+        set top [expr {$top + 0.3}]
+    }
+    return [list $ry $rs_x2 $top $rtop]
 }
 
-# dummies shorted to vssa through substrate ties at the row's ends
-set rtop [expr {$ry + $rend + 0.4}]
-set rbot [expr {$ry - $rend - 0.4}]
-tap psd psc $spine_x1 [expr {$ry - $R_L / 2}] $spine_x2 [expr {$ry + $R_L / 2}]
-rect metal1 $spine_x1 $rbot $spine_x2 $rtop
+# Both strings start and end below their row, toward the HBT array and the mirror.
+set rbot_free [expr {max($ptop + $gy2, [dict get $hbus b3] + 0.25) + 1.0}]
+lassign [resistor_row $rhigh $R_W $R_L [row_slots R2 $N_R2 R3 $N_R3 $N_RD] {R2 {v2 e2} R3 {vref e3}} $rbot_free 1e9 down] \
+    ry rs_x2 rtop_main rtop_tap
+rect metal2 $spine_x1 $htop $spine_x2 [expr {$ry - $R_L / 2 - 0.2}]
 via via1 [expr {($spine_x1 + $spine_x2) / 2}] [expr {$ry - $R_L / 2 - 0.45}] 0.6 0.3
-rect metal2 $spine_x1 [expr {$htop}] $spine_x2 [expr {$ry - $R_L / 2 - 0.2}]
-set nr [llength $rrow]
-endstrap 0 0 [expr {$half - 1}] $spine_x1
-endstrap 1 0 [expr {$half - 1}] $spine_x1
-set rx_end [expr {$rx0 + ($nr - 1) * $rpitch}]
-set rs_x1 [expr {$rx_end + $R_W / 2 + 1.0}]
-set rs_x2 [expr {$rs_x1 + 2.0}]
-tap psd psc $rs_x1 [expr {$ry - $R_L / 2}] $rs_x2 [expr {$ry + $R_L / 2}]
-rect metal1 $rs_x1 $rbot $rs_x2 $rtop
-endstrap 0 [expr {$nr - $half}] [expr {$nr - 1}] "" $rs_x2
-endstrap 1 [expr {$nr - $half}] [expr {$nr - 1}] "" $rs_x2
-via via1 [expr {($rs_x1 + $rs_x2) / 2}] [expr {$ry - $R_L / 2 - 0.45}] 0.6 0.3
-rect metal2 $rs_x1 $bus_y1 $rs_x2 [expr {$ry - $R_L / 2 - 0.2}]
+lassign [resistor_row $rmult $M_W $M_L [row_slots Ra $N_RA Rb $N_RB $N_MD] {Ra {e3 b3} Rb {b3 vssa}} \
+    [expr {$rtop_main + 0.4}] $rtop_tap rail] ry_mult - rtop_mult
 
 # ---- channel tracks, buses and ports ------------------------------------------------
 foreach net {v1 v2 vref vg} {
@@ -438,7 +486,7 @@ foreach net {v1 v2 vref vg} {
     vwire metal3 $tx [expr {[tcl::mathfunc::min {*}$ys] - 0.25}] [expr {[tcl::mathfunc::max {*}$ys] + 0.25}] 0.4
     pin $net metal3 [expr {$tx - 0.2}] [expr {[lindex $ys 0] - 0.2}] [expr {$tx + 0.2}] [expr {[lindex $ys 0] + 0.2}]
 }
-foreach net {v1 e2 e3} {
+foreach net {v1 e2 e3 b3} {
     set yb [dict get $hbus $net]
     set xs {}
     foreach p [dict get $used $net] { lappend xs [lindex $p 0] }
@@ -448,6 +496,7 @@ foreach net {v1 e2 e3} {
 via via2 [dict get $ch v1] [dict get $hbus v1]
 pin e2 metal2 [expr {[dict get $drop e2] - 0.2}] [expr {[dict get $hbus e2] - 0.2}] [expr {[dict get $drop e2] + 0.2}] [expr {[dict get $hbus e2] + 0.2}]
 pin e3 metal2 [expr {[dict get $drop e3] - 0.2}] [expr {[dict get $hbus e3] - 0.2}] [expr {[dict get $drop e3] + 0.2}] [expr {[dict get $hbus e3] + 0.2}]
+pin b3 metal2 [expr {[dict get $drop b3] - 0.2}] [expr {[dict get $hbus b3] - 0.2}] [expr {[dict get $drop b3] + 0.2}] [expr {[dict get $hbus b3] + 0.2}]
 
 # vssa bus under the whole block
 rect metal2 $spine_x1 $bus_y1 [expr {max($rs_x2, $xt + 1.6)}] $bus_y2

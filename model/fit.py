@@ -3,7 +3,7 @@
 import numpy as np
 from scipy.optimize import least_squares
 
-from model.vref import Junction, Mirror, Resistor, T0_C
+from model.vref import Junction, Mirror, Multiplier, Resistor, T0_C
 
 
 def _checked(*columns):
@@ -74,20 +74,56 @@ def fit_string(currents, temps_c, volts, start, r_start):
     return junction, resistor, float(np.sqrt(np.mean(result.fun ** 2)))
 
 
-def fit_alike(currents, temps_c, volts, unit, area_start, r_start):
-    """Resistor over a junction of unit's law but its own area; returns the junction, the
-    resistor and the rms error. For a string whose resistor carries most of its voltage."""
+def fit_resistor(currents, temps_c, volts):
+    """Resistor from the voltage across it at several currents and temperatures (linear)."""
     currents, temps_c, volts = _checked(currents, temps_c, volts)
+    dt = temps_c - T0_C
+    basis = np.column_stack([currents, currents * dt, currents * dt * dt])
+    (r0, a, b), *_ = np.linalg.lstsq(basis, volts, rcond=None)
+    if not r0 > 0:
+        raise ValueError(f"the resistor fit failed: R0 {r0:.4g}")
+    return Resistor(r0, a / r0, b / r0)
+
+
+def fit_multiplier(currents, temps_c, volts, collectors, bases, unit, area_start):
+    """R3 over the V_BE multiplier from the port's current and voltage and the voltages of Q3's
+    collector and base; Q3 has unit's law and its own area. Returns the multiplier, R3 and the
+    rms error of the port voltage.
+
+    R3 comes from port less collector; Q3's area and Rb from I = J(V_B) + V_B/Rb; Ra and the
+    base current's fraction from V_C - V_B = Ra (V_B/Rb + J g).
+    """
+    currents, temps_c, volts, collectors, bases = _checked(currents, temps_c, volts, collectors, bases)
     _enough(currents, temps_c)
+    r3 = fit_resistor(currents, temps_c, volts - collectors)
+    rb_start = float(np.mean(bases / (0.15 * currents)))
 
-    def error(p):
-        return currents * Resistor(*p[1:]).value(temps_c) + unit.scaled(np.exp(p[0])).vbe(currents, temps_c) - volts
+    def lower(p):
+        rb = Resistor(p[1], p[2], p[3])
+        return (unit.scaled(np.exp(p[0])).current(bases, temps_c) + bases / rb.value(temps_c)) / currents - 1
+    found = least_squares(lower, [np.log(area_start), rb_start, -2.3e-3, 0.0],
+                          x_scale=[0.1, rb_start * 0.01, 1e-4, 1e-6], method="lm")
+    if not found.success or not found.x[1] > 0 or abs(found.x[0]) > 5:
+        raise ValueError(f"the multiplier's lower half did not fit: {found.message}")
+    q3, rb = unit.scaled(np.exp(found.x[0])), Resistor(*found.x[1:])
 
-    result = least_squares(_guarded(error, volts.size), [np.log(area_start), r_start, -2.3e-3, 0.0],
-                           x_scale=[0.1, r_start * 0.01, 1e-4, 1e-6], method="lm")
-    if not result.success or not result.x[1] > 0 or abs(result.x[0]) > 5:
-        raise ValueError(f"the string fit failed: {result.message}")
-    return unit.scaled(np.exp(result.x[0])), Resistor(*result.x[1:]), float(np.sqrt(np.mean(result.fun ** 2)))
+    emitted = q3.current(bases, temps_c)
+    through_rb = bases / rb.value(temps_c)
+    ra_start = float(np.mean((collectors - bases) / through_rb))
+
+    def upper(p):
+        ra = Resistor(p[0], p[1], p[2])
+        fraction = p[3] * (1 + p[4] * (temps_c - T0_C))
+        return ra.value(temps_c) * (through_rb + emitted * fraction) - (collectors - bases)
+    found = least_squares(upper, [ra_start, -2.3e-3, 0.0, 0.0, 0.0],
+                          x_scale=[ra_start * 0.01, 1e-4, 1e-6, 1e-3, 1e-3], method="lm")
+    if not found.success or not found.x[0] > 0:
+        raise ValueError(f"the multiplier's upper half did not fit: {found.message}")
+    multiplier = Multiplier(q3, Resistor(*found.x[:3]), rb, base=float(found.x[3]), base_tc=float(found.x[4]))
+    if not 1.0 < 1 + multiplier.ratio() < 1.5 or not 0 <= multiplier.base < 0.2:
+        raise ValueError(f"the multiplier fit failed: k {1 + multiplier.ratio():.4g}, base fraction {multiplier.base:.4g}")
+    error = currents * r3.value(temps_c) + multiplier.voltage(currents, temps_c) - volts
+    return multiplier, r3, float(np.sqrt(np.mean(error ** 2)))
 
 
 def fit_mirror(currents, temps_c, ratios):

@@ -1,4 +1,4 @@
-"""V_REF(T) = V_BE3 + k3 (R3/R2) (dV_BE + V_OS,res), from the fitted laws of the core's devices."""
+"""V_REF(T) = V_M3 + k3 (R3/R2) (dV_BE + V_OS,res), V_M3 ~ (1 + Ra/Rb) V_BE3, from the fitted laws of the core's devices."""
 
 from dataclasses import dataclass, field, replace
 
@@ -74,6 +74,10 @@ class Junction:
     def current(self, vbe, temp_c):
         return sum(self.parts(np.asarray(vbe, dtype=float), temp_c))
 
+    def voltage(self, current, temp_c):
+        """The diode's voltage at a current: V_BE (a multiplier with Ra = 0)."""
+        return self.vbe(current, temp_c)
+
     def resistance(self, current, temp_c):
         """Small-signal resistance dV_BE/dI at a current."""
         ideal, other = self.parts(self.vbe(current, temp_c), temp_c)
@@ -93,13 +97,70 @@ class Resistor:
         return self.r0 * (1 + self.tc1 * dt + self.tc2 * dt * dt)
 
 
+@dataclass
+class Multiplier:
+    """Q3 with Ra from its collector to its base and Rb from its base to ground (a V_BE multiplier).
+
+    Q3's emitter current is the junction's law J(V_BE), its base current J g(T), g = 1/(beta + 1).
+    The port current I is J(V_BE) + V_BE/Rb, and the port voltage is
+    V = V_BE + Ra (V_BE/Rb + J g), near (1 + Ra/Rb) V_BE.
+    """
+    q3: Junction
+    ra: Resistor
+    rb: Resistor
+    base: float = 0.0       # g at T0
+    base_tc: float = 0.0    # g's relative change a kelvin
+
+    def ratio(self):
+        return self.ra.r0 / self.rb.r0
+
+    def fraction(self, temp_c):
+        return self.base * (1 + self.base_tc * (np.asarray(temp_c, dtype=float) - T0_C))
+
+    def vbe(self, current, temp_c):
+        """Q3's V_BE at a port current, by bisection on each point."""
+        current, temp_c = np.broadcast_arrays(np.asarray(current, dtype=float), np.asarray(temp_c, dtype=float))
+        out = []
+        for i, t in zip(current.ravel(), temp_c.ravel()):
+            rb = self.rb.value(t)
+
+            def excess(v):
+                return self.q3.current(v, t) + v / rb - i
+            high = float(self.q3.vbe(i, t))
+            if not (i > 0 and excess(0.0) < 0 < excess(high + 1e-3)):
+                raise ValueError(f"no V_BE of the multiplier at {i:g} A and {t:g} C")
+            out.append(brentq(excess, 0.0, high + 1e-3, xtol=1e-15, rtol=1e-13))
+        return np.array(out).reshape(current.shape)
+
+    def voltage(self, current, temp_c):
+        vbe = self.vbe(current, temp_c)
+        base = self.q3.current(vbe, temp_c) * self.fraction(temp_c)
+        return vbe + self.ra.value(temp_c) * (vbe / self.rb.value(temp_c) + base)
+
+    def current(self, volts, temp_c):
+        """The port current at a port voltage, by bisection on each point."""
+        volts, temp_c = np.broadcast_arrays(np.asarray(volts, dtype=float), np.asarray(temp_c, dtype=float))
+        out = []
+        for v, t in zip(volts.ravel(), temp_c.ravel()):
+            def excess(log_i):
+                return float(self.voltage(np.exp(log_i), t)) - v
+            out.append(np.exp(brentq(excess, np.log(1e-11), np.log(1e-3), xtol=1e-13)))
+        return np.array(out).reshape(volts.shape)
+
+    def resistance(self, current, temp_c, step=1e-3):
+        """Small-signal resistance dV/dI at a current, by a central difference."""
+        current = np.asarray(current, dtype=float)
+        up, down = self.voltage(current * (1 + step), temp_c), self.voltage(current * (1 - step), temp_c)
+        return (up - down) / (2 * step * current)
+
+
 def string_current(junction, resistor, volts, temp_c):
-    """The current of a resistor over a junction at volts across both, by bisection on each point."""
+    """The current of a resistor over a junction (or a multiplier) at volts across both, by bisection on each point."""
     volts, temp_c = np.broadcast_arrays(np.asarray(volts, dtype=float), np.asarray(temp_c, dtype=float))
     out = []
     for v, t in zip(volts.ravel(), temp_c.ravel()):
         def excess(current):
-            return current * resistor.value(t) + junction.vbe(current, t) - v
+            return current * resistor.value(t) + junction.voltage(current, t) - v
         low, high = 1e-12, v / resistor.value(t)
         if not (high > low and excess(low) < 0 < excess(high)):
             raise ValueError(f"no string current at {v:g} V and {t:g} C")
@@ -166,12 +227,12 @@ class Trim:
 @dataclass
 class Core:
     """The loop holds v2 - v1 at the residual offset V_OS,res, so R2's branch carries I2 with
-    I2 R2 = V_BE1(k1 I2) - V_BE2(I2) + V_OS,res, and P3 gives k3 I2 into R3 and Q3.
-    vos is one value or a function of temperature.
+    I2 R2 = V_BE1(k1 I2) - V_BE2(I2) + V_OS,res, and P3 gives k3 I2 into R3 over the multiplier
+    m3 (a Multiplier, or a Junction for a plain diode). vos is one value or a function of temperature.
     """
     q1: Junction
     q2: Junction
-    q3: Junction
+    m3: object
     r2: Resistor
     r3: Resistor
     k1: Mirror = field(default_factory=Mirror)
@@ -202,19 +263,19 @@ class Core:
         current = self.branch_current(temp_c)
         k1, k3 = self.k1.value(current, temp_c), self.k3.value(current, temp_c)
         v1 = float(self.q1.vbe(k1 * current, temp_c))
-        vref = float(self.q3.vbe(k3 * current, temp_c) + k3 * current * self.r3.value(temp_c))
+        vref = float(self.m3.voltage(k3 * current, temp_c) + k3 * current * self.r3.value(temp_c))
         return current, v1, vref
 
     def vref(self, temp_c):
         return np.array([self.levels(t)[2] for t in np.atleast_1d(np.asarray(temp_c, dtype=float))])
 
     def dvref_dvos(self, temp_c):
-        """Gain from v2 - v1 to V_REF: k3 (R3 + r_e3) / (R2 + r_e2 - k1 r_e1)."""
+        """Gain from v2 - v1 to V_REF: k3 (R3 + r_m3) / (R2 + r_e2 - k1 r_e1)."""
         current = self.branch_current(temp_c)
         k1, k3 = self.k1.value(current, temp_c), self.k3.value(current, temp_c)
         re1 = self.q1.resistance(k1 * current, temp_c)
         re2 = self.q2.resistance(current, temp_c)
-        re3 = self.q3.resistance(k3 * current, temp_c)
+        re3 = self.m3.resistance(k3 * current, temp_c)
         return k3 * (self.r3.value(temp_c) + re3) / (self.r2.value(temp_c) + re2 - k1 * re1)
 
     def ptat_ratio(self, temp_c=T0_C):

@@ -10,9 +10,9 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "benches")]
 import vref_model  # noqa: E402
-from model.fit import fit_alike, fit_junction, fit_mirror, fit_string  # noqa: E402
+from model.fit import fit_junction, fit_mirror, fit_multiplier, fit_string  # noqa: E402
 from model.noise import Noise, integrated, spectrum_at  # noqa: E402
-from model.vref import Core, Junction, Mirror, Resistor, Trim, ptat, string_current, thermal_voltage  # noqa: E402
+from model.vref import Core, Junction, Mirror, Multiplier, Resistor, Trim, ptat, string_current, thermal_voltage  # noqa: E402
 from model.vref import worst_difference  # noqa: E402
 
 # ideal junctions, Q2 with 8 times Q1's area
@@ -75,6 +75,48 @@ def test_junction_with_a_non_ideal_part_solves_its_own_current():
 def test_junction_refuses_no_current():
     with pytest.raises(ValueError):
         Q1.vbe(0.0, 27.0)
+
+
+# ---- the V_BE multiplier ----------------------------------------------------------------
+
+RB = Resistor(4.1e6, -2300e-6, 2e-6)
+RA = Resistor(0.3e6, -2300e-6, 2e-6)
+
+
+def test_multiplier_is_k_times_vbe_with_ra_over_rb_known():
+    # no base current: V = (1 + Ra/Rb) V_BE, with V_BE at the current less V_BE/Rb
+    multiplier = Multiplier(Q1, RA, RB)
+    for temp_c in (-20.0, 27.0, 85.0):
+        vbe = float(multiplier.vbe(1e-6, temp_c))
+        assert Q1.current(vbe, temp_c) + vbe / RB.value(temp_c) == pytest.approx(1e-6, rel=1e-9)
+        assert float(multiplier.voltage(1e-6, temp_c)) == pytest.approx((1 + 0.3 / 4.1) * vbe, rel=1e-9)
+    # about 0.17 uA of 1 uA goes down Rb, so V_BE sits kT/q ln(1/0.83) under the diode's
+    drop = float(Q1.vbe(1e-6, 27.0) - multiplier.vbe(1e-6, 27.0))
+    assert drop == pytest.approx(-thermal_voltage(27.0) * np.log(1 - float(multiplier.vbe(1e-6, 27.0)) / 4.1e6 / 1e-6), rel=1e-6)
+    assert 4e-3 < drop < 6e-3
+
+
+def test_multiplier_base_current_adds_over_ra_and_its_inverse_holds():
+    plain = Multiplier(Q1, RA, RB)
+    based = Multiplier(Q1, RA, RB, base=0.01)
+    vbe = float(based.vbe(1e-6, 27.0))
+    added = float(based.voltage(1e-6, 27.0) - (1 + 0.3 / 4.1) * vbe)
+    assert added == pytest.approx(0.3e6 * 0.01 * float(Q1.current(vbe, 27.0)), rel=1e-9)
+    assert float(based.voltage(1e-6, 27.0)) > float(plain.voltage(1e-6, 27.0))
+    volts = based.voltage(np.array([0.5e-6, 2e-6]), 27.0)
+    assert based.current(volts, 27.0) == pytest.approx([0.5e-6, 2e-6], rel=1e-8)
+    with pytest.raises(ValueError):
+        plain.vbe(0.0, 27.0)
+
+
+def test_core_with_a_multiplier_scales_the_ctat_part():
+    diode = Core(Q1, Q2, Q1, R2, R3)
+    multiplied = Core(Q1, Q2, Multiplier(Q1, RA, RB), R2, R3)
+    current = diode.branch_current(27.0)
+    vbe = float(multiplied.m3.vbe(current, 27.0))
+    assert multiplied.vref(27.0)[0] == pytest.approx((1 + 0.3 / 4.1) * vbe + 7.5 * ptat(27.0, 8), abs=1e-9)
+    # k = 1.073 lifts V_REF by about 0.073 V_BE, 40 to 60 mV
+    assert 0.04 < multiplied.vref(27.0)[0] - diode.vref(27.0)[0] < 0.06
 
 
 # ---- trim quantisation -----------------------------------------------------------------
@@ -173,13 +215,28 @@ def test_string_fits_recover_known_parameters():
     assert rms < 2e-6
     assert resistor.r0 == pytest.approx(57.3e3, rel=2e-3)
     assert np.max(np.abs(junction.vbe(currents, temps) - q2.vbe(currents, temps))) < 0.2e-3
-    r3 = Resistor(430e3, -2300e-6, 2.1e-6)
-    volts = currents * r3.value(temps) + known.scaled(1.02).vbe(currents, temps)
-    junction, resistor, rms = fit_alike(currents, temps, volts, known, 1.0, 400e3)
+
+
+def test_multiplier_fit_recovers_known_parameters():
+    temps, currents = grid()
+    known = Junction(np.log(5.4e-17), 1.009, 1.0487, 0.56, np.log(6.5e-17), 1.076, 1.175)
+    r3 = Resistor(460e3, -2300e-6, 2.1e-6)
+    multiplier = Multiplier(known.scaled(1.02), Resistor(0.33e6, -2290e-6, 2e-6), Resistor(4.4e6, -2310e-6, 2e-6),
+                            base=2e-3, base_tc=-3e-3)
+    bases = multiplier.vbe(currents, temps)
+    collectors = multiplier.voltage(currents, temps)
+    volts = collectors + currents * r3.value(temps)
+    fitted, resistor, rms = fit_multiplier(currents, temps, volts, collectors, bases, known, 1.0)
     assert rms < 1e-6
-    assert junction.log_is0 - known.log_is0 == pytest.approx(np.log(1.02), abs=1e-3)
-    assert resistor.r0 == pytest.approx(430e3, rel=1e-5)
-    assert string_current(junction, resistor, volts[:5], temps[:5]) == pytest.approx(currents[:5], rel=1e-9)
+    assert fitted.q3.log_is0 - known.log_is0 == pytest.approx(np.log(1.02), abs=1e-3)
+    assert resistor.r0 == pytest.approx(460e3, rel=1e-5)
+    assert fitted.rb.r0 == pytest.approx(4.4e6, rel=1e-3)
+    assert 1 + fitted.ratio() == pytest.approx(1 + 0.33 / 4.4, rel=1e-5)
+    assert fitted.base == pytest.approx(2e-3, rel=0.01)
+    assert string_current(fitted, resistor, volts[:5], temps[:5]) == pytest.approx(currents[:5], rel=1e-7)
+    # base and collector swapped: the upper half goes negative and the fit refuses it
+    with pytest.raises(ValueError):
+        fit_multiplier(currents, temps, volts, bases, collectors, known, 1.0)
 
 
 def test_mirror_fit_recovers_known_parameters():
@@ -273,12 +330,16 @@ def wrdata(path, rows):
     return path
 
 
+def strings_rows():
+    return [[i, 0.65, 0.60 + i * 57e3, i, 0.75 + i * 460e3, t, 0.75, 0.70] for i in (0.3e-6, 0.6e-6) for t in (-20.0, 85.0)]
+
+
 def test_strings_run_is_read(tmp_path):
-    rows = [[i, 0.65, 0.60 + i * 57e3, i, 0.6 + i * 430e3, t] for i in (0.3e-6, 0.6e-6) for t in (-20.0, 85.0)]
-    temps, current, v1, v2, i3, v3 = vref_model.read_strings(wrdata(tmp_path / "s.txt", rows))
+    temps, current, v1, v2, i3, v3, c3, b3 = vref_model.read_strings(wrdata(tmp_path / "s.txt", strings_rows()))
     assert list(temps) == [-20.0, 85.0, -20.0, 85.0]
     assert v2[2] == pytest.approx(0.6 + 0.6e-6 * 57e3)
     assert i3[3] == pytest.approx(0.6e-6)
+    assert (c3[0], b3[0]) == (pytest.approx(0.75), pytest.approx(0.70))
 
 
 def test_mirror_run_adds_each_strings_current(tmp_path):
@@ -321,9 +382,18 @@ def test_missing_or_garbled_block_runs_fail(tmp_path):
     (tmp_path / "nan.txt").write_text("-20 4e-7 -20 nan\n")
     with pytest.raises(ValueError):
         vref_model.read_strings(tmp_path / "nan.txt")
-    rows = [[-0.3e-6, 0.65, 0.6, 0.3e-6, 0.9, 27.0]]
+    rows = strings_rows()
+    rows[0][0] = -0.3e-6
     with pytest.raises(ValueError):
         vref_model.read_strings(wrdata(tmp_path / "negative.txt", rows))
+    # Q3's base above its collector (the two columns swapped)
+    rows = [row[:6] + [row[7], row[6]] for row in strings_rows()]
+    with pytest.raises(ValueError):
+        vref_model.read_strings(wrdata(tmp_path / "swapped.txt", rows))
+    # the base and collector columns left out
+    rows = [row[:6] for row in strings_rows()]
+    with pytest.raises(ValueError):
+        vref_model.read_strings(wrdata(tmp_path / "short.txt", rows))
     # an amplifier run that lost its last pass, or whose DAC runs backwards
     rows = amplifier_rows()
     path = tmp_path / "short.txt"
