@@ -15,8 +15,8 @@ set N_R3 64
 set N_RD 4
 set M_W 0.5
 set M_L 10.0
-set N_RA 10
-set N_RB 136
+set N_RA 8
+set N_RB 128
 set N_MD 4
 
 # npn13G2 cell of the kit (its bounding box in the GDS) and the array's 11 x 11 places
@@ -336,7 +336,7 @@ proc endstrap {end i1 i2 {xa ""} {xb ""}} {
 # One row of unit cell, its strings' end nets in ends ({string {first last}}), its lowest
 # track above rbot. A last net of vssa joins the right-hand dummies on Metal1. The right tap
 # reaches vssa down on Metal2 (tie down) or over the row on a Metal2 rail (tie rail). Returns
-# the row's y, its right tap's x2 and its top.
+# the row's y, its right tap's x2, its top and the top of its taps' Metal1.
 proc resistor_row {cell w l rrow ends rbot left_bottom tie} {
     global rx0 GAP TRACK hbus drop chhigh spine_x1 spine_x2 bus_y1 row_pitch row_y row_end row_w
     set row_w $w

@@ -570,3 +570,16 @@ scratch benches were block decks run by hand with the kit's models and are not k
   (0.958).
 - Run: the whole run's fault folder; the mirror deck alone at each temperature and looped;
   `model` at tt and fast_hot, and at fast_hot with the fault applied in a scratch clone.
+
+## A mismatch sample's operating point did not converge with the V_BE multiplier (bg_core, DR-37)
+- Symptom: tc with 20 samples at tt, sample 5: from the code trial of bit 1 on, each operating
+  point stopped on 'timestep too small' in one of Q3's units, after gmin and source stepping
+  failed; the row had no value. The other 19 samples and the five corners ran.
+- Cause: with Q3 as a V_BE multiplier its collector (e3) and base (b3) sit on 4.4 MOhm of Ra
+  and Rb, and the starting guesses still held V_REF at the old 1.02 V with nothing on e3 or b3,
+  so the search from the kit's defaults wandered with Q3's self-heating node.
+- Fix: starting guesses V_REF 1.09 V, e3 0.653 V and b3 0.608 V (the running levels at tt) in
+  `benches/nodeset_xana.inc`.
+- Run: `signoff sim signoff/bandgap.toml tc --corner tt --samples 20` (sample 5 failed), then a
+  copy of sample 5's deck with the new guesses: the search ends at code 28, V_REF 1.1059 V,
+  36.1 ppm/C over -20 to 85 C.
