@@ -578,8 +578,9 @@ scratch benches were block decks run by hand with the kit's models and are not k
 - Cause: with Q3 as a V_BE multiplier its collector (e3) and base (b3) sit on 4.4 MOhm of Ra
   and Rb, and the starting guesses still held V_REF at the old 1.02 V with nothing on e3 or b3,
   so the search from the kit's defaults wandered with Q3's self-heating node.
-- Fix: starting guesses V_REF 1.09 V, e3 0.653 V and b3 0.608 V (the running levels at tt) in
-  `benches/nodeset_xana.inc`.
-- Run: `signoff sim signoff/bandgap.toml tc --corner tt --samples 20` (sample 5 failed), then a
-  copy of sample 5's deck with the new guesses: the search ends at code 28, V_REF 1.1059 V,
-  36.1 ppm/C over -20 to 85 C.
+- Fix: starting guesses for V_REF, e3 and b3 at their running levels at tt in
+  `benches/nodeset_xana.inc` (1.08, 0.646 and 0.608 V with k = 1.0625).
+- Run: `signoff sim signoff/bandgap.toml tc --corner tt --samples 20` with k = 1.074 (sample 5
+  failed), then a copy of sample 5's deck with guesses of 1.09, 0.653 and 0.608 V: the search
+  ends at code 28, V_REF 1.1059 V, 36.1 ppm/C over -20 to 85 C. The 20 samples at fast_hot_low
+  then all ran with the guesses.
