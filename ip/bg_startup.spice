@@ -25,11 +25,12 @@ XMip sub su vdda vdda sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u
 XMin sub su vssa vssa sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * Mpu: lifts vn while starting, ~1 uA at most (0.3/4 um); off (gate at vdda) it leaks pA
 XMpu vn sub vdda vdda sg13_hv_pmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* supply check: Msc is a copy of one P3 unit with its source and well at V_REF, so it conducts
-* only as P3's V_SD falls towards saturation's edge: its current is at least P3's reverse share
-* in any inversion. Against Mks's ~1.2 nA (0.25 % of a unit) vsa stays low while P3 is within
-* about 0.2 % of saturated; once it is not, Mvg pulls vok low against Mpv (~10 nA)
-XMsc vsa vg vref vref sg13_hv_pmos w=6u l=12u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* supply check: Msc is half a P3 unit (same L) with its source and well at V_REF, so it conducts
+* only as P3's V_SD nears saturation's edge: its current is at least half P3's reverse share in
+* any inversion. Against Mks's ~1.2 nA (1/200 of the half unit's) vsa stays low while P3 is
+* saturated; once it is not, Mvg pulls vok low against Mpv (~10 nA). A whole unit here stopped
+* the start-up bench at tt ('timestep too small' at vg as V_REF overshot to 1.35 V)
+XMsc vsa vg vref vref sg13_hv_pmos w=3u l=12u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMks1 vsa nd ks1 vssa sg13_hv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMks2 ks1 nd ks2 vssa sg13_hv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMks3 ks2 nd ks3 vssa sg13_hv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -91,18 +92,18 @@ XMon ok okb vssa vssa sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u
 XMpop por sub vdda vdda sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMpon por sub vssa vssa sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* VDDD-low detector: Mvl (gate on VDDD) against Mpl, a 1:1 mirror of Mkd's ~1.2 nA (four 1/8 um
-* in series from Nd). Mpl's gate is its own diode pb, not vg: dl swings rail to rail, and Mpl's
-* channel charge on vg moved V_REF by 1 to 3 mV at each VDDD edge (tt)
-XMkd1 pb nd kd1 vssa sg13_hv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMkd2 kd1 nd kd2 vssa sg13_hv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMkd3 kd2 nd kd3 vssa sg13_hv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMkd4 kd3 nd vssa vssa sg13_hv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMpb pb pb vdda vdda sg13_hv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMpl dl pb vdda vdda sg13_hv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* VDDD-low detector: Mvl (gate on VDDD) against Mpl, a 1:1 mirror of Mkd's ~0.6 nA (four 1/16 um
+* in series from Nd, 1/16 of it). Mpl's gate is its own diode pb, not vg: dl swings rail to rail, and
+* Mpl's channel charge on vg moved V_REF by 1 to 3 mV at each VDDD edge (tt)
+XMkd1 pb nd kd1 vssa sg13_hv_nmos w=1u l=16u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMkd2 kd1 nd kd2 vssa sg13_hv_nmos w=1u l=16u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMkd3 kd2 nd kd3 vssa sg13_hv_nmos w=1u l=16u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMkd4 kd3 nd vssa vssa sg13_hv_nmos w=1u l=16u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMpb pb pb vdda vdda sg13_hv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMpl dl pb vdda vdda sg13_hv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMvl dl vddd vssa vssa sg13_hv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMdlp dlb dl vdda vdda sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMdln dlb dl vssa vssa sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMdlp dlb dl vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMdln dlb dl vssa vssa sg13_hv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * vlost = NAND(dlb, sub): also high while starting, since dl floats until the mirror runs
 XMlp1 vlost dlb vdda vdda sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMlp2 vlost sub vdda vdda sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
