@@ -570,3 +570,46 @@ scratch benches were block decks run by hand with the kit's models and are not k
   (0.958).
 - Run: the whole run's fault folder; the mirror deck alone at each temperature and looped;
   `model` at tt and fast_hot, and at fast_hot with the fault applied in a scratch clone.
+
+## V_REF moved at every VDDD edge (bg_startup VDDD-low detector)
+- Symptom: a scratch sleep deck of bg_analog at tt (calibrated code 101011 held, VDDD switched
+  off and on in 1 us and 10 us): V_REF fell 1.2 mV as VDDD went and rose 2.5 mV as it came
+  back, each settling over about 10 us.
+- Cause: the detector's pull-up was a 0.3/120 um PMOS with its gate on vg. Its drain dl swings
+  rail to rail, and the long channel's charge moved vg by about 0.4 mV each time.
+- Fix: the pull-up is a 1:1 mirror of its own nA branch (four 1/16 um NMOS in series from Nd
+  into a PMOS diode), so vg no longer sees dl. In the same deck V_REF moved 1.4 uV at the wake.
+- Run: scratch sleep deck of bg_analog at tt and fast_hot (extracted core and OTA).
+
+## The start-up bench stopped at tt with a whole P3 unit as the supply check (bg_startup)
+- Symptom: `startup` at tt, fast ramp: 'timestep too small' at vg at 8.59 us, as V_REF
+  overshot to 1.35 V; slow_cold and fast_hot had run through.
+- Cause: in the overshoot vg sits 0.7 V below V_REF, so the sense copy (6/12 um, source and
+  well on V_REF) turns fully on and charges vsa towards V_REF. Removing Csu did not help.
+- Fix: the sense copy is half a unit (3/12 um) against the same 1.2 nA sink. A quarter unit
+  against 0.3 nA also ran, but vsa then took 22 us to come down after the overshoot, and ok
+  rose 16 us later than with the half unit.
+- Run: scratch copies of the startup deck at tt with each size.
+
+## por rose only at VDDA 1.35 V (bg_startup)
+- Symptom: scratch sleep deck at tt, VDDA ramping in 10 us: su read -50 mV at VDDA 0.9 V,
+  and por rose only at VDDA 1.35 V; below that the latches came up in any state.
+- Cause: su is held up only by Mld (0.3/80 um), and sub rising with VDDA pulled su down through
+  the inverter's gate-drain capacitance.
+- Fix: Csu, a 3x3 um MIM from vdda to su. por now rises at VDDA 0.8 V on that ramp, and the
+  start-up rows are unchanged (release margin 29.8 at tt).
+- Run: scratch sleep deck at tt; `startup` at the five corners.
+
+## ok stayed low in a mismatch sample at slow_cold (bg_startup regulation check)
+- Symptom: `startup` at slow_cold with 20 mismatch samples, with a scratch core whose R3 has
+  13 more units (V_REF 1.098 V nominal): in sample 12 (V_REF 1.093 V) ok never rose on either
+  ramp. The supply check passed (vsn low); urg was high with rg at 0.56 V and out - d1 at
+  16.3 mV. The same sample with the present core (V_REF 1.003 V) gave out - d1 of 15.2 mV and
+  ok high.
+- Cause: the regulation check's threshold, nominally nVt ln 4.8 (~45 mV at -20 C), spreads from
+  30 to 64 mV over 20 samples of the check alone (pair, mirror and If), against the ~15 mV of
+  out - d1 in regulation, which itself moves with the OTA's mismatch and the trim DAC's current.
+- Fix: Mdb has 16 units in place of 8, so the threshold is nVt ln 9.6: 62.5 mV nominal and 50
+  to 73 mV over the 20 samples of the check at slow_cold.
+- Run: the 20-sample startup run above through a scratch configuration; a copy of sample 12's
+  deck with the R3 chain put back; a DC block deck of the check at slow_cold, 20 seeds.
