@@ -4,5 +4,9 @@
 .nodeset v(xana.vn)=0.77 v(xana.xa.vg)=0.88 v(xana.xa.v1)=0.61 v(xana.xa.v2)=0.61 v(vref)=1.02
 .nodeset v(xana.xa.out)=0.77 v(xana.xa.d1)=0.76 v(xana.xa.xota.tail)=1.4 v(xana.xa.xsu.su)=0
 .nodeset v(xana.xa.idac)=0.48
-* valid and the end-code bit at 0, so that the trim latches follow the held code
-.nodeset v(xana.xa.xlsv.n1)=1.8 v(xana.xa.xlsv.n2)=0 v(xana.xa.xlse.n1)=1.8 v(xana.xa.xlse.n2)=0
+* valid and the end-code bit held at 0 (each latch's n1 at vdda through 1 kOhm, no current in
+* that state), so that the trim latches follow the held code. Starting guesses on these latches
+* were lost to gmin stepping: the powerup bench's held-code point at tt landed at valid = 1 and
+* code 111111 (V_REF 1.108 V).
+rhold_valid xana.xa.xlsv.n1 vdda 1k
+rhold_endc xana.xa.xlse.n1 vdda 1k

@@ -101,18 +101,19 @@ XMon ok okb vssa vssa sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u
 XMpop por sub vdda vdda sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMpon por sub vssa vssa sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* VDDD-low detector: Mvl (gate on VDDD) against Mpl, a 1:1 mirror of Mkd's ~0.6 nA (four 1/16 um
-* in series from Nd, 1/16 of it). Mpl's gate is its own diode pb, not vg: dl swings rail to rail, and
-* Mpl's channel charge on vg moved V_REF by 1 to 3 mV at each VDDD edge (tt)
-XMkd1 pb nd kd1 vssa sg13_hv_nmos w=1u l=16u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMkd2 kd1 nd kd2 vssa sg13_hv_nmos w=1u l=16u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMkd3 kd2 nd kd3 vssa sg13_hv_nmos w=1u l=16u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMkd4 kd3 nd vssa vssa sg13_hv_nmos w=1u l=16u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMpb pb pb vdda vdda sg13_hv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMpl dl pb vdda vdda sg13_hv_pmos w=0.5u l=8u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* VDDD-low detector: Mvl (gate on VDDD) against Mpl, four times Mpb's branch, which is Mkd's 1/32
+* of Nd. Mpl's gate is its own diode pb, not vg: dl swings rail to rail, and Mpl's channel charge
+* on vg moved V_REF by 1 to 3 mV at each VDDD edge (tt). Mpb and Mpl are short to keep pb's
+* capacitance low: pb slews ~0.5 V on Mkd's fraction of a nA once the core runs
+XMkd1 pb nd kd1 vssa sg13_hv_nmos w=0.5u l=16u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMkd2 kd1 nd kd2 vssa sg13_hv_nmos w=0.5u l=16u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMkd3 kd2 nd kd3 vssa sg13_hv_nmos w=0.5u l=16u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMkd4 kd3 nd vssa vssa sg13_hv_nmos w=0.5u l=16u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMpb pb pb vdda vdda sg13_hv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMpl dl pb vdda vdda sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMvl dl vddd vssa vssa sg13_hv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMdlp dlb dl vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMdln dlb dl vssa vssa sg13_hv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMdlp dlb dl vdda vdda sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMdln dlb dl vssa vssa sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * vlost = NAND(dlb, sub): also high while starting, since dl floats until the mirror runs
 XMlp1 vlost dlb vdda vdda sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMlp2 vlost sub vdda vdda sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -170,7 +171,7 @@ Cw_okb okb vssa 2f
 Cw_bs bs vssa 1f
 Cw_ok ok vssa 3f
 Cw_por por vssa 1f
-Cw_dl dl vssa 2f
+Cw_dl dl vssa 1f
 Cw_pb pb vssa 1f
 Cw_kd kd1 vssa 1f
 Cw_dlb dlb vssa 1f
