@@ -28,7 +28,9 @@ XMpu vn sub vdda vdda sg13_hv_pmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u
 * supply check: Msc is half a P3 unit (same L) with its source and well at V_REF, so it conducts
 * only as P3's V_SD nears saturation's edge: its current is at least half P3's reverse share in
 * any inversion. Against Mks's ~1.2 nA (1/200 of the half unit's) vsa stays low while P3 is
-* saturated; once it is not, Mvg pulls vok low against Mpv (~10 nA). A whole unit here stopped
+* saturated; once it is not, Mvg pulls vok low against Mpv (~10 nA). It trips at a V_SD of 0.32
+* (slow_cold) to 0.40 V (fast_hot), where P3 is within 0.01 % of saturated (0.2 % at 0.22 to
+* 0.27 V), so VDDA - V_REF needs ~0.32 V at slow_cold. A whole unit here stopped
 * the start-up bench at tt ('timestep too small' at vg as V_REF overshot to 1.35 V)
 XMsc vsa vg vref vref sg13_hv_pmos w=3u l=12u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMks1 vsa nd ks1 vssa sg13_hv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u

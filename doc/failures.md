@@ -613,3 +613,16 @@ scratch benches were block decks run by hand with the kit's models and are not k
   to 73 mV over the 20 samples of the check at slow_cold.
 - Run: the 20-sample startup run above through a scratch configuration; a copy of sample 12's
   deck with the R3 chain put back; a DC block deck of the check at slow_cold, 20 seeds.
+
+## Latches came up high before por (bg_levelshift)
+- Symptom: `powerup` at tt through a scratch copy with the new ports: cal on the VDDA side
+  reached 0.59 V at VDDA 0.72 V while VDDD was below 0.5 V (DR-6's figure); a block deck of
+  one cell on a 10 us VDDA ramp without VDDD had y at VDDA in 4 of 18 ramps (tt, slow_cold,
+  fast_hot, mismatch seeds).
+- Cause: the cross-coupled latch was symmetric, so below the VDDA at which por rises (~0.8 V)
+  each cell took any state.
+- Fix: MP2 weaker (0.5/2 um), MK2 stronger (1/0.45 um), MK1 longer (0.5/1 um) and y's NMOS
+  1 um wide, so the cell leans to y = 0: y stayed under 0.15 V on 1, 10 and 200 us ramps at
+  slow_cold, tt and fast_hot over 4 to 9 seeds, with the delay at 1.0 to 4.3 ns. The powerup
+  copy then gave 0.34 V (1.8 V) and 0.29 V (1.71 V).
+- Run: block deck of the cell; `powerup` at tt through a scratch configuration.
