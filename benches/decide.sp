@@ -62,8 +62,9 @@ xlse vddd vdda 0 flag vset 0 por endca endcab bg_levelshift
 * done and flag low, as the logic holds them during a search
 rlod done 0 1k
 rlof flag 0 1k
-* valid held at 0 (benches/nodeset_xana.inc gives the reason)
-vvalid0 xlsv.n1 0 {vdd}
+* valid and the end-code bit held at 0 (benches/nodeset_xana.inc gives the reason)
+rhold_valid xlsv.n1 vdda 1k
+rhold_endc xlse.n1 vdda 1k
 * loads as in bg_analog: wire loads, the logic's input routes, 2 pF on V_REF
 cw_vn vn 0 10f
 cw_vg vg 0 15f
@@ -90,7 +91,7 @@ cen endc 0 10f
 xcl vref 0 cap_cmim w=36.5u l=36.5u
 * starting guesses near the running point, as benches/nodeset_xana.inc gives bg_analog (with
 * four of them only, the operating point at fast_hot failed once the input pair was 3 um long)
-.nodeset v(vn)=0.77 v(vg)=0.88 v(v1)=0.61 v(v2)=0.61 v(vref)=1.02
+.nodeset v(vn)=0.77 v(vg)=0.88 v(v1)=0.61 v(v2)=0.61 v(vref)=1.08 v(xcore.e3)=0.646 v(xcore.b3)=0.608
 .nodeset v(out)=0.77 v(d1)=0.76 v(xota.tail)=1.4 v(xsu.su)=0 v(idac)=0.48
 .control
 * the zero of a decision at code 100000: during calibration the half-LSB unit makes the DAC

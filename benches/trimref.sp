@@ -41,7 +41,7 @@ cok ok 0 10f
 Cw_vn vn 0 10f
 Cw_vg vg 0 15f
 
-.nodeset v(vn)=0.77 v(vg)=0.88 v(v1)=0.61 v(v2)=0.61 v(vref)=1.02
+.nodeset v(vn)=0.77 v(vg)=0.88 v(v1)=0.61 v(v2)=0.61 v(vref)=1.08 v(xcore.e3)=0.646 v(xcore.b3)=0.608
 .nodeset v(d1)=0.76 v(xota.tail)=1.4 v(xsu.su)=0 v(idac)=0.45
 .nodeset v(xtr.x)=1.02 v(xtr.g)={vdd-0.85} v(xtr.da)={vdd-0.7} v(xtr.sr)={vdd-0.25} v(xtr.so)={vdd-0.25}
 

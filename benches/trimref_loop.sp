@@ -4,7 +4,7 @@
 * because x also follows vg.
 .include $ROOT/ip/bg_analog.spice
 .include held_code.inc
-.nodeset v(vn)=0.77 v(xana.vg)=0.88 v(xana.v1)=0.61 v(xana.v2)=0.61 v(vref)=1.02
+.nodeset v(vn)=0.77 v(xana.vg)=0.88 v(xana.v1)=0.61 v(xana.v2)=0.61 v(vref)=1.08 v(xana.xcore.e3)=0.646 v(xana.xcore.b3)=0.608
 .nodeset v(xana.out)=0.77 v(xana.d1)=0.76 v(xana.xota.tail)=1.4 v(xana.xsu.su)=0 v(xana.idac)=0.48
 .param vdd=1.8 vddd=1.2
 vdda vdda 0 {vdd}
@@ -15,8 +15,9 @@ cq q 0 10f
 cok ok 0 10f
 cva valid 0 10f
 cen endc 0 10f
-* valid held at 0 (benches/nodeset_xana.inc gives the reason)
-vvalid0 xana.xlsv.n1 0 {vdd}
+* valid and the end-code bit held at 0 (benches/nodeset_xana.inc gives the reason)
+rhold_valid xana.xlsv.n1 vdda 1k
+rhold_endc xana.xlse.n1 vdda 1k
 xcl vref 0 cap_cmim w=36.5u l=36.5u
 
 * injections, zero at DC

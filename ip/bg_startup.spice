@@ -25,11 +25,14 @@ XMip sub su vdda vdda sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u
 XMin sub su vssa vssa sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * Mpu: lifts vn while starting, ~1 uA at most (0.3/4 um); off (gate at vdda) it leaks pA
 XMpu vn sub vdda vdda sg13_hv_pmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* supply check: Msc is a copy of one P3 unit with its source and well at V_REF, so it conducts
-* only as P3's V_SD falls towards saturation's edge: its current is at least P3's reverse share
-* in any inversion. Against Mks's ~1.2 nA (0.25 % of a unit) vsa stays low while P3 is within
-* about 0.2 % of saturated; once it is not, Mvg pulls vok low against Mpv (~10 nA)
-XMsc vsa vg vref vref sg13_hv_pmos w=6u l=12u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* supply check: Msc is half a P3 unit (same L) with its source and well at V_REF, so it conducts
+* only as P3's V_SD nears saturation's edge: its current is at least half P3's reverse share in
+* any inversion. Against Mks's ~1.2 nA (1/200 of the half unit's) vsa stays low while P3 is
+* saturated; once it is not, Mvg pulls vok low against Mpv (~10 nA). It trips at a V_SD of 0.32
+* (slow_cold) to 0.40 V (fast_hot), where P3 is within 0.01 % of saturated (0.2 % at 0.22 to
+* 0.27 V), so VDDA - V_REF needs ~0.32 V at slow_cold. A whole unit here stopped
+* the start-up bench at tt ('timestep too small' at vg as V_REF overshot to 1.35 V)
+XMsc vsa vg vref vref sg13_hv_pmos w=3u l=12u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XMks1 vsa nd ks1 vssa sg13_hv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMks2 ks1 nd ks2 vssa sg13_hv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMks3 ks2 nd ks3 vssa sg13_hv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -42,11 +45,12 @@ XMsn vsn vok vssa vssa sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68
 * regulation check (DR-19): the loop is in regulation when the OTA's output out sits at its
 * diode node d1 (Mx and the load unit carry the same current) with the OTA's tail conducting.
 * A short supply either rails out away from d1 or starves the tail (d1 near 0).
-* Pair Mda (out, 1 unit) against Mdb (d1, 8 units) on Mdt's ~5 nA. Mdb's share, mirrored by
+* Pair Mda (out, 1 unit) against Mdb (d1, 16 units) on Mdt's ~5 nA. Mdb's share, mirrored by
 * Mpd/Mpm, pulls rg up; Mda's share and If (~1.2 nA) pull it down. rg high (in regulation)
-* needs Mdb's share above Mda's + If, i.e. out - d1 < nVt*ln 4.8 (~45 mV at -20 C, ~65 mV at
-* 85 C) and a tail current in the OTA; in regulation out - d1 is ~15 mV. Units 1/2 um:
-* sigma(V_T) ~4 mV for the pair, ~5 fF of gate on out and ~40 fF on d1
+* needs Mdb's share above Mda's + If, i.e. out - d1 < nVt*ln 9.6 (~63 mV at -20 C, 50 to 73 mV
+* over 20 mismatch samples of the check alone); in regulation out - d1 is ~15 mV. With 8 units
+* (~45 mV, 30 to 64 mV over the samples) a sample at slow_cold kept ok low (Design failures).
+* Units 1/2 um: ~5 fF of gate on out and ~80 fF on d1
 * Mdt: two Nd units in series, half of Nd's current (the start-up current row: ~100 nA at most)
 XMdt1 dt nd dtm vssa sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMdt2 dtm nd vssa vssa sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -59,6 +63,14 @@ XMdb5 pd d1 dt vssa sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.
 XMdb6 pd d1 dt vssa sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMdb7 pd d1 dt vssa sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMdb8 pd d1 dt vssa sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMdb9 pd d1 dt vssa sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMdb10 pd d1 dt vssa sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMdb11 pd d1 dt vssa sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMdb12 pd d1 dt vssa sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMdb13 pd d1 dt vssa sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMdb14 pd d1 dt vssa sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMdb15 pd d1 dt vssa sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMdb16 pd d1 dt vssa sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMpd pd pd vdda vdda sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMpm rg pd vdda vdda sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * If: four 1/8 um devices in series (each half an Nd unit), a quarter of Mdt's current
@@ -91,15 +103,16 @@ XMon ok okb vssa vssa sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u
 XMpop por sub vdda vdda sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMpon por sub vssa vssa sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-* VDDD-low detector: Mvl (gate on VDDD) against Mpl, a 1:1 mirror of Mkd's ~1.2 nA (four 1/8 um
-* in series from Nd). Mpl's gate is its own diode pb, not vg: dl swings rail to rail, and Mpl's
-* channel charge on vg moved V_REF by 1 to 3 mV at each VDDD edge (tt)
-XMkd1 pb nd kd1 vssa sg13_hv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMkd2 kd1 nd kd2 vssa sg13_hv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMkd3 kd2 nd kd3 vssa sg13_hv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMkd4 kd3 nd vssa vssa sg13_hv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMpb pb pb vdda vdda sg13_hv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMpl dl pb vdda vdda sg13_hv_pmos w=0.5u l=4u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* VDDD-low detector: Mvl (gate on VDDD) against Mpl, four times Mpb's branch, which is Mkd's 1/32
+* of Nd. Mpl's gate is its own diode pb, not vg: dl swings rail to rail, and Mpl's channel charge
+* on vg moved V_REF by 1 to 3 mV at each VDDD edge (tt). Mpb and Mpl are short to keep pb's
+* capacitance low: pb slews ~0.5 V on Mkd's fraction of a nA once the core runs
+XMkd1 pb nd kd1 vssa sg13_hv_nmos w=0.5u l=16u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMkd2 kd1 nd kd2 vssa sg13_hv_nmos w=0.5u l=16u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMkd3 kd2 nd kd3 vssa sg13_hv_nmos w=0.5u l=16u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMkd4 kd3 nd vssa vssa sg13_hv_nmos w=0.5u l=16u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMpb pb pb vdda vdda sg13_hv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMpl dl pb vdda vdda sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XMvl dl vddd vssa vssa sg13_hv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMdlp dlb dl vdda vdda sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMdln dlb dl vssa vssa sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
@@ -160,7 +173,7 @@ Cw_okb okb vssa 2f
 Cw_bs bs vssa 1f
 Cw_ok ok vssa 3f
 Cw_por por vssa 1f
-Cw_dl dl vssa 2f
+Cw_dl dl vssa 1f
 Cw_pb pb vssa 1f
 Cw_kd kd1 vssa 1f
 Cw_dlb dlb vssa 1f
