@@ -25,20 +25,21 @@ XMip sub su vdda vdda sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u
 XMin sub su vssa vssa sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * Mpu: lifts vn while starting, ~1 uA at most (0.3/4 um); off (gate at vdda) it leaks pA
 XMpu vn sub vdda vdda sg13_hv_pmos w=0.3u l=4u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* supply check: Msc is half a P3 unit (same L) with its source and well at V_REF, so it conducts
-* only as P3's V_SD nears saturation's edge: its current is at least half P3's reverse share in
-* any inversion. Against Mks's ~1.2 nA (1/200 of the half unit's) vsa stays low while P3 is
-* saturated; once it is not, Mvg pulls vok low against Mpv (~10 nA). It trips at a V_SD of 0.32
-* (slow_cold) to 0.40 V (fast_hot), where P3 is within 0.01 % of saturated (0.2 % at 0.22 to
-* 0.27 V), so VDDA - V_REF needs ~0.32 V at slow_cold. A whole unit here stopped
-* the start-up bench at tt ('timestep too small' at vg as V_REF overshot to 1.35 V)
-XMsc vsa vg vref vref sg13_hv_pmos w=3u l=12u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
-XMks1 vsa nd ks1 vssa sg13_hv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMks2 ks1 nd ks2 vssa sg13_hv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMks3 ks2 nd ks3 vssa sg13_hv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMks4 ks3 nd vssa vssa sg13_hv_nmos w=1u l=8u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* supply check: Msc is a quarter of a P3 unit (same L) with its source and well at V_REF, so it
+* conducts only as P3's V_SD nears saturation's edge: its current is at least a quarter of P3's
+* reverse share in any inversion. Against Mks's ~0.6 nA (1/200 of the quarter unit's) vsa stays
+* low while P3 is saturated; once it is not, Mvg pulls vok low against Mpv (~10 nA, narrow for
+* less gate on vg). It trips at a V_SD of 0.32 (slow_cold) to 0.40 V (fast_hot), where P3 is
+* within 0.01 % of saturated (0.2 % at 0.22 to 0.27 V). A whole unit here stopped the start-up
+* bench at tt ('timestep too small' at vg as V_REF overshot to 1.35 V); a half unit, with Mpv at
+* 0.5/48 um, lowered vg's pole from 206 to 181 kHz at tt
+XMsc vsa vg vref vref sg13_hv_pmos w=1.5u l=12u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
+XMks1 vsa nd ks1 vssa sg13_hv_nmos w=1u l=16u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMks2 ks1 nd ks2 vssa sg13_hv_nmos w=1u l=16u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMks3 ks2 nd ks3 vssa sg13_hv_nmos w=1u l=16u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMks4 ks3 nd vssa vssa sg13_hv_nmos w=1u l=16u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMvg vok vsa vssa vssa sg13_hv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMpv vok vg vdda vdda sg13_hv_pmos w=0.5u l=48u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMpv vok vg vdda vdda sg13_hv_pmos w=0.3u l=30u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * vsn = not vok, on VDDA
 XMsp vsn vok vdda vdda sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMsn vsn vok vssa vssa sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

@@ -586,10 +586,24 @@ scratch benches were block decks run by hand with the kit's models and are not k
   overshot to 1.35 V; slow_cold and fast_hot had run through.
 - Cause: in the overshoot vg sits 0.7 V below V_REF, so the sense copy (6/12 um, source and
   well on V_REF) turns fully on and charges vsa towards V_REF. Removing Csu did not help.
-- Fix: the sense copy is half a unit (3/12 um) against the same 1.2 nA sink. A quarter unit
-  against 0.3 nA also ran, but vsa then took 22 us to come down after the overshoot, and ok
-  rose 16 us later than with the half unit.
-- Run: scratch copies of the startup deck at tt with each size.
+- Fix: a smaller sense copy with its sink scaled to keep the ratio of 200. A half unit against
+  1.2 nA ran through (ok at 16.0 us at tt), but with Mpv it lowered vg's pole (below); a quarter
+  unit (1.5/12 um) against 0.6 nA runs through with ok at 18.5 us at tt. A quarter unit against
+  0.3 nA left vsa 22 us to come down after the overshoot.
+- Run: scratch copies of the startup deck at tt with each size; `startup` at tt and slow_cold.
+
+## vg's pole lowered by the supply check (bg_startup, DR-26)
+- Symptom: `loop` at tt through a scratch copy with the new ports: vg_pole_ratio 2.83 and phase
+  margin 64.9 deg, against 3.16 and 66.5 deg for the previous cells (vg's pole 181 against
+  206 kHz).
+- Cause: two new gates on vg, the half-unit sense copy (3/12 um) and the check's pull-up Mpv
+  (0.5/48 um, in triode with vok at VDDA, so its whole channel loads vg).
+- Fix: Mpv at 0.3/30 um (same current, 9 against 24 um2 of gate) and the sense copy at a
+  quarter unit: vg_pole_ratio 3.00 and phase margin 65.6 deg at tt. Mpv as a copy of the
+  detector's nA mirror instead gave 2.94 at tt but held ok back 12 us at slow_cold while that
+  mirror settled.
+- Run: `loop` at tt through a scratch configuration, for the previous cells on a worktree of
+  their commit and for each change here; `startup` at slow_cold.
 
 ## por rose only at VDDA 1.35 V (bg_startup)
 - Symptom: scratch sleep deck at tt, VDDA ramping in 10 us: su read -50 mV at VDDA 0.9 V,
