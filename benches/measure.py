@@ -30,6 +30,23 @@ def read_wrdata(path, columns=2):
     return rows
 
 
+def join_sweeps(down, up, out, columns=2):
+    """One ascending sweep from two that start at one point: down (descending) and up.
+
+    The rows of down are reversed and those of up follow without their first, the shared start;
+    the joined rows are written to out as wrdata would and returned.
+    """
+    low, high = read_wrdata(down, columns), read_wrdata(up, columns)
+    if low[0][0] != high[0][0]:
+        raise ValueError(f"{down} and {up} start at {low[0][0]} and {high[0][0]}, not at one point")
+    rows = low[::-1] + high[1:]
+    scale = [row[0] for row in rows]
+    if any(b <= a for a, b in zip(scale, scale[1:])):
+        raise ValueError(f"{down} and {up} do not join into one ascending sweep")
+    Path(out).write_text("".join(" ".join(f"{value:.9g}" for value in row) + "\n" for row in rows))
+    return rows
+
+
 def box_tc_ppm(temps, volts):
     """Box-method temperature coefficient in ppm/C: (Vmax - Vmin) / (Vmean * (Tmax - Tmin)).
 

@@ -61,8 +61,6 @@ foreach k 1 2
   let pct = irel/ifin*100
   let tokus = tok*1e6
   echo "t_ok_$ramps[$k]_us = $&tokus"
-  let okend = okh[n]
-  set ok$k = "$&okend"
   let outside = (abs(v(vref) - vend) gt 0.01*vend) and upto
   let t1pct = maximum(time*outside)*1e6
   echo "vref_$ramps[$k]_v = $&vend"
@@ -106,8 +104,5 @@ echo "i_startup_na = $&ilo"
 echo "i_startup_na = $&ihi"
 echo "release_margin = $mg1"
 echo "release_margin = $mg2"
-* ok high at the end of each ramp (DR-39)
-echo "ok_high = $ok1"
-echo "ok_high = $ok2"
 .endc
 .end

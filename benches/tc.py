@@ -52,8 +52,12 @@ xcl vref 0 cap_cmim w=36.5u l=36.5u
 {search}
 echo "vref_at_corner_v = $&v(vref)"
 save all @n.xana.xa.xsu.xmpu.nsg13_hv_pmos[ids]
-dc temp -20 85 5
-wrdata {sweep} v(vref) @n.xana.xa.xsu.xmpu.nsg13_hv_pmos[ids]
+* from the grid point nearest the search's temperature, down and then up: the first operating
+* point of each sweep is one the search has reached already
+dc temp {start} -20 -5
+wrdata {sweep}.down v(vref) @n.xana.xa.xsu.xmpu.nsg13_hv_pmos[ids]
+dc temp {start} 85 5
+wrdata {sweep}.up v(vref) @n.xana.xa.xsu.xmpu.nsg13_hv_pmos[ids]
 .endc
 .end
 """
@@ -85,6 +89,11 @@ def search_lines():
     return "\n".join(lines)
 
 
+def sweep_start(temp):
+    """The point of the 5 C grid from -20 to 85 C nearest a temperature."""
+    return min(85, max(-20, -20 + 5 * round((temp + 20) / 5)))
+
+
 def signoff_run(bench):
     """The header, netlist, run folder and temperature that signoff gives a command bench."""
     env = os.environ
@@ -101,8 +110,11 @@ def main():
     sweep.unlink(missing_ok=True)
     sources = "\n".join(f"vs{k} s{k} 0 {{b{k}*vddd}}\nr{k} s{k} t{k} 1k" for k in range(5, -1, -1))
     deck = folder / "tc.sp"
-    deck.write_text(DECK.format(header=header, netlist=netlist, root=ROOT, sources=sources, search=search_lines(), sweep=sweep))
-    # The header sets the corner's temperature; the search runs there, the sweep covers -20..85 C.
+    for part in ("down", "up"):
+        Path(f"{sweep}.{part}").unlink(missing_ok=True)
+    deck.write_text(DECK.format(header=header, netlist=netlist, root=ROOT, sources=sources, search=search_lines(),
+                                sweep=sweep, start=sweep_start(temp)))
+    # The header sets the corner's temperature; the search runs there, the sweeps cover -20..85 C.
     done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=1200)
     (folder / "tc.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or FAILED.search(done.stdout + done.stderr):
@@ -112,7 +124,7 @@ def main():
         bits = [int(found[f"b{k}"]) for k in range(5, -1, -1)]
         code = measure.code_of_bits(bits)
         vref_corner = found["vref_at_corner_v"]
-        rows = measure.read_wrdata(sweep, columns=4)
+        rows = measure.join_sweeps(f"{sweep}.down", f"{sweep}.up", sweep, columns=4)
         tc = measure.box_tc_ppm([row[0] for row in rows], [row[1] for row in rows])
         i_vn = max(abs(row[3]) for row in rows)
     except (KeyError, ValueError) as error:

@@ -331,11 +331,13 @@ def main():
     sweep = folder / "model_sweep.txt"
     deck = folder / "model_reference.sp"
     sweep.unlink(missing_ok=True)
-    deck.write_text(reference_deck(header, netlist, sweep))
+    for part in ("down", "up"):
+        Path(f"{sweep}.{part}").unlink(missing_ok=True)
+    deck.write_text(reference_deck(header, netlist, sweep, temp))
     found = measure.values(run(deck, folder, "model_reference"))
     try:
         spice_code = measure.code_of_bits([int(found[f"b{k}"]) for k in range(BITS - 1, -1, -1)])
-        rows = np.array(measure.read_wrdata(sweep, columns=2))
+        rows = np.array(measure.join_sweeps(f"{sweep}.down", f"{sweep}.up", sweep, columns=2))
     except (KeyError, ValueError) as error:
         sys.exit(f"model: {error}; see {folder / 'model_reference.log'}")
     t_ref, v_ref = rows[:, 0], rows[:, 1]
@@ -427,15 +429,17 @@ def running_gates(temps, currents, vg, vn, running):
     return at["vg"], at["vn"]
 
 
-def reference_deck(header, netlist, sweep):
+def reference_deck(header, netlist, sweep, temp):
     """tc's deck, saving V_REF alone."""
     sources = "\n".join(f"vs{k} s{k} 0 {{b{k}*vddd}}\nr{k} s{k} t{k} 1k" for k in range(BITS - 1, -1, -1))
-    deck = tc.DECK.format(header=header, netlist=netlist, root=ROOT, sources=sources, search=tc.search_lines(), sweep=sweep)
-    old = "wrdata {} v(vref) @n.xana.xa.xsu.xmpu.nsg13_hv_pmos[ids]".format(sweep)
-    if old not in deck:
-        raise ValueError("the tc bench's deck has changed: its sweep line is not found")
-    deck = deck.replace("save all @n.xana.xa.xsu.xmpu.nsg13_hv_pmos[ids]", "save vref")
-    return deck.replace(old, f"wrdata {sweep} v(vref)")
+    deck = tc.DECK.format(header=header, netlist=netlist, root=ROOT, sources=sources, search=tc.search_lines(),
+                          sweep=sweep, start=tc.sweep_start(temp))
+    for part in ("down", "up"):
+        old = f"wrdata {sweep}.{part} v(vref) @n.xana.xa.xsu.xmpu.nsg13_hv_pmos[ids]"
+        if old not in deck:
+            raise ValueError("the tc bench's deck has changed: its sweep lines are not found")
+        deck = deck.replace(old, f"wrdata {sweep}.{part} v(vref)")
+    return deck.replace("save all @n.xana.xa.xsu.xmpu.nsg13_hv_pmos[ids]", "save vref")
 
 
 def noise_deck(header, netlist, spectrum):

@@ -12,11 +12,13 @@ XME1 x1 en vssa vssa sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u p
 XMN2 n2 ab x2 vssa sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XME2 x2 en vssa vssa sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* latch: keepers narrow and long, so a stack wins at slow_cold. MP2 weaker and MK2 stronger
-* than their twins, with y's NMOS wide, so that the cell powers up with y low, before por or
-* vlost reach it (y rose to VDDA in 4 of 9 ramps at fast_hot with a symmetric latch)
+* latch: keepers narrow and long, so a stack wins at slow_cold. MK2 stronger and MK1 longer
+* than their twins, with y's NMOS wide, so that the cell leans to y low at power-up, before por
+* or vlost reach it (y rose to VDDA in 4 of 9 ramps at fast_hot with a symmetric latch).
+* MP2 stays at 0.5/1 um: at 0.5/2 um n2 rose slowly, yb fell 1.4 ns later, and the MSB's late
+* edge moved the preset's ringing out of the follower's 500 ns (Design failures)
 XMP1 n1 n2 vdda vdda sg13_hv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XMP2 n2 n1 vdda vdda sg13_hv_pmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+XMP2 n2 n1 vdda vdda sg13_hv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMK1 n1 n2 vssa vssa sg13_hv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMK2 n2 n1 vssa vssa sg13_hv_nmos w=1u l=0.45u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 

@@ -46,16 +46,16 @@ XMsn vsn vok vssa vssa sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.17p ad=0.17p ps=1.68
 * regulation check (DR-19): the loop is in regulation when the OTA's output out sits at its
 * diode node d1 (Mx and the load unit carry the same current) with the OTA's tail conducting.
 * A short supply either rails out away from d1 or starves the tail (d1 near 0).
-* Pair Mda (out, 1 unit) against Mdb (d1, 16 units) on Mdt's ~5 nA. Mdb's share, mirrored by
-* Mpd/Mpm, pulls rg up; Mda's share and If (~1.2 nA) pull it down. rg high (in regulation)
-* needs Mdb's share above Mda's + If, i.e. out - d1 < nVt*ln 9.6 (~63 mV at -20 C, 50 to 73 mV
-* over 20 mismatch samples of the check alone); in regulation out - d1 is ~15 mV. With 8 units
-* (~45 mV, 30 to 64 mV over the samples) a sample at slow_cold kept ok low (Design failures).
-* Units 1/2 um: ~5 fF of gate on out and ~80 fF on d1
+* Pair Mda (out, 0.5/2 um) against Mdb (d1, 8 units of 1/2 um) on Mdt's ~5 nA. Mdb's share,
+* mirrored by Mpd/Mpm, pulls rg up; Mda's share and If (~1.2 nA) pull it down. rg high (in
+* regulation) needs Mdb's share above Mda's + If, i.e. out - d1 < nVt*ln 9.8 (~65 mV at -20 C);
+* in regulation out - d1 is ~15 mV. A W/L ratio of 8 (~45 mV) let a sample at slow_cold keep ok
+* low; 16 units on d1 fixed that but their 80 fF slowed the amplifier, and decide failed at
+* slow_cold (Design failures), so the ratio of 16 comes from Mda's width: ~40 fF on d1, ~2 fF on out
 * Mdt: two Nd units in series, half of Nd's current (the start-up current row: ~100 nA at most)
 XMdt1 dt nd dtm vssa sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMdt2 dtm nd vssa vssa sg13_hv_nmos w=1u l=4u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMda rg out dt vssa sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XMda rg out dt vssa sg13_hv_nmos w=0.5u l=2u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMdb1 pd d1 dt vssa sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMdb2 pd d1 dt vssa sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMdb3 pd d1 dt vssa sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -64,14 +64,6 @@ XMdb5 pd d1 dt vssa sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.
 XMdb6 pd d1 dt vssa sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMdb7 pd d1 dt vssa sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMdb8 pd d1 dt vssa sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMdb9 pd d1 dt vssa sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMdb10 pd d1 dt vssa sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMdb11 pd d1 dt vssa sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMdb12 pd d1 dt vssa sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMdb13 pd d1 dt vssa sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMdb14 pd d1 dt vssa sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMdb15 pd d1 dt vssa sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XMdb16 pd d1 dt vssa sg13_hv_nmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMpd pd pd vdda vdda sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XMpm rg pd vdda vdda sg13_hv_pmos w=1u l=2u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * If: four 1/8 um devices in series (each half an Nd unit), a quarter of Mdt's current

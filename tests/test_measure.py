@@ -83,3 +83,41 @@ def test_tc_bench_fails_on_a_broken_netlist(tmp_path):
     done = subprocess.run([sys.executable, str(Path(__file__).resolve().parent.parent / "benches" / "tc.py")],
                           env=env, capture_output=True, text=True, timeout=300)
     assert done.returncode != 0 and "tc_ppm" not in done.stdout
+
+
+def write_rows(path, rows):
+    path.write_text("".join(" ".join(str(v) for v in row) + "\n" for row in rows))
+    return path
+
+
+def test_join_sweeps_known(tmp_path):
+    down = write_rows(tmp_path / "down", [[25, 1.2], [20, 1.1], [15, 1.0]])
+    up = write_rows(tmp_path / "up", [[25, 1.2], [30, 1.3]])
+    rows = measure.join_sweeps(down, up, tmp_path / "out")
+    assert rows == [[15, 1.0], [20, 1.1], [25, 1.2], [30, 1.3]]
+    assert measure.read_wrdata(tmp_path / "out") == rows
+
+
+def test_join_sweeps_one_point_each_way(tmp_path):
+    down = write_rows(tmp_path / "down", [[-20, 1.0]])
+    up = write_rows(tmp_path / "up", [[-20, 1.0], [-15, 2.0]])
+    assert measure.join_sweeps(down, up, tmp_path / "out") == [[-20, 1.0], [-15, 2.0]]
+
+
+@pytest.mark.parametrize("down_rows, up_rows", [
+    ([[25, 1.2], [20, 1.1]], [[30, 1.3], [35, 1.4]]),   # no shared start
+    ([[15, 1.0], [20, 1.1]], [[15, 1.0], [30, 1.3]]),   # down runs upward
+])
+def test_join_sweeps_refuses(tmp_path, down_rows, up_rows):
+    down = write_rows(tmp_path / "down", down_rows)
+    up = write_rows(tmp_path / "up", up_rows)
+    with pytest.raises(ValueError):
+        measure.join_sweeps(down, up, tmp_path / "out")
+
+
+def test_join_sweeps_missing_or_garbled(tmp_path):
+    up = write_rows(tmp_path / "up", [[25, 1.2], [30, 1.3]])
+    with pytest.raises(ValueError):
+        measure.join_sweeps(tmp_path / "none", up, tmp_path / "out")
+    with pytest.raises(ValueError):
+        measure.join_sweeps(CASES / "tc_sweep_garbled.txt", up, tmp_path / "out")

@@ -1,11 +1,12 @@
 # rudder-bandgap
 
 A self-calibrating bandgap voltage reference for a low-power radio SoC on IHP SG13G2: a 1.2 V
-class V_REF (about 1.02 V) held within 80 ppm/C at every corner, from 1.71 to 1.89 V over
+class V_REF (about 1.08 V) held within 80 ppm/C at every corner, from 1.71 to 1.89 V over
 -20 to 85 C, driving a 2 pF reference-buffer input. Its error amplifier trims its own offset at
-power-up with a 6-bit successive-approximation search, and it draws 4.65 µA once calibrated
-(1.8 V, 27 C). Every analog block is transistors; the core (bg_core) and the error amplifier
-with its trim DAC (bg_ota) are drawn, DRC and LVS clean, and simulated extracted, while the
+power-up with a 6-bit successive-approximation search, and it draws about 4.66 µA once
+calibrated (1.8 V, 27 C). The code is held on the VDDA side, so the SoC may switch its 1.2 V
+rail (VDDD) off in sleep and wake the reference without a new search. Every analog block is
+transistors; the core (bg_core) and the error amplifier with its trim DAC (bg_ota) are drawn, DRC and LVS clean, and simulated extracted, while the
 trim reference, the switches with their preset follower, the comparator, the start-up and the
 level shifters are schematics. A Python model of V_REF (`model/`) is fitted at each corner only
 from block runs of the IP's own cells, finds its own trim code and predicts V_REF over
@@ -19,10 +20,11 @@ datasheet is `doc/datasheet.md`; what is still open is listed in `signoff/pendin
 VDDA ─┬──────────┬──────────┬──────────┐
       P0(diode)  P1 x2      P2 x2      P3 x2       bg_core (drawn): npn13G2 8 : 64 : 8 units in a
       │ vg ──────┴──────────┴──────────┘           9x9 common centroid with a dummy ring, R2 8 and
-      Mx ◀─ vn   │ v1       │ v2       │ vref ──▶ VREF (2 pF)   R3 60 rhigh units, Cc 8.2 pF
+      Mx ◀─ vn   │ v1       │ v2       │ vref ──▶ VREF (2 pF)   R3 64 rhigh units, Cc 8.2 pF
       │     Cc   Q1 x8      R2         R3
-      │          │          Q2 x64     Q3 x8
-VSSA ─┴──────────┴──────────┴──────────┘
+      │          │          Q2 x64     e3 ─ Ra ─ b3     Q3 x8 as a V_BE multiplier:
+      │          │          │          Q3 x8   Rb       k = 1 + Ra/Rb = 1 + 8/128
+VSSA ─┴──────────┴──────────┴──────────┴───────┘
  v1 ─ inp ─┐  SA: v2 to inn (cal = 0)   SB: inp to inn (cal = 1)
  v2 ─ inn ─┴▶ bg_ota (drawn: 5T, PMOS pair in weak inversion, tail from vg, 6-bit DAC,
               half-LSB unit on out while cal = 1) ─ out
@@ -31,11 +33,18 @@ VSSA ─┴──────────┴──────────┴─
                out ─ SP ─▶ vf, a follower of vr that runs while cal = 1 (preset before each decision)
  bg_comparator (StrongARM): out against vr, clocked by cmp_clk ─▶ q (VDDD)
  bg_startup: load with its gate on V_REF against a copy of the mirror's current: fires from
-             zero, lets go with a tenfold margin; ok (VDDD) = released, VDDA - V_REF in range
-             and the loop in regulation (the OTA's out at its diode node d1)
- bg_levelshift x9: trim[5:0], cal, pre, cmp_clk from VDDD to VDDA; rest low without VDDD
-VDDD ─ bg_cal (SystemVerilog SAR, run in ngspice by d_cosim and Verilator) ◀─ q, ok
-       clk 1 MHz, rst_n ─▶ trim[5:0] cal pre cmp_clk, done, flag; restarts if ok falls
+             zero, lets go with a tenfold margin; ok (VDDD) = released, P3 saturated and the
+             loop in regulation (the OTA's out at its diode node d1)
+             supervisor on VDDA: por (core starting), vlost (VDDD-low detector, ~1-3 nA),
+             follow = cal or not valid, set and clear of valid; valid, endc back to VDDD
+ bg_levelshift x12, the code register on VDDA (level shifters with latches):
+             trim[5:0]  follow the logic while follow = 1, else hold; por presets 100000
+             cal pre cmp_clk done  follow the logic; vlost forces them low
+             valid      set by done with cal low, cleared as cal rises or by por
+             endc       takes flag as valid is set (flag after a wake)
+VDDD ─ bg_cal (SystemVerilog SAR, run in ngspice by d_cosim and Verilator) ◀─ q, ok, valid, endc
+       clk 1 MHz, rst_n, keep ─▶ trim[5:0] cal pre cmp_clk, done, flag; restarts if ok falls;
+       released with keep = 1 and valid = 1: done without a search
 ```
 
 ## Results
@@ -144,9 +153,8 @@ prints `signoff/pending` and runs `make test`.
 Longer runs stay outside CI as make targets, with their results (misses too) in
 `doc/design_review.rst`: `make -j4 dr-runs` (supply order, slow VDDA ramps at every corner, a
 1 ms ramp, an early release, the start-up without rshunt), `make mismatch-corners` (mismatch at
-slow_cold and fast_hot), `make crossings` (the short benches at a crossing of the ranges),
-`make vddd-loss` (VDDD off after calibration at fast_hot), `make clock-stop` (the clock
-paused in the middle of the search) and `make plots` (the datasheet's
+slow_cold and fast_hot), `make crossings` (the short benches at a crossing of the ranges), `make clock-stop` (the
+clock paused in the middle of the search) and `make plots` (the datasheet's
 curves, after `make signoff` for the mismatch histograms). `make flow` runs the logic's flow
 alone.
 

@@ -18,29 +18,39 @@ are make targets or `signoff sim signoff/bandgap.toml BENCH --corner C`, named w
 | Pin | Dir | Level | Function |
 |---|---|---|---|
 | vdda | supply | 1.71-1.89 V | analog supply |
-| vddd | supply | 1.08-1.32 V | logic supply (calibration logic, level-shifter inputs, q, ok) |
+| vddd | supply | 1.08-1.32 V | logic supply (calibration logic, level-shifter inputs, q, ok); may be off in sleep |
 | vssa | ground | 0 | |
-| vref | out | ~1.02 V | reference output, for a 2 pF reference-buffer input |
+| vref | out | ~1.08 V | reference output, for a 2 pF reference-buffer input |
 | clk | in | VDDD | 1 MHz calibration clock |
-| rst_n | in | VDDD | power-on release; low resets and, when released, recalibrates |
-| done | out | VDDD | calibration finished, clock gated off |
+| rst_n | in | VDDD | power-on release; low resets the logic; released, it calibrates or wakes |
+| keep | in | VDDD | 1: on release, keep a valid code held on the VDDA side (wake); 0: calibrate |
+| done | out | VDDD | calibration finished (or code kept by a wake), clock gated off |
 | flag | out | VDDD | the code ended at 000000 or 111111: offset beyond the trim's reach |
 
 ## Operation
 
-Core: V_REF = V_BE3 + (R3/R2)·ΔV_BE with ΔV_BE = n_F·(kT/q)·ln(64/8) across R2, Q1 : Q2 : Q3 =
-8 : 64 : 8 npn13G2 units, R3/R2 = 60 : 8 rhigh units. The error amplifier (PMOS-input 5T in
-weak inversion) holds v1 = v2 through Mx and the diode P0, which set the mirror's gate vg; Cc
+Core: V_REF = I3·R3 + k·V_BE3 with I3·R3 = (R3/R2)·ΔV_BE, ΔV_BE = n_F·(kT/q)·ln(64/8) across
+R2, Q1 : Q2 : Q3 = 8 : 64 : 8 npn13G2 units and R3/R2 = 64 : 8 rhigh units. Q3 is a V_BE
+multiplier: Ra (8 units) from its collector to its base and Rb (128 units) from its base to
+ground give k = 1 + Ra/Rb = 1.0625, which lifts V_REF from the junction's 1.02 V to about
+1.08 V, the middle of the 1.2 V class window with room for the spread of the core. Ra and Rb
+are narrow 0.5 × 10 µm rhigh units, because their ratio moves V_REF by only about 0.06 of its
+own error; Rb takes about 0.16 µA of P3's 1 µA. The error amplifier (PMOS-input 5T in weak
+inversion) holds v1 = v2 through Mx and the diode P0, which set the mirror's gate vg; Cc
 (8.2 pF on vn) sets the loop's dominant pole and holds the core's bias while the loop is open.
 The trim DAC's unit current is a copy of V_REF/R_D with R_D of the same rhigh as R2
 (bg_trimref), so the trim voltage I_D·n·R2/ln 8 hardly moves with temperature.
 
 The start-up block fires by default: its load is a PMOS whose gate is V_REF, fully on while the
 core is off. It lifts vn until a copy of the mirror's current pulls its node down, which
-happens with a margin of 14 to 456 over the load once V_REF is up (release_margin, whole run). ok (VDDD) rises once the start-up has let go, VDDA - V_REF is large enough for the
-amplifier and the mirror, and the loop regulates: the amplifier's output sits within about
-50 mV of its diode node, which a short supply pulls it away from (or starves). It rests low
-while either supply is missing.
+happens with a margin of at least 10 over the load once V_REF is up (release_margin). ok
+(VDDD) rises once the start-up has let go, P3 is saturated and the loop regulates. P3's check
+is a quarter of a P3 unit with its gate on vg and its source and well on V_REF: it conducts
+against a 0.6 nA sink only as V_REF - vg nears the PMOS threshold, that is as P3 nears the
+edge of saturation, and trips at a V_SD of P3 of 0.32 V (slow_cold) to 0.40 V (fast_hot), where
+P3's current is still within 0.01 % of saturated. The loop regulates when the amplifier's
+output sits within about 60 mV of its diode node, which a short supply pulls it away from (or
+starves). ok rests low while either supply is missing.
 
 ### Calibration sequence (bg_cal, 1 MHz)
 
@@ -64,11 +74,61 @@ done     ______________________________________|‾‾‾‾‾
    a follower of vr for one clock; the output then integrates the residual for 1.5 µs; cmp_clk
    rises and the StrongARM compares the output against vr; at the step's end the bit is kept
    if q = 0 and cleared if q = 1.
-5. cal = 0: the loop closes with the new code. 16 clocks later done = 1 and the logic gates its
-   own clock; flag marks an end code.
+5. One clock after the last decision cal = 0 and the loop closes with the new code; the code
+   no longer changes on the clock edge where cal falls. 16 clocks later done = 1 and the logic
+   gates its own clock; flag marks an end code.
 6. If ok falls before done, the search is abandoned and starts again from mid-code once ok is
-   back. A new rst_n low restarts from mid-code: V_REF moves by up to the trim's reach (about
-   ±80 mV at V_REF for ±10 mV input-referred) until done rises again, about 60 µs later.
+   back. A new rst_n low with keep = 0 restarts from mid-code: V_REF moves by up to the trim's
+   reach (about ±85 mV at V_REF for ±10 mV input-referred) until done rises again, about 60 µs
+   later.
+
+### The code on the VDDA side
+
+The trim code lives in twelve bg_levelshift cells on VDDA, each a level shifter with a full
+latch behind it. The six trim latches follow the logic while cal = 1 or while no valid code
+is held, and hold otherwise. Beside them, valid is cleared as cal rises and set only when done
+rises with cal low, so an interrupted search never vouches for its code, and an end-code bit
+takes flag at the same moment. The start-up block's supervisor gives two more signals on
+VDDA. por is high while the core is starting; it presets the code to 100000 (the logic's reset
+code, at which the first search was sized) and clears valid and the end-code bit. vlost is high
+while VDDD is missing (a detector of about 1 to 3 nA); it forces cal, pre, cmp_clk and done low
+on the VDDA side, so the loop stays closed without the logic. valid and the end-code bit go
+back to the logic through VDDA-to-VDDD shifters.
+
+| Mode | VDDA | VDDD | clk | rst_n, keep | State |
+|---|---|---|---|---|---|
+| Calibrate | on | on | 1 MHz | released, keep = 0 (or no valid code) | search, then done |
+| Run | on | on | stopped | high | done, code held |
+| Sleep | on | off | off | low (with VDDD) | code held on VDDA, cal forced low |
+| Wake | on | on | 1 MHz until done | released, keep = 1, valid code held | done without a search |
+
+### Sleep and wake
+
+```
+VDDD     ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\____________ sleep ____________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+rst_n    ‾‾‾‾‾‾‾‾‾‾‾‾‾‾|_________________________________________|‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+keep     ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+clk      _|‾|_|‾|_ stop _____________________________________________|‾|_|‾|_|‾|_|‾|_
+done     ‾‾‾‾‾‾‾‾‾‾‾‾‾‾|___________________________________________________|‾‾‾‾‾‾
+valid    ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾   (VDDA side)
+vlost    ________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\__________________________
+code     ===================== held on VDDA ======================================
+                                                           release  ≤ 5 clocks
+```
+
+To sleep, the SoC stops the clock, pulls rst_n low and may then switch VDDD off. The code,
+valid and the end-code bit stay in their latches on VDDA, the detector forces the controls low,
+and the reference runs on as before: the VDDA current in sleep is the run current (sleep_current
+row). To wake, the SoC brings VDDD back with rst_n low, then releases rst_n with keep = 1. The
+logic synchronises ok, keep and valid and, with all three high, raises done on the fifth clock
+edge after the release without a search, with flag taken from the end-code bit, and gates its
+clock again. cal never rises, so the latches never open and V_REF does not move (wake rows).
+The logic's own code register stays at 100000 after a wake, because the VDDA latches hold the
+code.
+
+If VDDD is lost during a search, vlost forces cal low and the loop closes on the partial code;
+valid stays 0, so the next release calibrates as at power-up, whatever keep is (vddd_cut rows).
+A release with keep = 0 always calibrates; cal's rise clears valid first.
 
 ## Results
 
@@ -225,30 +285,28 @@ outside the whole-block density rules, which belong to the chip.
 
 ## Integration
 
-- Supply order is free. With VDDD absent the level shifters rest low, so cal, pre and cmp_clk
-  are low and the loop stays closed; ok stays low until VDDA is in range and the loop
+- Supply order is free. With VDDD absent, vlost holds cal, pre, cmp_clk and done low on the
+  VDDA side, so the loop stays closed; por presets the code to 100000 while the core starts.
+  ok stays low until the core has let go of its start-up, P3 is saturated and the loop
   regulates, and with VDDA absent ok is held low on the VDDD side.
-- Release rst_n at any time; the logic waits for ok before it searches. On 1 ms VDDA ramps
-  with rst_n released at 12 µs the search started at VDDA 1.52 V (tt), 1.67 V (slow_cold) and
-  1.33 V (fast_hot_low) and ended at code 32 with 11.8 to 13.7 µV left (`powerup_1ms_vdda`, an
-  older record on the circuits of commit 42cdd5f).
+- Release rst_n at any time; the logic waits for ok before it searches.
 - V_REF is valid once done is high (the ready time in the results table). Before that it
-  overshoots as the start-up lets go (1.60 V at tt in the power-up curve, about 1.75 V at
-  slow_cold_high in scratch runs of the startup bench), so a buffer on V_REF must tolerate up
-  to VDDA until done.
+  overshoots as the start-up lets go (1.60 V at tt in an earlier power-up curve, about 1.75 V
+  at slow_cold_high in scratch runs of the startup bench), so a buffer on V_REF must tolerate
+  up to VDDA until done.
 - Keep the clock running until done. A clock stopped during the search leaves cal = 1: vn and
   vr hold on their capacitors and V_REF drifts slowly. With the clock paused for 200 µs after
-  45 cycles at tt, V_REF moved by about -0.1 mV, vn by -0.06 mV and vr by -0.34 mV, and once
-  the clock came back the search ended at code 32 with 14.2 µV left, as without the pause
-  (`make clock-stop` on commit 8d57165's circuits).
-- Keep VDDD up while V_REF is used. The code lives in the level shifters on the VDDA side,
-  which hold it only while VDDD is present: at fast_hot the code (32) held through 10 µs of
-  VDDD off and was lost to 000000 after 1 ms and 10 ms, with V_REF at 0.911 V, under the
-  1.2 V class window (`make vddd-loss` on commit 8d57165's circuits). After a loss of VDDD,
-  pulse rst_n to calibrate again.
-- To recalibrate (for example after a large temperature change), pulse rst_n. The search starts
-  again from mid-code, so V_REF moves by up to the trim's reach (about ±80 mV at V_REF for
-  ±10 mV input-referred) until done rises again, about 60 µs later.
+  45 cycles at tt, V_REF moved by about -0.1 mV and the search then ended at code 32 as
+  without the pause (`make clock-stop` on commit 8d57165's circuits, before this revision).
+- VDDD may be switched off once done is high: stop the clock and pull rst_n low first, keep
+  rst_n low until VDDD is back, then release it with keep = 1 to wake without a search. If
+  VDDD goes during a search, the next release calibrates.
+- To recalibrate (for example after a large temperature change), release rst_n with keep = 0.
+  The search starts again from mid-code, so V_REF moves by up to the trim's reach (about
+  ±85 mV at V_REF for ±10 mV input-referred) until done rises again, about 60 µs later.
+- A dip of VDDA that restarts the core (por) presets the code and clears valid on the VDDA
+  side, but the logic, with its clock stopped, keeps done high: after a VDDA brown-out, pulse
+  rst_n with keep = 0.
 - Load V_REF with a gate only (2 pF): any DC current from V_REF adds to R3's branch.
 - A part whose offset lies beyond the trim's reach ends the search at code 0 or 63 with
   flag = 1.

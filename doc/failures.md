@@ -407,17 +407,17 @@ scratch benches were block decks run by hand with the kit's models and are not k
   608 failures in 0.2 s.
 - Run: `logic` (0 failures, 0 unknown outputs); `tests/test_logic.py` on the copies.
 
-## The trim code is lost while VDDD is off (level shifters, DR-35, open)
+## The trim code is lost while VDDD is off (level shifters, DR-35)
 - Symptom: `make vddd-loss` at fast_hot: after calibration (code 32, V_REF 1.0229 V) the code
   seen by the trim DAC is still 32 after 10 us of VDDD off, and 000000 after 1 ms and 10 ms,
   with V_REF at 0.911 V, under the 1.2 V class window.
 - Cause: with VDDD off, MND no longer holds pd low, so MPL's leakage charges it until MNR
   resets each latch to y = 0.
-- Fix: none yet. A latch that only a VDDA power-on clears is needed, or the datasheet must
-  keep VDDD up while the reference is used. The code comes back (V_REF 1.0229 V) only because
-  the bench's logic outputs return at the old code, as if the logic had kept its state; a
-  real logic coming back without a reset holds no known code.
-- Run: `make vddd-loss` (powerup_vddd_loss at fast_hot).
+- Fix: bg_levelshift became a level shifter with a full latch on VDDA, opened only by follow
+  (cal or no valid code), set or cleared only by por and vlost, so nothing recharges on VDDA
+  while VDDD is off; the code, valid and the end-code bit stay there (sleep mode).
+- Run: `make vddd-loss` (powerup_vddd_loss at fast_hot) showed the loss; the sleep bench's rows
+  (10 ms of VDDD off at fast_hot, tt and slow_cold, in CI) show the fix.
 
 ## The model's amplifier ran at twice its tail current (model)
 - Symptom: the first bench fitted from the cells gave an LSB of 200 uV where the trim bench
