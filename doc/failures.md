@@ -649,7 +649,9 @@ scratch benches were block decks run by hand with the kit's models and are not k
   30 to 64 mV over 20 samples of the check alone (pair, mirror and If), against the ~15 mV of
   out - d1 in regulation, which itself moves with the OTA's mismatch and the trim DAC's current.
 - Fix: Mdb has 16 units in place of 8, so the threshold is nVt ln 9.6: 62.5 mV nominal and 50
-  to 73 mV over the 20 samples of the check at slow_cold.
+  to 73 mV over the 20 samples of the check at slow_cold. Later the same ratio came from Mda at
+  half width against the 8 units, because the 16 units' load on d1 failed decide (The follower
+  missed 500 ns at slow_cold, below).
 - Run: the 20-sample startup run above through a scratch configuration; a copy of sample 12's
   deck with the R3 chain put back; a DC block deck of the check at slow_cold, 20 seeds.
 
@@ -665,3 +667,34 @@ scratch benches were block decks run by hand with the kit's models and are not k
   slow_cold, tt and fast_hot over 4 to 9 seeds, with the delay at 1.0 to 4.3 ns. The powerup
   copy then gave 0.34 V (1.8 V) and 0.29 V (1.71 V).
 - Run: block deck of the cell; `powerup` at tt through a scratch configuration.
+
+## The follower missed 500 ns at slow_cold with the retention latch (bg_levelshift)
+- Symptom: the whole run of commit ee60771: follower_settle 572 ns at slow_cold and 536 ns at
+  slow_cold_high (limit 500 ns, 397 ns before the revision); decide_errors 1 at slow_cold.
+- Cause (follower): the latch's MP2 at 0.5/2 um (for the power-up lean) let n2 rise slowly, so
+  yb fell 4.1 ns after the input against 2.7 ns with the old cell, and the MSB's late edge at
+  the preset raised the ringing of out at 0.5 us by about 0.5 mV, just outside the 1 mV band.
+  The waveforms of out, vr and vf otherwise matched the old cell's to 0.5 mV. With the old cell
+  wired in (same ports) the follower gave 399 ns; removing the supply check's devices or the
+  extra regulation units did not help.
+- Cause (decide): the regulation check's 16 units on d1 (80 fF) slowed the amplifier's mirror
+  node; with 8 units decide gave no error at slow_cold.
+- Fix: MP2 at 0.5/1 um (the lean stays with MK1, MK2 and y's wide NMOS); the check's ratio of
+  16 from Mda at 0.5/2 um against 8 units on d1. follower 396 ns and decide 0 errors at
+  slow_cold, ok rising in 20 of 20 samples at slow_cold (okrise).
+- Run: `follower` and `decide` at slow_cold on scratch copies, one change each; `okrise` with
+  20 samples at slow_cold.
+
+## The planted Q2 fault stopped the model's reference sweep at fast_hot (tc, model)
+- Symptom: whole run of commit ee60771: under core_q2_units_short the model bench's reference
+  deck failed at fast_hot ('timestep too small' at -20 C, after gmin and source stepping), so
+  model_ptat_ratio gave no value there and the fault counted as not caught.
+- Cause: tc's deck (which the model's reference copies) swept temperature from -20 C, so its
+  first operating point was a fresh one at -20 C with fast_hot's models, 105 C from any point
+  the search had reached.
+- Fix: both decks sweep from the 5 C grid point nearest the corner's temperature, down to
+  -20 C and up to 85 C (`measure.join_sweeps` joins them), so each sweep starts at a point the
+  search has solved. Under the fault at fast_hot the model then gave model_ptat_ratio 0.958;
+  tc without the fault gave 13.17 ppm/C at tt and 16.66 ppm/C at fast_hot (13.18 and 16.67
+  before).
+- Run: `model` at fast_hot on a scratch clone with the fault; `tc` at tt and fast_hot.
