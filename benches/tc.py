@@ -52,8 +52,7 @@ xcl vref 0 cap_cmim w=36.5u l=36.5u
 {search}
 echo "vref_at_corner_v = $&v(vref)"
 save all @n.xana.xa.xsu.xmpu.nsg13_hv_pmos[ids]
-* from the grid point nearest the search's temperature, down and then up: the first operating
-* point of each sweep is one the search has reached already
+* from {start} C down to -20 C, then up to 85 C
 dc temp {start} -20 -5
 wrdata {sweep}.down v(vref) @n.xana.xa.xsu.xmpu.nsg13_hv_pmos[ids]
 dc temp {start} 85 5
@@ -112,8 +111,10 @@ def main():
     deck = folder / "tc.sp"
     for part in ("down", "up"):
         Path(f"{sweep}.{part}").unlink(missing_ok=True)
+    # From -20 C: one of 20 mismatch samples at fast_hot_low failed its first operating point
+    # when the sweep started at the search's 85 C (Design failures).
     deck.write_text(DECK.format(header=header, netlist=netlist, root=ROOT, sources=sources, search=search_lines(),
-                                sweep=sweep, start=sweep_start(temp)))
+                                sweep=sweep, start=-20))
     # The header sets the corner's temperature; the search runs there, the sweeps cover -20..85 C.
     done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=1200)
     (folder / "tc.log").write_text(done.stdout + done.stderr)

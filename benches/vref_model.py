@@ -430,7 +430,8 @@ def running_gates(temps, currents, vg, vn, running):
 
 
 def reference_deck(header, netlist, sweep, temp):
-    """tc's deck, saving V_REF alone."""
+    """tc's deck, saving V_REF alone, its sweeps starting from the corner's grid point: from
+    -20 C the planted Q2 fault stopped the first operating point at fast_hot (Design failures)."""
     sources = "\n".join(f"vs{k} s{k} 0 {{b{k}*vddd}}\nr{k} s{k} t{k} 1k" for k in range(BITS - 1, -1, -1))
     deck = tc.DECK.format(header=header, netlist=netlist, root=ROOT, sources=sources, search=tc.search_lines(),
                           sweep=sweep, start=tc.sweep_start(temp))

@@ -263,25 +263,30 @@ transistors did; its agreement with their V_REF from -20 to 85 C, its noise agai
 
 ## Logic
 
-The logic's own testbench (`logic` bench, Verilator and Icarus) runs 259 calibrations with
-8,635 checks against a model of the amplifier, DAC and comparator; the whole run counted no
-failure. Its reset test in Icarus clocks a whole search after reset and found no unknown
-output on any clock edge. Routed by the kit's OpenROAD flow (`flow` bench), bg_cal has
-198.8 ns of setup slack at the slow corner and 0.11 ns of hold slack at the fast corner, both
-with a 5 % derate, on a die of 146.4 × 146.4 µm, with no routing, antenna or DRC violation
-outside the whole-block density rules, which belong to the chip.
+The logic's own testbench (`logic` bench, Verilator and Icarus) runs 315 calibrations and 45
+wakes with 35,435 checks in Icarus against a model of the amplifier, DAC and comparator and of
+the VDDA side (the latches, valid, the end-code bit, por and the detector). It covers both modes,
+keep = 1 with no valid code, ok falling during a search and during a wake, VDDD lost at 23
+points of a search followed by a wake, and keep changing at nine times around the release.
+In the logic bench of commit c5ff397 (`signoff sim signoff/bandgap.toml logic`) it counted no
+failure, and the planted LSB fault gave 305 failures in each simulator. Its reset test in
+Icarus clocks a whole search and a wake after reset and found no unknown output on any clock
+edge. Routed by the kit's OpenROAD flow (`flow` bench), bg_cal has 198.6 ns of setup slack at
+the slow corner and 0.11 ns of hold slack at the fast corner, both with a 5 % derate, on a die
+of 153.3 × 153.3 µm, with no routing, antenna or DRC violation outside the whole-block density
+rules, which belong to the chip.
 
 ## Area
 
 | Block | Area (µm²) | Source |
 |---|---|---|
-| bg_core | 18,118 (164 × 110 µm) | drawn (`signoff run signoff/bg_core.toml`, bg_core.area_um2) |
+| bg_core | 21,328 (175.3 × 122 µm) | drawn (`signoff run signoff/bg_core.toml`, bg_core.area_um2) |
 | bg_ota | 8,872 (107 × 83 µm) | drawn (`signoff run signoff/bg_ota.toml`, bg_ota.area_um2) |
 | bg_trimref | ~24,000 | estimate: R_D's 57 rhigh units of 2 × 200 µm with spacing, 0.5 pF MIM, 14 MOS |
 | bg_calswitch | ~1,800 | estimate: Cr 36 × 36 µm MIM, follower 48/0.7 µm pair and two 9/12 µm tail devices |
-| bg_comparator, bg_startup, 9 × bg_levelshift | ~1,500 | estimate from device areas, twice for routing |
-| bg_cal (routed logic) | 21,433 (146.4 × 146.4 µm) | `flow` bench, die_area_um2 |
-| Whole | ~75,700 | sum, before top-level routing; the 2 pF load is the user's |
+| bg_comparator, bg_startup, 12 × bg_levelshift | ~2,000 | estimate from device areas, twice for routing |
+| bg_cal (routed logic) | 23,489 (153.3 × 153.3 µm) | `flow` bench, die_area_um2 |
+| Whole | ~81,500 | sum, before top-level routing; the 2 pF load is the user's |
 
 ## Integration
 

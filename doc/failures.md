@@ -692,9 +692,12 @@ scratch benches were block decks run by hand with the kit's models and are not k
 - Cause: tc's deck (which the model's reference copies) swept temperature from -20 C, so its
   first operating point was a fresh one at -20 C with fast_hot's models, 105 C from any point
   the search had reached.
-- Fix: both decks sweep from the 5 C grid point nearest the corner's temperature, down to
-  -20 C and up to 85 C (`measure.join_sweeps` joins them), so each sweep starts at a point the
-  search has solved. Under the fault at fast_hot the model then gave model_ptat_ratio 0.958;
-  tc without the fault gave 13.17 ppm/C at tt and 16.66 ppm/C at fast_hot (13.18 and 16.67
-  before).
-- Run: `model` at fast_hot on a scratch clone with the fault; `tc` at tt and fast_hot.
+- Fix: the model's reference deck sweeps from the 5 C grid point nearest the corner's
+  temperature, down to -20 C and up to 85 C (`measure.join_sweeps` joins the two), so its first
+  operating point is one the search has solved. Under the fault at fast_hot the model then gave
+  model_ptat_ratio 0.958. The tc bench first took the same sweeps (13.17 ppm/C at tt, 16.66 at
+  fast_hot), but in the next whole run (commit c8ac1cf) one of its 20 samples at fast_hot_low
+  failed the first operating point at 85 C, so tc keeps its sweep from -20 C, which had run
+  every sample there, through the same two-part deck.
+- Run: `model` at fast_hot on a scratch clone with the fault; `tc` at tt and fast_hot; the whole
+  run of commit c8ac1cf (tc at fast_hot_low, sample 3); `tc` with 20 samples at fast_hot_low.
