@@ -24,13 +24,13 @@ whole run have bg_core and bg_ota extracted and the other leaves as schematics.
      - high
      - Release follows the core's own current against a load on V_REF (fourth cut, DR-13, DR-24).
      - `startup` at the five corners: release margin, time to 1 %.
-     - Met: V_REF 1.0067 to 1.0238 V on both ramps at the five corners, release margin 14.0 to 456 (whole run); the crossing ss/rhigh bcs/HBT wcs/-20 C/1.71 V: 1.0348 V on both ramps, margin 971 (`make crossings` on commit 839116b).
+     - Met: V_REF 1.0682 to 1.0852 V on both ramps at the five corners, release margin 20.1 to 2453 (whole run); the crossing ss/rhigh bcs/HBT wcs/-20 C/1.71 V: 1.0348 V on both ramps, margin 971 (`make crossings` on commit 839116b).
    * - DR-2
      - Two-clock SAR steps could not resolve small residuals (1.2 to 1.5 mV left).
      - high
      - Output preset before each decision (now from a follower of vr, DR-25).
      - `decide` at the five corners at +-0.1 mV; residual_offset over 20 samples at tt.
-     - Met: 0 wrong of 4 at +-0.1 mV at the five corners (decide, three-clock steps, whole run); residual offset 1.2 to 233 uV over the 20 samples at tt (limit 1000); with 10 samples (`make mismatch-corners` on commit 839116b) 4.2 to 161 uV at fast_hot and 13 to 319 uV at slow_cold, where sample 4's transient stopped ('timestep too small', listed in `signoff/pending`, mm_slow_cold_stop).
+     - Met: 0 wrong of 4 at +-0.1 mV at the five corners (decide, three-clock steps, whole run); residual offset 14 to 384 uV over the 20 samples at tt (limit 1000); with 10 samples (`make mismatch-corners` on commit 839116b) 4.2 to 161 uV at fast_hot and 13 to 319 uV at slow_cold, where sample 4's transient stopped ('timestep too small', listed in `signoff/pending`, mm_slow_cold_stop).
    * - DR-3
      - The 5T's output could not reach vg; gain at the running point.
      - high
@@ -54,7 +54,7 @@ whole run have bg_core and bg_ota extracted and the other leaves as schematics.
      - medium
      - Shifters rest low without VDDD.
      - `make dr-runs`: powerup_vdda_first and powerup_vddd_first at slow_cold and fast_hot.
-     - Met (`make dr-runs` on commit 42cdd5f): VDDA first and VDDD first at slow_cold and fast_hot each calibrated to code 32 with a residual of 12.0 to 17.6 uV and V_REF 1.0229 to 1.0237 V; while VDDD was below 0.5 V, cal (VDDA levels) stayed at 0.23 V at most (VDDA first, slow_cold), under the switches' threshold.
+     - Met (`make dr-runs` on commit 42cdd5f): VDDA first and VDDD first at slow_cold and fast_hot each calibrated to code 32 with a residual of 12.0 to 17.6 uV and V_REF 1.0229 to 1.0237 V; while VDDD was below 0.5 V, cal (VDDA levels) stayed at 0.23 V at most (VDDA first, slow_cold), under the switches' threshold. With the retention latch of the sleep mode, the whole run's power-ups show cal up to 0.74 V at VDDA of about 0.7 to 0.8 V before por holds it (listed as cal_low_vdda; not run again in `make dr-runs`).
    * - DR-7
      - Calibration started on a bare timer with VDDA still ramping.
      - high
@@ -180,7 +180,7 @@ whole run have bg_core and bg_ota extracted and the other leaves as schematics.
      - medium
      - Cc 3.5 to 8.2 pF (P0 at two or three units failed the operating point).
      - `loop` at the five corners: vg_pole_ratio and phase_margin rows.
-     - Missed: ratio 2.68 to 3.66 (limit 4), phase margin 62.7 to 69.9 deg (limit 55), whole run; 2.88 to 3.96 before the follower's resize (DR-31). Listed with three attempts.
+     - Missed: ratio 2.54 to 3.48 (limit 4), phase margin 62.0 to 69.2 deg (limit 55), whole run; 2.68 to 3.66 before the sleep mode's supply check loaded vg, 2.88 to 3.96 before the follower's resize (DR-31). Listed with three attempts.
    * - DR-27
      - CI time at five corners with extracted blocks.
      - medium
@@ -198,13 +198,13 @@ whole run have bg_core and bg_ota extracted and the other leaves as schematics.
      - high
      - Load current and pull-down reach from the block in the circuit; the reach 4 us into the same transient with su and sub held, failed if V_REF moves over 2 mV.
      - `startup` at the five corners and with 20 samples at slow_cold_high.
-     - Met: margin 14.0 to 456, and 13.4 to 32.5 over the 20 samples (whole run).
+     - Met: margin 20.1 to 2453, and 26.6 to 61.0 over the 20 samples (whole run).
    * - DR-30
      - No stability run for the trim reference's loop or the preset follower.
      - high
      - `trimref_loop` (loop gain from two current injections) and `follower` (presets from either rail with out's load), with rows trimref_pm, follower_settle and follower_offset.
      - Both benches at the five corners.
-     - Met: trimref phase margin 63.2 to 69.7 deg (55); settling 123 to 397 ns (500); vf - vr 3 to 147 uV (200), whole run.
+     - Met: trimref phase margin 63.5 to 69.9 deg (55); settling 164 to 396 ns (500); vf - vr 5 to 146 uV (200), whole run.
    * - DR-31
      - The follower's tail in triode at slow_cold and 1.71 V.
      - medium
@@ -216,7 +216,7 @@ whole run have bg_core and bg_ota extracted and the other leaves as schematics.
      - high
      - Fitted only from block runs of bg_core and bg_ota at the corner; its own SAR search and rounding; noise from block .noise runs.
      - `model` at the five corners; the pytest case of a code off by one (one trim step, 2.8 to 3.2 mV).
-     - Met: within 64.5 to 79.1 uV (1000), code 32 as the transistors', noise within 0.64 to 1.49 % (whole run).
+     - Met: within 71.2 to 88.5 uV (1000), code 32 as the transistors', noise within 0.62 to 1.46 % (whole run).
    * - DR-33
      - Faults were one in a circuit and two in the layout.
      - high
@@ -232,54 +232,54 @@ whole run have bg_core and bg_ota extracted and the other leaves as schematics.
    * - DR-35
      - VDDD gated after calibration loses the trim.
      - high
-     - None yet: retention latches on VDDA and a VDDD-low detector come with the sleep mode (DR-39 to DR-43). The datasheet asks that VDDD stay up.
-     - `make vddd-loss` at fast_hot.
-     - Open: code held after 10 us off, lost to 000000 after 1 ms (V_REF 0.911 V).
+     - bg_levelshift is a level shifter with a full latch on VDDA (twelve cells): the trim latches follow the logic only while cal = 1 or no valid code is held; only por and vlost set or clear them. A VDDD-low detector (vlost, 1.4 nA at tt, 2.7 nA at fast_hot) forces cal, pre, cmp_clk and done low on the VDDA side. New input keep: a wake raises done without a search.
+     - `sleep` at fast_hot, tt and slow_cold (10 ms of VDDD off, then a wake with keep = 1); `vddd_cut` at tt; latch block decks at slow_cold, tt and fast_hot (10 ms hold).
+     - Met: after 10 ms of VDDD off the code is unchanged at fast_hot, tt and slow_cold and V_REF stays within 13.8 to 52.2 uV of its calibrated value; the wake with keep = 1 raises done 4.5 clocks after the release with V_REF within 52.2 uV; 4.654 uA in sleep at tt (whole run). A latch held y at 1.890 V for 10 ms at fast_hot with VDDD at 0 V (block deck).
    * - DR-36
      - The datasheet left out the ready time and the logic's area; figures from four runs.
      - medium
      - Datasheet and README from one whole run (tools/results_table.py), with the ready time, the whole area and measured integration rules.
-     - doc/datasheet.md; `make plots`, `make vddd-loss`, `powerup_clock_stop` at tt.
+     - doc/datasheet.md; `make plots`, `make clock-stop` at tt.
      - Met.
    * - DR-37
      - V_REF sits at the floor of its window (1.0067 V at fast_hot_low).
      - high
-     - None yet: the centred V_REF (a V_BE multiplier under R3) is the next revision.
-     - function and function_mismatch rows.
-     - Open: 1.0067 V nominal at fast_hot_low, 1.0035 V over the samples at tt (whole run).
+     - Q3 as a V_BE multiplier under R3: Ra 8 and Rb 128 rhigh units of 0.5 x 10 um (k = 1.0625; narrow units because Ra/Rb moves V_REF by only about 0.06 of its error), R3 64 units for zero TC. k = 1.074 gave 1.7 ppm/C at tt but 45 ppm/C at fast_hot_low (wcs rhigh with bcs HBTs steepens the CTAT slope there), so k was set to balance the corners; VDDA - V_REF at slow_cold and 1.71 V is 0.626 V. bg_core redrawn (Ra/Rb as a second interleaved row), 21,328 um2.
+     - function, function_mismatch, vref_centre_function (tt, 20 samples), vref_centre_tc (tt and fast_hot_low, 20 samples), tc at the five corners; `signoff run signoff/bg_core.toml`.
+     - Met: V_REF 1.0681 to 1.0852 V at the five corners, 1.0653 to 1.1003 V over 20 power-up samples at tt, 1.0579 to 1.0951 V (tt) and 1.0391 to 1.0827 V (fast_hot_low) over 20 tc samples each, so every sample is at least 39 mV inside the window; tc 13.2 to 29.7 ppm/C at the corners and 1.1 to 62.7 ppm/C over the samples at tt (whole run). One tc sample at fast_hot_low reaches 106.8 ppm/C (listed in signoff/pending). bg_core DRC and LVS clean, 21,328 um2.
    * - DR-38
      - CI took 37 minutes.
      - medium
      - Cause found: every operating point falls to gmin stepping (held-off dummy HBTs, leaves' idle nets, HBTs at 85 C). A scratch tc at tt with the dummies tied through a resistor ran in 9.9 against 42.9 CPU-s. Not built.
      - Wall time of `.ci/run`.
-     - Met: 1103 s for the whole of CI on a clean clone of commit ec6385f (1054 s the main sign-off: 869 s rows, 184 s faults). The operating points still take gmin stepping.
+     - Open: 1103 s for the whole of CI on a clean clone of commit ec6385f, before the sleep mode; 2649 s on commit c8ac1cf with the sleep mode's cells and rows (listed as ci_time in signoff/pending). The operating points still take gmin stepping.
    * - DR-39
      - At V_REF 1.10 to 1.15 V, ok would never rise at slow_cold and 1.71 V.
      - high
-     - Not built: comes with the centred V_REF (DR-37).
-     - None yet.
-     - Open.
+     - The supply check is a quarter of a P3 unit with its gate on vg and its source and well on V_REF, against a 0.6 nA sink: it conducts only as P3 nears the edge of saturation, and trips at a V_SD of P3 of 0.32 V (slow_cold) to 0.40 V (fast_hot), where P3 is within 0.01 % of saturated. The regulation check's d1 side grew to 16 units after a slow_cold sample kept ok low.
+     - ok_rises: startup with 20 samples at slow_cold (1.71 V), both ramps; startup at the five corners.
+     - Met: ok high 44 us after a 1 us ramp in 20 of 20 samples at slow_cold and 1.71 V (okrise; V_REF 1.066 to 1.105 V), start-up rows met at the five corners; VDDA - V_REF at slow_cold and 1.71 V is 0.626 V (whole run).
    * - DR-40
      - The last trim bit races cal into a VDDA latch.
      - high
-     - Not built: comes with the VDDA latches (DR-35).
-     - None yet.
-     - Open.
+     - cal falls one clock after the last decision (bg_cal); the trim latches also stay open until valid is set from done, 17 clocks after the last update.
+     - `logic` (cal high 21 clocks, falling one clock after the last decision with no trim change in that clock).
+     - Met: 0 failures in Verilator and Icarus (whole run).
    * - DR-41
      - valid can vouch for an unfinished code.
      - high
-     - Not built: comes with the sleep mode (DR-35).
-     - None yet.
-     - Open.
+     - valid is cleared while cal_a is high or by por and set only by done_a with cal_a low; vlost forces done_a low, so a search cut by a VDDD loss leaves valid at 0. The logic wakes only with keep, ok and valid synchronised high.
+     - `vddd_cut` at tt; `logic` (VDDD lost at 23 points of a search from a power-on and from a valid code, each followed by a wake).
+     - Met: with VDDD lost during the search at tt, cal and valid stay at 0 V on the VDDA side, V_REF holds 1.0828 V, and the release with keep = 1 searches again (done 57.5 clocks after it, 15.5 uV left); the logic bench counts no failure (whole run).
    * - DR-42
      - A power-on code of 000000 skews the first search.
      - high
-     - Not built: comes with the VDDA latches (DR-35).
-     - None yet.
-     - Open.
+     - por (the start-up's su, buffered) presets the trim latches to 100000 and clears valid from VDDA of about 0.8 V; with no valid code the latches follow the logic's reset code 100000 until the search.
+     - `powerup` and `sleep` (from zero), latch block decks on 1, 10 and 200 us VDDA ramps without VDDD.
+     - Met: every power-up from zero calibrates at code 32 at the five corners; por presets 100000 and clears valid from VDDA of about 0.8 V (bg_analog sleep decks outside CI).
    * - DR-43
      - flag is wrong after a wake.
      - medium
-     - Not built: comes with the sleep mode (DR-35).
-     - None yet.
-     - Open.
+     - An end-code latch on VDDA takes flag while valid is set; a wake returns it as flag. flag is cleared on a clock edge, not at once by rst_n, so the latch sees it steady while done falls.
+     - `logic` (wakes after calibrations that ended at 000000 and 111111).
+     - Met in the logic bench (0 failures, whole run). On transistors the sleep bench ends at code 32 with flag = 0; a sleep after an end code runs only in the logic bench (listed in signoff/pending).

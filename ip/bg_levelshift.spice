@@ -16,7 +16,8 @@ XME2 x2 en vssa vssa sg13_hv_nmos w=2u l=0.45u ng=1 as=0.68p ad=0.68p ps=4.68u p
 * than their twins, with y's NMOS wide, so that the cell leans to y low at power-up, before por
 * or vlost reach it (y rose to VDDA in 4 of 9 ramps at fast_hot with a symmetric latch).
 * MP2 stays at 0.5/1 um: at 0.5/2 um n2 rose slowly, yb fell 1.4 ns later, and the MSB's late
-* edge moved the preset's ringing out of the follower's 500 ns (Design failures)
+* edge moved the preset's ringing out of the follower's 500 ns; the lean is weaker for it
+* (Design failures)
 XMP1 n1 n2 vdda vdda sg13_hv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMP2 n2 n1 vdda vdda sg13_hv_pmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XMK1 n1 n2 vssa vssa sg13_hv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u

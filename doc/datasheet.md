@@ -1,14 +1,16 @@
 # rudder-bandgap datasheet
 
 rudder-bandgap is a self-calibrating bandgap voltage reference for a low-power radio SoC on IHP
-SG13G2 (ihp-sg13g2 0.3.0). It gives a V_REF of about 1.02 V from a 1.71 to 1.89 V supply over
+SG13G2 (ihp-sg13g2 0.3.0). It gives a V_REF of about 1.08 V from a 1.71 to 1.89 V supply over
 -20 to 85 C into a 2 pF reference-buffer input. At power-up its error amplifier trims its own
 offset with a 6-bit successive-approximation search, then the loop closes and the logic stops
-its clock. Once calibrated it draws 4.65 µA at 1.8 V and 27 C.
+its clock. Once calibrated it draws 4.66 µA at 1.8 V and 27 C. The code is held on the VDDA
+side, so the SoC may switch the 1.2 V logic rail (VDDD) off in sleep and wake the reference
+without a new search.
 
 Every figure on this sheet comes from one run unless it names another: `bash .ci/run` on a
-clean clone of commit ec6385f (2026-12-26), whose `signoff run signoff/bandgap.toml` we call the
-whole run; commit 8d57165 has the same circuits and gave the same figures. It simulates bg_core and bg_ota from their drawn layouts (capacitance extracted) and
+clean clone of commit 97836d0 (2026-12-26), whose `signoff run signoff/bandgap.toml` we call the
+whole run. It simulates bg_core and bg_ota from their drawn layouts (capacitance extracted) and
 bg_trimref, bg_calswitch, bg_comparator, bg_startup and bg_levelshift as schematics with
 junction areas and estimated wire loads. Figures of the Python model say so. Runs outside CI
 are make targets or `signoff sim signoff/bandgap.toml BENCH --corner C`, named where used.
@@ -134,59 +136,75 @@ A release with keep = 0 always calibrates; cal's rise clears valid first.
 
 | Row | Limit | Typical (tt) | Five corners | Mismatch samples | Source | Status |
 |---|---|---|---|---|---|---|
-| Powers up, calibrates and holds V_REF in the 1.2 V class window, typical corner | at least 1, at most 1.3 V | 1.0215 | 1.0215 |  | core and OTA extracted | met on the schematic |
-| Powers up, calibrates and holds V_REF in the 1.2 V class window | at least 1, at most 1.3 V | 1.0215 | 1.0067 to 1.0238 |  | core and OTA extracted | met on the schematic |
-| Temperature coefficient of V_REF, box method, -20 to 85 C, after calibration | at most 80 ppm/C | 7.506 | 0.661 to 49.219 |  | core and OTA extracted | met on the schematic |
-| Input-referred residual offset of the error amplifier after calibration, every mismatch sample | at most 1000 uV |  |  | 1.2 to 233.2 (20) | core and OTA extracted | met on the schematic |
-| Calibration done and V_REF within 1 mV of its final value, from power-on release at 1.71 V | at most 100 us | 62.504 | 59.504 to 71.504 |  | core and OTA extracted | met on the schematic |
-| PSRR from VDDA to V_REF at 10 kHz, 2 pF load | at least 30 dB | 51.939 | 48.161 to 59.63 |  | core and OTA extracted | met on the schematic |
-| Phase margin of the reference loop with the 2 pF load | at least 55 deg | 66.501 | 62.718 to 69.921 |  | core and OTA extracted | met on the schematic |
-| VDDA current after calibration, clock stopped, 1.8 V and 27 C | at most 8 uA | 4.6512 | 4.6512 |  | core and OTA extracted | met on the schematic |
-| The core starts from zero on fast and slow supply ramps, V_REF reaching the 1.2 V class window | at least 1, at most 1.3 V | 1.0215 to 1.0215 | 1.0067 to 1.0239 |  | core and OTA extracted | met on the schematic |
-| Current drawn by the start-up circuit once the core has settled | at most 100 nA | 33.238 to 33.238 | 20.609 to 60.401 |  | core and OTA extracted | met on the schematic |
-| Trim DAC reach below zero, input-referred, magnitude | at least 8 mV | 13.927 | 12.233 to 15.037 |  | core and OTA extracted | met on the schematic |
-| Trim DAC reach above zero, input-referred | at least 8 mV | 10.907 | 10.303 to 11.912 |  | core and OTA extracted | met on the schematic |
-| Largest difference of the model's V_REF against the transistors' over -20 to 85 C | at most 1000 uV | 77.5 | 64.5 to 79.1 |  | model, core and OTA extracted | met on the schematic |
-| Temperature coefficient of V_REF at the typical corner, after calibration | at most 30 ppm/C | 7.506 | 7.506 |  | core and OTA extracted | met on the schematic (stretch) |
-| Output noise density of V_REF at 1 kHz, estimated from .noise | at most 1.5 uV/rtHz | 0.91214 | 0.89052 to 1.0178 |  | core and OTA extracted | met on the schematic (stretch) |
+| Powers up, calibrates and holds V_REF in the 1.2 V class window, typical corner | at least 1, at most 1.3 V | 1.0828 | 1.0828 |  | core and OTA extracted | met on the schematic |
+| Powers up, calibrates and holds V_REF in the 1.2 V class window | at least 1, at most 1.3 V | 1.0828 | 1.0681 to 1.0852 |  | core and OTA extracted | met on the schematic |
+| Temperature coefficient of V_REF, box method, -20 to 85 C, after calibration | at most 80 ppm/C | 13.167 | 13.167 to 29.736 |  | core and OTA extracted | met on the schematic |
+| Input-referred residual offset of the error amplifier after calibration, every mismatch sample | at most 1000 uV |  |  | 14 to 384 (20) | core and OTA extracted | met on the schematic |
+| Calibration done and V_REF within 1 mV of its final value, from power-on release at 1.71 V | at most 100 us | 70.528 | 65.528 to 80.528 |  | core and OTA extracted | met on the schematic |
+| PSRR from VDDA to V_REF at 10 kHz, 2 pF load | at least 30 dB | 58.715 | 52.102 to 58.866 |  | core and OTA extracted | met on the schematic |
+| Phase margin of the reference loop with the 2 pF load | at least 55 deg | 65.801 | 62.01 to 69.244 |  | core and OTA extracted | met on the schematic |
+| VDDA current after calibration, clock stopped, 1.8 V and 27 C | at most 8 uA | 4.6552 | 4.6552 |  | core and OTA extracted | met on the schematic |
+| The core starts from zero on fast and slow supply ramps, V_REF reaching the 1.2 V class window | at least 1, at most 1.3 V | 1.0828 to 1.0828 | 1.0682 to 1.0852 |  | core and OTA extracted | met on the schematic |
+| Current drawn by the start-up circuit once the core has settled | at most 100 nA | 21.551 to 21.553 | 13.438 to 40.133 |  | core and OTA extracted | met on the schematic |
+| Trim DAC reach below zero, input-referred, magnitude | at least 8 mV | 15.008 | 13.131 to 16.415 |  | core and OTA extracted | met on the schematic |
+| Trim DAC reach above zero, input-referred | at least 8 mV | 11.609 | 10.941 to 12.713 |  | core and OTA extracted | met on the schematic |
+| Largest difference of the model's V_REF against the transistors' over -20 to 85 C | at most 1000 uV | 87.9 | 71.2 to 88.5 |  | model, core and OTA extracted | met on the schematic |
+| Temperature coefficient of V_REF at the typical corner, after calibration | at most 30 ppm/C | 13.167 | 13.167 |  | core and OTA extracted | met on the schematic (stretch) |
+| Output noise density of V_REF at 1 kHz, estimated from .noise | at most 1.5 uV/rtHz | 0.98518 | 0.95796 to 1.0948 |  | core and OTA extracted | met on the schematic (stretch) |
 | Self-checking bench of the calibration logic around the model of the analog side: failed checks | at most 0 | 0 | 0 |  | logic simulation | met |
 | Outputs of the calibration logic that are unknown after reset, in Icarus | at most 0 | 0 | 0 |  | logic simulation | met |
-| Worst setup slack of the routed logic at the slow corner, 5% derate | at least 0 ns | 198.76 | 198.76 |  | routed logic | met |
+| Worst setup slack of the routed logic at the slow corner, 5% derate | at least 0 ns | 198.62 | 198.62 |  | routed logic | met |
 | Worst hold slack of the routed logic at the fast corner, 5% derate | at least 0 ns | 0.113 | 0.113 |  | routed logic | met |
 | Routing and DRC violations of the routed logic | at most 0 | 0 | 0 |  | routed logic | met |
+| Change of the trim code on the VDDA side after 10 ms of VDDD off with VDDA up, clock stopped (DR-35) | at most 0 | 0 | 0 |  | core and OTA extracted | met on the schematic |
+| Largest move of V_REF from its calibrated value over the sleep, VDDD off for 10 ms (DR-35) | at most 1000 uV | 19.101 | 13.82 to 52.181 |  | core and OTA extracted | met on the schematic |
+| Clocks from the release of rst_n with keep = 1 to done, after the sleep, with no search (DR-35, DR-41) | at most 10 | 4.5038 | 4.5037 to 4.5039 |  | core and OTA extracted | met on the schematic |
+| Largest move of V_REF from its calibrated value from VDDD's return to 30 us after the release with keep = 1 (DR-35) | at most 1000 uV | 19.105 | 12.939 to 52.187 |  | core and OTA extracted | met on the schematic |
+| VDDA current in sleep: VDDD off, clock stopped, averaged over the second half of the 10 ms | at most 8 uA | 4.6543 | 4.6543 |  | core and OTA extracted | met on the schematic |
+| The VDDD loss of the vddd_cut bench falls inside the search (cal high on the VDDA side 0.5 us before it) | at least 1 | 1 | 1 |  | core and OTA extracted | met on the schematic |
+| cal on the VDDA side while VDDD is off after a loss in the middle of the search: the loop closes (DR-35) | at most 0.2 V | 4.7715e-10 | 4.7715e-10 |  | core and OTA extracted | met on the schematic |
+| valid on the VDDA side while VDDD is off after a loss in the middle of the search: an unfinished code is never vouched for (DR-41) | at most 0.2 V | -2.6294e-10 | -2.6294e-10 |  | core and OTA extracted | met on the schematic |
+| V_REF in the 1.2 V class window while VDDD is off after a loss in the middle of the search | at least 1, at most 1.3 V | 1.0828 | 1.0828 |  | core and OTA extracted | met on the schematic |
+| After a loss in the middle of the search, a release with keep = 1 searches again: clocks from the release to done (DR-41) | at least 30 | 57.504 | 57.504 |  | core and OTA extracted | met on the schematic |
+| Input-referred residual offset after the search that follows a loss in the middle of the first | at most 1000 uV | 15.5 | 15.5 |  | core and OTA extracted | met on the schematic |
+| ok high 44 us after a 1 us VDDA ramp from zero, every mismatch sample, at slow_cold and 1.71 V, where P3 has the least headroom (DR-39) | at least 1 |  |  | 1 (20) | core and OTA extracted | met on the schematic |
+| V_REF after power-up and calibration at least 30 mV inside the 1.2 V class window, every mismatch sample (DR-37) | at least 1.03, at most 1.27 V |  |  | 1.0653 to 1.1003 (20) | core and OTA extracted | met on the schematic |
+| V_REF at the calibration temperature in the tc bench at least 30 mV inside the 1.2 V class window, every mismatch sample (DR-37) | at least 1.03, at most 1.27 V |  |  | 1.0391 to 1.0951 (40) | core and OTA extracted | met on the schematic |
 | Wrong decisions of the comparator after the output is preset from either rail, +-0.1 mV input residual (DR-2, DR-21, DR-25) | at most 0 | 0 | 0 |  | core and OTA extracted | met on the schematic |
 | Tail node above the OTA output at the running point, closed loop (DR-3) | at least 0.15 V | 0.64767 | 0.54195 to 0.75934 |  | core and OTA extracted | met on the schematic |
-| Calibrates, with V_REF in the 1.2 V class window, when VDDA ramps over 200 us after the logic's release (DR-7) | at least 1, at most 1.3 V | 1.0215 | 1.0215 |  | core and OTA extracted | met on the schematic |
-| Input-referred residual offset after calibration when VDDA ramps over 200 us after the logic's release (DR-19) | at most 1000 uV | 13.6 | 13.6 |  | core and OTA extracted | met on the schematic |
-| Input-referred residual offset after calibration when rst_n is released at 1 us, before VDDA rises (DR-14) | at most 1000 uV |  | 13.3 |  | core and OTA extracted | met on the schematic |
-| V_REF in the 1.2 V class window after calibration when rst_n is released at 1 us, before VDDA rises (DR-14) | at least 1, at most 1.3 V |  | 1.0237 |  | core and OTA extracted | met on the schematic |
-| Input-referred residual offset after calibration without mismatch: at most half the largest LSB (0.2 mV, fast_hot) plus 0.1 mV (DR-16) | at most 300 uV | 14.2 | 13 to 18.5 |  | core and OTA extracted | met on the schematic |
-| V_REF after power-up and calibration in the 1.2 V class window, every mismatch sample (DR-15) | at least 1, at most 1.3 V |  |  | 1.0035 to 1.0364 (20) | core and OTA extracted | met on the schematic |
-| Temperature coefficient of V_REF, box method, -20 to 85 C, after calibration, every mismatch sample (DR-20) | at most 80 ppm/C |  |  | 2.673 to 70.491 (20) | core and OTA extracted | met on the schematic |
-| V_REF at the calibration temperature in the tc bench, every mismatch sample (DR-15, DR-20) | at least 1, at most 1.3 V |  |  | 1.0031 to 1.0417 (20) | core and OTA extracted | met on the schematic |
+| Calibrates, with V_REF in the 1.2 V class window, when VDDA ramps over 200 us after the logic's release (DR-7) | at least 1, at most 1.3 V | 1.0828 | 1.0828 |  | core and OTA extracted | met on the schematic |
+| Input-referred residual offset after calibration when VDDA ramps over 200 us after the logic's release (DR-19) | at most 1000 uV | 14.5 | 14.5 |  | core and OTA extracted | met on the schematic |
+| Input-referred residual offset after calibration when rst_n is released at 1 us, before VDDA rises (DR-14) | at most 1000 uV |  | 14.5 |  | core and OTA extracted | met on the schematic |
+| V_REF in the 1.2 V class window after calibration when rst_n is released at 1 us, before VDDA rises (DR-14) | at least 1, at most 1.3 V |  | 1.0842 |  | core and OTA extracted | met on the schematic |
+| Input-referred residual offset after calibration without mismatch: at most half the largest LSB (0.2 mV, fast_hot) plus 0.1 mV (DR-16) | at most 300 uV | 15.5 | 14.4 to 19.9 |  | core and OTA extracted | met on the schematic |
+| V_REF after power-up and calibration in the 1.2 V class window, every mismatch sample (DR-15) | at least 1, at most 1.3 V |  |  | 1.0653 to 1.1003 (20) | core and OTA extracted | met on the schematic |
+| Temperature coefficient of V_REF, box method, -20 to 85 C, after calibration, every mismatch sample (DR-20) | at most 80 ppm/C |  |  | 1.131 to 62.691 (20) | core and OTA extracted | met on the schematic |
+| V_REF at the calibration temperature in the tc bench, every mismatch sample (DR-15, DR-20) | at least 1, at most 1.3 V |  |  | 1.0579 to 1.0951 (20) | core and OTA extracted | met on the schematic |
 | Largest current that the start-up drives into vn over -20 to 85 C from the running state (DR-13) | at most 1 nA | 9.915e-05 | 4.319e-05 to 0.0002283 |  | core and OTA extracted | met on the schematic |
-| Start-up release margin: the pull-down's reach over the always-on load's current at the running point, both ramps (DR-24) | at least 10 | 29.631 to 29.637 | 14.011 to 456.48 |  | core and OTA extracted | met on the schematic |
-| The core starts from zero on both ramps with V_REF in the 1.2 V class window, every mismatch sample, at the slow, cold, high-supply crossing (DR-13) | at least 1, at most 1.3 V |  |  | 1.0016 to 1.0534 (39) | core and OTA extracted | met on the schematic |
-| Start-up release margin, every mismatch sample, at the slow, cold, high-supply crossing (DR-13, DR-24) | at least 10 |  |  | 13.442 to 32.461 (40) | core and OTA extracted | met on the schematic |
-| Change of V_REF's step per trim code between -20 and 85 C (DR-4, DR-28) | at most 100 uV | 40.899 | 5.2036 to 66.841 |  | core and OTA extracted | met on the schematic |
-| Change of the trim DAC's input-referred span between -20 and 85 C, share of its span at 27 C (DR-4, DR-28) | at most 3 % | 1.4464 | 0.27256 to 2.205 |  | core and OTA extracted | met on the schematic |
-| Pole of the mirror gate vg over the loop's unity-gain frequency (DR-26) | at least 4 | 3.1596 | 2.6756 to 3.656 |  | core and OTA extracted | missed on the schematic |
-| Open-loop gain of the error amplifier at the running point, closed loop (DR-3) | at least 60 dB | 61.922 | 60.155 to 63.173 |  | core and OTA extracted | met on the schematic |
+| Start-up release margin: the pull-down's reach over the always-on load's current at the running point, both ramps (DR-24) | at least 10 | 60.305 to 60.318 | 20.116 to 2453.2 |  | core and OTA extracted | met on the schematic |
+| The core starts from zero on both ramps with V_REF in the 1.2 V class window, every mismatch sample, at the slow, cold, high-supply crossing (DR-13) | at least 1, at most 1.3 V |  |  | 1.0664 to 1.1047 (40) | core and OTA extracted | met on the schematic |
+| Start-up release margin, every mismatch sample, at the slow, cold, high-supply crossing (DR-13, DR-24) | at least 10 |  |  | 26.625 to 61.032 (40) | core and OTA extracted | met on the schematic |
+| Change of V_REF's step per trim code between -20 and 85 C (DR-4, DR-28) | at most 100 uV | 35.047 | 6.3857 to 63.07 |  | core and OTA extracted | met on the schematic |
+| Change of the trim DAC's input-referred span between -20 and 85 C, share of its span at 27 C (DR-4, DR-28) | at most 3 % | 1.8323 | 0.6449 to 2.5769 |  | core and OTA extracted | met on the schematic |
+| Pole of the mirror gate vg over the loop's unity-gain frequency (DR-26) | at least 4 | 3.0011 | 2.5397 to 3.4797 |  | core and OTA extracted | missed on the schematic |
+| Open-loop gain of the error amplifier at the running point, closed loop (DR-3) | at least 60 dB | 61.871 | 60.116 to 63.107 |  | core and OTA extracted | met on the schematic |
 | The model's dV_BE at equal branch currents over kT/q ln 8, from the junctions fitted to bg_core at the corner, at 27 C (DR-33) | at least 0.97, at most 1.05 | 1.0242 | 1.024 to 1.0242 |  | model, core and OTA extracted | met on the schematic |
-| The model's box temperature coefficient of V_REF over -20 to 85 C, with its own code and residual (DR-32) | at most 80 ppm/C | 7.53 | 0.953 to 49.169 |  | model, core and OTA extracted | met on the schematic |
-| The model's V_REF at 27 C, with its own code and residual, in the 1.2 V class window (DR-32) | at least 1, at most 1.3 V | 1.0216 | 1.0096 to 1.0238 |  | model, core and OTA extracted | met on the schematic |
-| The model's output noise density at 1 kHz against the transistors' .noise, difference in percent | at most 20 % | 0.81 | 0.64 to 1.49 |  | model, core and OTA extracted | met on the schematic |
-| Phase margin of the trim reference's amplifier loop (bg_trimref) at the running point, in the circuit (DR-30) | at least 55 deg | 66.664 | 63.174 to 69.677 |  | core and OTA extracted | met on the schematic |
-| Time for out to settle within 1 mV once pre rises, the follower of vr pulling it back from either rail through SP (DR-30) | at most 500 ns | 172.17 to 288.85 | 122.56 to 396.83 |  | core and OTA extracted | met on the schematic |
-| \|vf - vr\| at the end of a 1 us preset from either rail, without mismatch (DR-30, DR-31) | at most 200 uV | 24.297 to 36.31 | 2.6439 to 147.22 |  | core and OTA extracted | met on the schematic |
-| V_SD of the follower's tail during a preset (DR-31) | at least 0.15 V | 0.31455 to 0.31458 | 0.16581 to 0.45596 |  | core and OTA extracted | met on the schematic |
+| The model's box temperature coefficient of V_REF over -20 to 85 C, with its own code and residual (DR-32) | at most 80 ppm/C | 13.216 | 13.216 to 29.69 |  | model, core and OTA extracted | met on the schematic |
+| The model's V_REF at 27 C, with its own code and residual, in the 1.2 V class window (DR-32) | at least 1, at most 1.3 V | 1.0828 | 1.07 to 1.0854 |  | model, core and OTA extracted | met on the schematic |
+| The model's output noise density at 1 kHz against the transistors' .noise, difference in percent | at most 20 % | 0.78 | 0.62 to 1.46 |  | model, core and OTA extracted | met on the schematic |
+| Phase margin of the trim reference's amplifier loop (bg_trimref) at the running point, in the circuit (DR-30) | at least 55 deg | 66.974 | 63.536 to 69.935 |  | core and OTA extracted | met on the schematic |
+| Time for out to settle within 1 mV once pre rises, the follower of vr pulling it back from either rail through SP (DR-30) | at most 500 ns | 249.51 to 284.39 | 164.07 to 395.78 |  | core and OTA extracted | met on the schematic |
+| \|vf - vr\| at the end of a 1 us preset from either rail, without mismatch (DR-30, DR-31) | at most 200 uV | 20.874 to 42.958 | 5.1784 to 146.36 |  | core and OTA extracted | met on the schematic |
+| V_SD of the follower's tail during a preset (DR-31) | at least 0.15 V | 0.31456 to 0.31459 | 0.16582 to 0.45597 |  | core and OTA extracted | met on the schematic |
 
 The typical column is the tt corner (1.8 V, 27 C). The five-corner column spans tt, slow_cold
 (ss, 1.71 V, -20 C), fast_hot (ff, 1.89 V, 85 C), slow_cold_high (ss, 1.89 V, -20 C) and
 fast_hot_low (ff, 1.71 V, 85 C, high-resistance rhigh against high-Is HBTs); the ready time is
 taken at 1.71 V at each of them. The mismatch column gives the range over the fixed-seed samples
-(20 at tt, or at slow_cold_high for the start-up rows, whose two ramps give two values a sample)
-and, in parentheses, the number of values. signoff calls a row "on the schematic" while any leaf
+(20 at tt; 20 at slow_cold_high for the start-up rows, whose two ramps give two values a sample;
+20 at slow_cold for ok_rises; 20 at tt and 20 at fast_hot_low for the tc bench's V_REF row)
+and, in parentheses, the number of values. The sleep rows run at fast_hot, tt and slow_cold, the
+mid-search loss at tt. signoff calls a row "on the schematic" while any leaf
 is simulated from its schematic; bg_core and bg_ota are extracted in every row. The one miss,
 vg's pole against the loop's crossover, stands in `signoff/pending` after three recorded
 attempts; the loop's phase margin itself is met at every corner.
@@ -195,32 +213,31 @@ attempts; the loop's phase margin itself is met at every corner.
 
 | Figure | tt | slow_cold | fast_hot | slow_cold_high | fast_hot_low | Bench |
 |---|---|---|---|---|---|---|
-| V_REF after calibration, final (V) | 1.02155 | 1.02372 | 1.02286 | 1.02379 | 1.00672 | powerup |
+| V_REF after calibration, final (V) | 1.08280 | 1.08417 | 1.08520 | 1.08426 | 1.06817 | powerup |
 | Trim code found | 32 | 32 | 32 | 32 | 32 | powerup |
-| Residual offset, no mismatch (µV) | 14.2 | 14.1 | 18.5 | 13.0 | 15.4 | powerup |
-| Ready time at 1.71 V, from the release (µs) | 62.5 | 71.5 | 59.5 | 65.5 | 59.5 | powerup |
-| VDDA current after calibration (µA) | 4.65 | 2.84 | 8.44 | 2.84 | 5.09 | powerup |
-| vr's walk over the calibration (mV) | 8.3 | 6.3 | 12.4 | 6.4 | 10.2 | powerup |
-| vn's step as the loop closes (mV) | 1.25 | 0.55 | 1.79 | 1.01 | 1.51 | powerup |
-| Loop crossover (kHz) | 65 | 48 | 89 | 48 | 72 | loop |
-| Trim LSB, input-referred (mV) | 0.377 | 0.369 | 0.401 | 0.366 | 0.353 | trim |
-| PSRR at 100 Hz (dB) | 66.0 | 66.7 | 63.8 | 71.0 | 61.5 | psrr |
-| PSRR at 1 MHz (dB) | 22.6 | 26.8 | 21.1 | 23.4 | 21.5 | psrr |
-| Output noise at 100 Hz, .noise estimate (µV/√Hz) | 2.31 | 2.21 | 2.43 | 2.20 | 2.54 | noise |
-| Start-up: V_REF within 1 % after a 1 µs / 200 µs ramp (µs) | 18 / 172 | 25 / 198 | 14 / 149 | 21 / 179 | 18 / 155 | startup |
+| Residual offset, no mismatch (µV) | 15.5 | 15.8 | 19.9 | 14.4 | 16.9 | powerup |
+| Ready time at 1.71 V, from the release (µs) | 70.5 | 80.5 | 65.5 | 74.5 | 69.5 | powerup |
+| VDDA current after calibration (µA) | 4.66 | 2.84 | 8.44 | 2.84 | 5.09 | powerup |
+| vr's walk over the calibration (mV) | 8.3 | 6.4 | 12.3 | 6.4 | 10.1 | powerup |
+| vn's step as the loop closes (mV) | 0.98 | 0.45 | 1.30 | 0.81 | 1.17 | powerup |
+| Loop crossover (kHz) | 65 | 47 | 88 | 48 | 71 | loop |
+| Trim LSB, input-referred (mV) | 0.402 | 0.393 | 0.428 | 0.390 | 0.377 | trim |
+| PSRR at 100 Hz (dB) | 63.3 | 63.9 | 61.2 | 68.3 | 58.2 | psrr |
+| PSRR at 1 MHz (dB) | 25.4 | 28.6 | 23.6 | 26.3 | 24.3 | psrr |
+| Output noise at 100 Hz, .noise estimate (µV/√Hz) | 2.48 | 2.39 | 2.61 | 2.38 | 2.72 | noise |
+| Start-up: V_REF within 1 % after a 1 µs / 200 µs ramp (µs) | 21 / 172 | 26 / 198 | 16 / 149 | 25 / 180 | 21 / 155 | startup |
 
 The supply current exceeds 8 µA only at fast_hot (8.44 µA), where the specification sets no
-limit; it is judged at tt. Line regulation from the final V_REF at the found code: 0.15 mV
-from 1.89 to 1.71 V at fast_hot (0.8 mV/V), 0.07 mV at -20 C (slow_cold_high against
-slow_cold) and 0.05 mV at tt from 1.8 to 1.71 V.
+limit; it is judged at tt. In sleep (VDDD off, clock stopped) the VDDA current is the run
+current: 4.654 µA at tt (sleep_current row), 2.84 µA at slow_cold and 8.44 µA at fast_hot in the
+same bench. The VDDD-low detector draws about 1.4 nA at tt while VDDD is up and 0.4 nA while it
+is off (a bg_analog sleep deck outside CI).
 
-Outside CI, `make mismatch-corners` on the circuits of commit 839116b (before the follower's
-resize and the regulation check) gave: powerup with 10 samples at fast_hot, residual 4.2 to
-161 µV, V_REF 1.0025 to 1.0337 V; at slow_cold residual 13 to 319 µV over nine samples, the
-tenth's transient stopped ('timestep too small', listed); tc with 20 samples, 3.7 to
-62.7 ppm/C at slow_cold and 1.6 to 66.4 ppm/C at fast_hot, where one sample's V_REF is
-0.99997 V, 33 µV under the window (listed). These records have not been run again on the
-present circuits.
+Outside CI, `signoff sim signoff/bandgap.toml tc --corner fast_hot_low --samples 20` on commit
+97836d0's circuits gave V_REF 1.0391 to 1.0827 V at the calibration temperature and a TC of
+5.4 to 106.8 ppm/C: one sample is over 80 ppm/C there, which no row judges (listed in
+`signoff/pending`). The older `make mismatch-corners` records (commit 839116b) were taken on the
+core before the V_BE multiplier and have not been run again.
 
 ## Curves
 
@@ -239,15 +256,16 @@ devices are silent in transient.
 
 ![Power-up and calibration at tt](plots/powerup_tt.png)
 
-One power-up at tt and 1.8 V: V_REF, the trim code, cal (VDDA side) and done against time.
+One power-up at tt and 1.8 V: V_REF, the trim code, cal (VDDA side) and done against time. The blip of cal at 4 µs is the VDDA-side latch at a VDDA of about 0.7 V, before por holds it low (listed in `signoff/pending`).
 
 ![TC and residual offset over the mismatch samples](plots/mismatch_tt.png)
 
 The temperature coefficient and the residual offset over the 20 mismatch samples at tt of the
 whole run.
 
-These curves come from `make plots` on commit 8d57165 (bg_core and bg_ota extracted); the
-histograms read the whole run's values.
+These curves come from the runs of `make plots` (`signoff sim` of tc, model, psrr and noise at
+the five corners and powerup at tt) on commit 97836d0's circuits, bg_core and bg_ota extracted;
+the histograms read the whole run's values.
 
 ## Model
 

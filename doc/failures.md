@@ -679,7 +679,8 @@ scratch benches were block decks run by hand with the kit's models and are not k
   extra regulation units did not help.
 - Cause (decide): the regulation check's 16 units on d1 (80 fF) slowed the amplifier's mirror
   node; with 8 units decide gave no error at slow_cold.
-- Fix: MP2 at 0.5/1 um (the lean stays with MK1, MK2 and y's wide NMOS); the check's ratio of
+- Fix: MP2 at 0.5/1 um, which weakens the cell's lean to y = 0 at power-up (in the next whole
+  run cal reached 0.74 V at a VDDA of about 0.75 V before por, listed as cal_low_vdda); the check's ratio of
   16 from Mda at 0.5/2 um against 8 units on d1. follower 396 ns and decide 0 errors at
   slow_cold, ok rising in 20 of 20 samples at slow_cold (okrise).
 - Run: `follower` and `decide` at slow_cold on scratch copies, one change each; `okrise` with
