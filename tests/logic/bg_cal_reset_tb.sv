@@ -49,6 +49,15 @@ module bg_cal_reset_tb;
     end
   endtask
 
+  // clocks until done, at most MAX_CLOCKS
+  task automatic wait_done(output int count);
+    count = 0;
+    while (done !== 1'b1 && count < MAX_CLOCKS) begin
+      clocks(1);
+      count++;
+    end
+  endtask
+
   int  n;
   bit  search_done, wake_done;
 
@@ -64,11 +73,7 @@ module bg_cal_reset_tb;
 
     // ok high: a whole search, then a few clocks with the clock gated
     ok = 1'b1;
-    n = 0;
-    while (done !== 1'b1 && n < MAX_CLOCKS) begin
-      clocks(1);
-      n++;
-    end
+    wait_done(n);
     clocks(4);
     search_done = done === 1'b1;
     if (search_done)
@@ -83,11 +88,7 @@ module bg_cal_reset_tb;
     endc = 1'b1;
     clocks(2);
     rst_n = 1'b1;
-    n = 0;
-    while (done !== 1'b1 && n < MAX_CLOCKS) begin
-      clocks(1);
-      n++;
-    end
+    wait_done(n);
     clocks(4);
     wake_done = done === 1'b1 && flag === 1'b1 && cal === 1'b0;
     $display("wake: done %b flag %b cal %b after %0d clocks", done, flag, cal, n);
