@@ -3,7 +3,7 @@
 * the power-up decks' integration and tolerances
 .option method=gear abstol=1e-13 chgtol=1e-16 reltol=1e-3
 .param vdd=1.8 vddd=1.2 trel=12u tcut=46u toff=50u
-* tcut: rst_n falls and the clock stops (at tt the third decision's step); VDDD falls over 1 us
+* tcut: rst_n falls and the clock stops (at tt in the MSB's step); VDDD falls over 1 us
 * from tcut + 1 us, stays at 0 V for toff and comes back over 10 us; rst_n is released 2 us later
 .param tdn={tcut+1u} toff0={tcut+2u} ton0={tcut+2u+toff} ton1={tcut+12u+toff}
 .param twake={tcut+14u+toff} tstop={tcut+104u+toff}

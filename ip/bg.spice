@@ -58,10 +58,12 @@ cvd validd vssa 10f
 ced endcd vssa 10f
 .ends bg_logic
 
-* output driver: two inverters of 1.2 V devices
+* output driver: two inverters of 1.2 V devices, the size of a small standard-cell buffer
 .subckt bg_drive a y vddd vssa
+* input stage: minimum load on the bridge
 XN1 m a vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 XP1 m a vddd vddd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+* output stage: ~1 ns into the 1 kOhm route and a shifter's ~10 fF, P about 1.5x N
 XN2 y m vssa vssa sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u
 XP2 y m vddd vddd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.374p ad=0.374p ps=2.88u pd=2.88u
 Cm m vssa 1f

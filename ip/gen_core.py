@@ -14,7 +14,7 @@ HBT = "Nx=1"                     # one emitter a unit; the kit's self-heating st
 N_DUMMY = 41                     # the 9x9 array's centre and the ring around it (11x11 = 121 places, 80 active)
 R_W, R_L = "2u", "10u"           # rhigh unit: 5 squares, about 7.2 kOhm; 2 um wide for ratio matching
 N_R2, N_R3 = 8, 64               # R3/R2 = 8 units: zero TC of V_REF with the multiplier's k (DR-9, DR-37)
-M_W, M_L = "0.5u", "10u"         # multiplier unit: 20 squares, about 30 kOhm; narrow, as Ra/Rb moves V_REF by 0.07 of its error
+M_W, M_L = "0.5u", "10u"         # multiplier unit: 20 squares, about 30 kOhm; narrow, as Ra/Rb moves V_REF by ~0.06 of its error
 N_RA, N_RB = 8, 128              # k = 1 + Ra/Rb = 1.0625: V_REF near 1.085 V, TC slopes of corners and samples centred (DR-37); Rb ~3.8 MOhm takes ~0.16 uA
 N_MD = 4                         # multiplier row dummies, two at each end
 PW, PL = "6u", "12u"             # PMOS mirror unit, 0.5 uA: 72 um2 for a mirror-ratio sigma near 0.5 % (DR-20)

@@ -37,7 +37,7 @@ multiplier: Ra (8 units) from its collector to its base and Rb (128 units) from 
 ground give k = 1 + Ra/Rb = 1.0625, which lifts V_REF from the junction's 1.02 V to about
 1.08 V, the middle of the 1.2 V class window with room for the spread of the core. Ra and Rb
 are narrow 0.5 × 10 µm rhigh units, because their ratio moves V_REF by only about 0.06 of its
-own error; Rb takes about 0.16 µA of P3's 1 µA. The error amplifier (PMOS-input 5T in weak
+own error; Rb takes about 0.16 µA of P3's 1 µA (from the model's fitted Rb). The error amplifier (PMOS-input 5T in weak
 inversion) holds v1 = v2 through Mx and the diode P0, which set the mirror's gate vg; Cc
 (8.2 pF on vn) sets the loop's dominant pole and holds the core's bias while the loop is open.
 The trim DAC's unit current is a copy of V_REF/R_D with R_D of the same rhigh as R2
@@ -50,7 +50,8 @@ happens with a margin of at least 10 over the load once V_REF is up (release_mar
 is a quarter of a P3 unit with its gate on vg and its source and well on V_REF: it conducts
 against a 0.6 nA sink only as V_REF - vg nears the PMOS threshold, that is as P3 nears the
 edge of saturation, and trips at a V_SD of P3 of 0.32 V (slow_cold) to 0.40 V (fast_hot), where
-P3's current is still within 0.01 % of saturated. The loop regulates when the amplifier's
+P3's current is still within 0.01 % of saturated (DC block decks of the check, schematic,
+outside CI). The loop regulates when the amplifier's
 output sits within about 60 mV of its diode node, which a short supply pulls it away from (or
 starves). ok rests low while either supply is missing.
 
@@ -93,7 +94,8 @@ rises with cal low, so an interrupted search never vouches for its code, and an 
 takes flag at the same moment. The start-up block's supervisor gives two more signals on
 VDDA. por is high while the core is starting; it presets the code to 100000 (the logic's reset
 code, at which the first search was sized) and clears valid and the end-code bit. vlost is high
-while VDDD is missing (a detector of about 1 to 3 nA); it forces cal, pre, cmp_clk and done low
+while VDDD is missing (a detector of 1.4 nA at tt and 2.7 nA at fast_hot in bg_analog sleep
+decks outside CI); it forces cal, pre, cmp_clk and done low
 on the VDDA side, so the loop stays closed without the logic. valid and the end-code bit go
 back to the logic through VDDA-to-VDDD shifters.
 
@@ -228,10 +230,9 @@ attempts; the loop's phase margin itself is met at every corner.
 | Start-up: V_REF within 1 % after a 1 µs / 200 µs ramp (µs) | 21 / 172 | 26 / 198 | 16 / 149 | 25 / 180 | 21 / 155 | startup |
 
 The supply current exceeds 8 µA only at fast_hot (8.44 µA), where the specification sets no
-limit; it is judged at tt. In sleep (VDDD off, clock stopped) the VDDA current is the run
-current: 4.654 µA at tt (sleep_current row), 2.84 µA at slow_cold and 8.44 µA at fast_hot in the
-same bench. The VDDD-low detector draws about 1.4 nA at tt while VDDD is up and 0.4 nA while it
-is off (a bg_analog sleep deck outside CI).
+limit; it is judged at tt. In sleep (VDDD off, clock stopped) the VDDA current equals the run
+current: at tt it is the sleep_current row, and the same bench gave 2.84 µA at slow_cold and
+8.44 µA at fast_hot. The detector draws 0.4 nA at tt while VDDD is off.
 
 Outside CI, `signoff sim signoff/bandgap.toml tc --corner fast_hot_low --samples 20` on commit
 97836d0's circuits gave V_REF 1.0391 to 1.0827 V at the calibration temperature and a TC of

@@ -665,7 +665,8 @@ scratch benches were block decks run by hand with the kit's models and are not k
 - Fix: MP2 weaker (0.5/2 um), MK2 stronger (1/0.45 um), MK1 longer (0.5/1 um) and y's NMOS
   1 um wide, so the cell leans to y = 0: y stayed under 0.15 V on 1, 10 and 200 us ramps at
   slow_cold, tt and fast_hot over 4 to 9 seeds, with the delay at 1.0 to 4.3 ns. The powerup
-  copy then gave 0.34 V (1.8 V) and 0.29 V (1.71 V).
+  copy then gave 0.34 V (1.8 V) and 0.29 V (1.71 V). MP2 later went back to 0.5/1 um for the
+  follower, which weakens the lean (The follower missed 500 ns at slow_cold, below).
 - Run: block deck of the cell; `powerup` at tt through a scratch configuration.
 
 ## The follower missed 500 ns at slow_cold with the retention latch (bg_levelshift)
@@ -702,3 +703,16 @@ scratch benches were block decks run by hand with the kit's models and are not k
   every sample there, through the same two-part deck.
 - Run: `model` at fast_hot on a scratch clone with the fault; `tc` at tt and fast_hot; the whole
   run of commit c8ac1cf (tc at fast_hot_low, sample 3); `tc` with 20 samples at fast_hot_low.
+
+## The held-code operating point lost the code (benches with the code held by sources)
+- Symptom: `powerup` at tt on the first merge of the sleep mode: the final V_REF at the held
+  code came out 1.1079 V against 1.0215 V at the end of the transient, so t_ready_us printed
+  failed; the VDDA side showed valid at 1.75 V and follow low in a scratch copy of that
+  operating point.
+- Cause: the valid latch is bistable and, in a DC operating point, undriven (vset and vclr
+  low). The operating point falls to gmin stepping, which drops a .nodeset, and landed at
+  valid = 1, so the trim latches held whatever they found instead of following the sources.
+- Fix: every bench that holds the code by sources holds valid and the end-code bit at 0 through
+  1 kOhm from each latch's n1 to vdda (benches/nodeset_xana.inc, and the open benches' own
+  lines); no current flows in that state. The scratch operating point then gave 1.0215 V.
+- Run: `powerup` at tt (signoff sim) and a scratch copy of its held-code operating point.
