@@ -9,7 +9,8 @@ xcore vdda 0 vn vg v1 v2 vref bg_core
 * temperature of the run, as a voltage
 btemp tc 0 v=temper
 .control
-dc vn 0.3 1.3 0.5m
+* 2 mV steps: the same ratio as 0.5 mV at tt (1.0234) in a third of the time
+dc vn 0.3 1.3 2m
 let dv = v(v1) - v(v2)
 let dvbe = v(v1) - v(xcore.e2)
 meas dc vn_v when dv=0 fall=last

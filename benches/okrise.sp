@@ -1,8 +1,9 @@
 * okrise: ok after a 1 us VDDA ramp from zero, with the code held as after reset
 .include $ROOT/ip/bg_analog.spice
 .include held_code.inc
-* the start-up bench's tolerances
-.option abstol=1e-13 chgtol=1e-16
+* the start-up bench's tolerances, with the power-up decks' reltol (ok_rises: 20 of 20 samples
+* at slow_cold in 40 % less CPU, DR-38)
+.option abstol=1e-13 chgtol=1e-16 reltol=1e-3
 .param vdd=1.8 vddd=1.2
 vdda vdda 0 pwl 0 0 1u {vdd}
 vddd vddd 0 {vddd}

@@ -12,6 +12,8 @@ leaves), with bg_analog, 2 pF on V_REF and the controls through 1 kOhm. The deck
 Prints tc_ppm (box method over the sweep), vref_v (at the corner's temperature),
 trim_code, and i_vn_max_na: the largest current that the start-up's Mpu drives into vn over
 the sweep (DR-13: it must never fire from the running state). Exits non-zero when ngspice fails or an output is missing.
+With SIGNOFF_SWEEP = 0 (a row's at = {sweep = 0}) the deck stops after the search and prints
+corner_temp_c, trim_code and vref_v alone.
 """
 
 import os
@@ -24,6 +26,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
+SWEEPS_START = "save all @n.xana.xa.xsu.xmpu.nsg13_hv_pmos[ids]\n"
 FAILED = re.compile(r"(?m)^\s*(Error|ERROR|Fatal)\b|Timestep too small|simulation\(s\) aborted|no such vector")
 
 DECK = """* tc: DC trim search and temperature sweep
@@ -46,6 +49,9 @@ cva valid 0 10f
 cen endc 0 10f
 xcl vref 0 cap_cmim w=36.5u l=36.5u
 .include "{root}/benches/nodeset_xana.inc"
+* every op goes through gmin stepping (DR-38): no first direct iteration, the same figures at
+* tt in 28 % less CPU
+.option noopiter
 * the digital supply as a number for the control block (the search sets the code with it)
 .csparam vdddc={{vddd}}
 .control
@@ -93,6 +99,26 @@ def sweep_start(temp):
     return min(85, max(-20, -20 + 5 * round((temp + 20) / 5)))
 
 
+def search_only(deck):
+    """The deck without its temperature sweeps: the search and V_REF at the corner's temperature."""
+    head, sep, _ = deck.partition(SWEEPS_START)
+    if not sep:
+        raise ValueError("the tc deck has no sweep lines to leave out")
+    return head + ".endc\n.end\n"
+
+
+def sweep_wanted(env):
+    """SIGNOFF_SWEEP, from a row's at = {sweep = 0}: 1 (the default) sweeps, 0 stops after the search."""
+    value = env.get("SIGNOFF_SWEEP", "1")
+    try:
+        number = float(value)
+    except ValueError:
+        raise ValueError(f"SIGNOFF_SWEEP is {value!r}, not 0 or 1") from None
+    if number not in (0, 1):
+        raise ValueError(f"SIGNOFF_SWEEP is {value!r}, not 0 or 1")
+    return number == 1
+
+
 def signoff_run(bench):
     """The header, netlist, run folder and temperature that signoff gives a command bench."""
     env = os.environ
@@ -105,6 +131,10 @@ def signoff_run(bench):
 
 def main():
     header, netlist, folder, temp = signoff_run("tc")
+    try:
+        sweeping = sweep_wanted(os.environ)
+    except ValueError as error:
+        sys.exit(f"tc: {error}")
     sweep = folder / "tc_sweep.txt"
     sweep.unlink(missing_ok=True)
     sources = "\n".join(f"vs{k} s{k} 0 {{b{k}*vddd}}\nr{k} s{k} t{k} 1k" for k in range(5, -1, -1))
@@ -113,8 +143,9 @@ def main():
         Path(f"{sweep}.{part}").unlink(missing_ok=True)
     # From -20 C: one of 20 mismatch samples at fast_hot_low failed its first operating point
     # when the sweep started at the search's 85 C (Design failures).
-    deck.write_text(DECK.format(header=header, netlist=netlist, root=ROOT, sources=sources, search=search_lines(),
-                                sweep=sweep, start=-20))
+    text = DECK.format(header=header, netlist=netlist, root=ROOT, sources=sources, search=search_lines(),
+                       sweep=sweep, start=-20)
+    deck.write_text(text if sweeping else search_only(text))
     # The header sets the corner's temperature; the search runs there, the sweeps cover -20..85 C.
     done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=1200)
     (folder / "tc.log").write_text(done.stdout + done.stderr)
@@ -125,6 +156,14 @@ def main():
         bits = [int(found[f"b{k}"]) for k in range(5, -1, -1)]
         code = measure.code_of_bits(bits)
         vref_corner = found["vref_at_corner_v"]
+    except (KeyError, ValueError) as error:
+        sys.exit(f"tc: {error}; see {folder / 'tc.log'}")
+    print(f"corner_temp_c = {temp:g}")
+    print(f"trim_code = {code}")
+    print(f"vref_v = {vref_corner:.6f}")
+    if not sweeping:
+        return
+    try:
         rows = measure.join_sweeps(f"{sweep}.down", f"{sweep}.up", sweep, columns=4)
         tc = measure.box_tc_ppm([row[0] for row in rows], [row[1] for row in rows])
         i_vn = max(abs(row[3]) for row in rows)
@@ -132,9 +171,6 @@ def main():
         sys.exit(f"tc: {error}; see {folder / 'tc.log'}")
     if abs(rows[0][0] + 20) > 0.01 or abs(rows[-1][0] - 85) > 0.01:
         sys.exit(f"tc: the sweep ran from {rows[0][0]} to {rows[-1][0]} C, not -20 to 85 C")
-    print(f"corner_temp_c = {temp:g}")
-    print(f"trim_code = {code}")
-    print(f"vref_v = {vref_corner:.6f}")
     print(f"vref_min_v = {min(row[1] for row in rows):.6f}")
     print(f"vref_max_v = {max(row[1] for row in rows):.6f}")
     print(f"tc_ppm = {tc:.3f}")

@@ -11,6 +11,8 @@
 * runs at its own current; at codes 0 and 63 the untrimmed offset moves the core current by
 * about 20 %, and the amplifier's g_m with it, so their span drifts with dV_BE/(dV_BE - vt).
 .include $ROOT/ip/bg_analog.spice
+* every op goes through gmin stepping (DR-38): no first direct iteration
+.option noopiter
 .param vdd=1.8 vddd=1.2 c5=0 c4=0 c3=0 c2=0 c1=0 c0=0
 vdda vdda 0 {vdd}
 vddd vddd 0 {vddd}

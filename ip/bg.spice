@@ -8,11 +8,11 @@ xana vdda vddd vssa vref t5 t4 t3 t2 t1 t0 cal pre cmpclk done flag q ok valid e
 xlog vddd vssa clk rst_n keep q ok valid endc t5 t4 t3 t2 t1 t0 cal pre cmpclk done flag bg_logic
 .ends bg
 
-* The bridges work at the parameter vddd's levels, so every output passes a buffer powered
+* The bridges work at the parameter vddd's levels, so every output passes an inverter powered
 * from the vddd pin: with VDDD off, the logic's outputs fall to 0 V as a gated rail's cells do.
 .subckt bg_logic vddd vssa clk rst_n keep q ok valid endc t5 t4 t3 t2 t1 t0 cal pre cmpclk done flag
 xdig vddd clk rst_n qd okd keep validd endcd d5 d4 d3 d2 d1 d0 cald pred cmpclkd doned flagd bg_cal_dig
-* output drivers
+* output drivers, inverting the inverted outputs of bg_cal_dig
 xb5 d5 b5 vddd vssa bg_drive
 xb4 d4 b4 vddd vssa bg_drive
 xb3 d3 b3 vddd vssa bg_drive
@@ -58,13 +58,10 @@ cvd validd vssa 10f
 ced endcd vssa 10f
 .ends bg_logic
 
-* output driver: two inverters of 1.2 V devices, the size of a small standard-cell buffer
+* output driver: one inverter of 1.2 V devices, the output stage of a small standard cell,
+* fed by the inverted bridge of bg_cal_dig
 .subckt bg_drive a y vddd vssa
-* input stage: minimum load on the bridge
-XN1 m a vssa vssa sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-XP1 m a vddd vddd sg13_lv_pmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-* output stage: ~1 ns into the 1 kOhm route and a shifter's ~10 fF, P about 1.5x N
-XN2 y m vssa vssa sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u
-XP2 y m vddd vddd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.374p ad=0.374p ps=2.88u pd=2.88u
-Cm m vssa 1f
+* ~1 ns into the 1 kOhm route and a shifter's ~10 fF, P about 1.5x N
+XN1 y a vssa vssa sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u
+XP1 y a vddd vddd sg13_lv_pmos w=1.1u l=0.13u ng=1 as=0.374p ad=0.374p ps=2.88u pd=2.88u
 .ends bg_drive

@@ -3,15 +3,15 @@
 * The bridges take their levels from the parameter vddd, which the deck or the corner sets.
 * The pin vddd is the same supply, kept for the parent's wiring and not loaded here.
 * Inputs switch at 0.3 and 0.7 of vddd and hold their last level in between, since
-* d_cosim with Verilator is two-state. Outputs are unloaded: each analog block loads
-* its own input.
+* d_cosim with Verilator is two-state. Outputs are unloaded and inverted (0 V for a 1):
+* each drives one inverter of bg_logic's drivers.
 
-.subckt bg_cal_dig vddd clk rst_n cmp ok keep valid endc trim5 trim4 trim3 trim2 trim1 trim0
-+ cal pre cmp_clk done flag
+.subckt bg_cal_dig vddd clk rst_n cmp ok keep valid endc trim5_b trim4_b trim3_b trim2_b trim1_b trim0_b
++ cal_b pre_b cmp_clk_b done_b flag_b
 
 .model bg_cal_adc adc_bridge in_low={0.3*vddd} in_high={0.7*vddd}
 + rise_delay=1n fall_delay=1n
-.model bg_cal_dac dac_bridge out_low=0 out_high={vddd} out_undef={0.5*vddd}
+.model bg_cal_dac dac_bridge out_low={vddd} out_high=0 out_undef={0.5*vddd}
 + t_rise=1n t_fall=1n
 .model bg_cal_sar d_cosim simulation="$ROOT/build/cosim/bg_cal_cosim.so"
 
@@ -24,6 +24,6 @@ asar [endc_d valid_d keep_d ok_d cmp_d rst_n_d clk_d]
 + bg_cal_sar
 
 aout [flag_d done_d cmp_clk_d pre_d cal_d trim5_d trim4_d trim3_d trim2_d trim1_d trim0_d]
-+ [flag done cmp_clk pre cal trim5 trim4 trim3 trim2 trim1 trim0] bg_cal_dac
++ [flag_b done_b cmp_clk_b pre_b cal_b trim5_b trim4_b trim3_b trim2_b trim1_b trim0_b] bg_cal_dac
 
 .ends bg_cal_dig

@@ -716,3 +716,31 @@ scratch benches were block decks run by hand with the kit's models and are not k
   1 kOhm from each latch's n1 to vdda (benches/nodeset_xana.inc, and the open benches' own
   lines); no current flows in that state. The scratch operating point then gave 1.0215 V.
 - Run: `powerup` at tt (signoff sim) and a scratch copy of its held-code operating point.
+
+## CI over 30 minutes with the sleep mode (CI time, DR-38)
+- Symptom: `.ci/run` on clean clones of commits 97836d0 and 4c11a77 took 2581 and 2515 s, with
+  16,400 s of run time in the main configuration's rows: 7,265 s in 30 power-ups, 3,343 s in
+  45 tc runs, 1,772 s in 25 start-ups.
+- Cause: four, each timed on one run at tt.
+  1. With the logic's A devices in a deck, ngspice lowers trtol from its default of 7 to 1 for
+     the whole circuit ('Reducing trtol to 1 for xspice 'A' devices'). The power-up took 11,061
+     time points, about 300 at each clock edge of the search, in steps of 5 to 10 ps.
+  2. Each of tc's 15 operating points first tries a direct Newton iteration that meets NaN
+     before gmin stepping (the note above).
+  3. The sleep bench stepped through its static 10 ms at 5 us at most.
+  4. core_dvbe swept vn in 2,001 steps of 0.5 mV.
+- Fix: `set xtrtol=7` in the power-up, sleep and vddd_cut decks (6,933 points at tt, the same
+  code, residual and ready time); `noopiter` in tc and trim; 50 us steps in the sleep; 2 mV in
+  core_dvbe; the okrise deck at the power-up decks' reltol of 1e-3; the tc runs of the 20
+  samples at fast_hot_low stop after the search, since their row takes V_REF alone
+  (vref_centre_tc_low); one inverter in place of two in each of the logic's eleven drivers.
+- Tried and dropped: KLU. It took 15 % off the power-up, but stopped 2 of 20 samples at tt on
+  'timestep too small' (sparse with trtol 7 ran both), met singular matrices in the held-code
+  operating point at fast_hot_low, in decide's operating points at tt and in tc's at fast_hot,
+  and made the start-up bench over five times slower. The start-up bench at reltol 1e-3 took
+  40 % less CPU but stopped 3 of 20 samples at slow_cold_high.
+- Run: `signoff sim` of powerup, tc, trim, sleep, vddd_cut, startup and core_dvbe at tt,
+  single runs side by side against the old decks; powerup at four more corners and over 20
+  samples at tt with KLU and trtol 7 (the two stops), the two stopped samples again with trtol
+  7 alone; tc and trim at fast_hot; startup over 20 samples at slow_cold_high and okrise over
+  20 at slow_cold at reltol 1e-3; `.ci/run` on a clean clone.
