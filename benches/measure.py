@@ -43,8 +43,13 @@ def join_sweeps(down, up, out, columns=2):
     scale = [row[0] for row in rows]
     if any(b <= a for a, b in zip(scale, scale[1:])):
         raise ValueError(f"{down} and {up} do not join into one ascending sweep")
-    Path(out).write_text("".join(" ".join(f"{value:.9g}" for value in row) + "\n" for row in rows))
+    write_rows(rows, out)
     return rows
+
+
+def write_rows(rows, out):
+    """Rows of numbers written to out as wrdata would."""
+    Path(out).write_text("".join(" ".join(f"{value:.9g}" for value in row) + "\n" for row in rows))
 
 
 def box_tc_ppm(temps, volts):

@@ -77,9 +77,10 @@ ckeep keepp 0 10f
 save vref done flag v(vddd) v(xana.xa.cala) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0) v(xana.xa.v1) v(xana.xa.v2) i(vdda)
 + v(xana.xa.vr) v(xana.vn)
 let twin = tstop - 10u
-* trtol back to ngspice's default of 7, which it lowers to 1 when A devices are present: at tt
-* the same code, residual and ready time in 6,933 time points against 11,061 (DR-38)
-set xtrtol=7
+* trtol 3, where ngspice lowers its default of 7 to 1 when A devices are present: at tt the
+* same code, residual and ready time in 8,624 time points against 11,061 (DR-38). At 7 (6,933
+* points) one of 20 mismatch samples at tt stopped in Q3 (Design failures).
+set xtrtol=3
 tran 20n $&tstop 0 250n
 * datasheet curve: time, V_REF, cal (VDDA side), done, trim bits t5 to t0
 set wr_singlescale

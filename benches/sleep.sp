@@ -32,7 +32,7 @@ save vref done flag v(vddd) v(vdda) i(vdda) v(xbg.xana.xa.cala) v(xbg.xana.xa.va
 * the off interval is static: steps up to 50 us there (at tt the same figures as 5 us in
 * about 20 % less CPU)
 * the power-up decks' trtol
-set xtrtol=7
+set xtrtol=3
 tran 20n $&tstop 0 50u
 let n = length(time) - 1
 let half = v(vdda)[n]/2

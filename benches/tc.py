@@ -56,7 +56,7 @@ xcl vref 0 cap_cmim w=36.5u l=36.5u
 .csparam vdddc={{vddd}}
 .control
 {search}
-echo "vref_at_corner_v = $&v(vref)"
+echo "vref_at_corner_v = $vfinal"
 save all @n.xana.xa.xsu.xmpu.nsg13_hv_pmos[ids]
 * from {start} C down to -20 C, then up to 85 C
 dc temp {start} -20 -5
@@ -84,19 +84,29 @@ def search_lines():
     lines = []
     for k in range(5, -1, -1):
         lines += [bit(k, 1), "op", "let d = v(xana.xa.v1) - v(xana.xa.v2)", 'set dc = "$&d"']
+        lines += ["let vt = v(vref)", 'set vrc = "$&vt"']
         lines += [bit(k, 0)] + [bit(j, 1) for j in range(k)]
         lines += ["op", "let d = v(xana.xa.v1) - v(xana.xa.v2)", 'set dm = "$&d"']
+        lines += ["let vt = v(vref)", 'set vrm = "$&vt"']
         lines += [bit(j, 0) for j in range(k)] + [bit(k, 1)]
         lines += ["let dh = (($dc) + ($dm))/2", "let dhu = dh*1e6", f"echo \"step_b{k}_d_uv = $&dhu\"",
                   "if dh lt 0", f"  {bit(k, 0)}", f"  echo \"b{k} = 0\"", "else", f"  echo \"b{k} = 1\"", "end"]
-    # the last decision may have cleared bit 0: simulate the final code once more
-    lines += ["op"]
+    # the final code is the last step's c (bit 0 kept) or c - 1 (cleared), both simulated
+    lines += ["if dh lt 0", '  set vfinal = "$vrm"', "else", '  set vfinal = "$vrc"', "end"]
     return "\n".join(lines)
 
 
 def sweep_start(temp):
     """The point of the 5 C grid from -20 to 85 C nearest a temperature."""
     return min(85, max(-20, -20 + 5 * round((temp + 20) / 5)))
+
+
+def up_only(deck, sweep):
+    """The deck with its sweep up from -20 C alone: from there the sweep down is one point."""
+    down = f"dc temp -20 -20 -5\nwrdata {sweep}.down v(vref) @n.xana.xa.xsu.xmpu.nsg13_hv_pmos[ids]\n"
+    if down not in deck:
+        raise ValueError("the tc deck has no sweep down from -20 C to leave out")
+    return deck.replace(down, "")
 
 
 def search_only(deck):
@@ -143,8 +153,8 @@ def main():
         Path(f"{sweep}.{part}").unlink(missing_ok=True)
     # From -20 C: one of 20 mismatch samples at fast_hot_low failed its first operating point
     # when the sweep started at the search's 85 C (Design failures).
-    text = DECK.format(header=header, netlist=netlist, root=ROOT, sources=sources, search=search_lines(),
-                       sweep=sweep, start=-20)
+    text = up_only(DECK.format(header=header, netlist=netlist, root=ROOT, sources=sources, search=search_lines(),
+                               sweep=sweep, start=-20), sweep)
     deck.write_text(text if sweeping else search_only(text))
     # The header sets the corner's temperature; the search runs there, the sweeps cover -20..85 C.
     done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=1200)
@@ -164,7 +174,8 @@ def main():
     if not sweeping:
         return
     try:
-        rows = measure.join_sweeps(f"{sweep}.down", f"{sweep}.up", sweep, columns=4)
+        rows = measure.read_wrdata(f"{sweep}.up", columns=4)
+        measure.write_rows(rows, sweep)
         tc = measure.box_tc_ppm([row[0] for row in rows], [row[1] for row in rows])
         i_vn = max(abs(row[3]) for row in rows)
     except (KeyError, ValueError) as error:

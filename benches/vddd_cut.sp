@@ -27,7 +27,7 @@ ckeep keepp 0 10f
 .control
 save vref done v(vdda) v(xbg.xana.xa.cala) v(xbg.xana.xa.valida) v(xbg.xana.xa.v1) v(xbg.xana.xa.v2)
 * the power-up decks' trtol
-set xtrtol=7
+set xtrtol=3
 tran 20n $&tstop 0 250n
 let n = length(time) - 1
 

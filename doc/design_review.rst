@@ -245,14 +245,14 @@ whole run have bg_core and bg_ota extracted and the other leaves as schematics.
      - V_REF sits at the floor of its window (1.0067 V at fast_hot_low).
      - high
      - Q3 as a V_BE multiplier under R3: Ra 8 and Rb 128 rhigh units of 0.5 x 10 um (k = 1.0625; narrow units because Ra/Rb moves V_REF by only about 0.06 of its error), R3 64 units for zero TC. k = 1.074 gave 1.7 ppm/C at tt but 45 ppm/C at fast_hot_low (wcs rhigh with bcs HBTs steepens the CTAT slope there), so k was set to balance the corners; VDDA - V_REF at slow_cold and 1.71 V is 0.626 V. bg_core redrawn (Ra/Rb as a second interleaved row), 21,328 um2.
-     - function, function_mismatch, vref_centre_function (tt, 20 samples), vref_centre_tc (tt and fast_hot_low, 20 samples), tc at the five corners; `signoff run signoff/bg_core.toml`.
+     - function, function_mismatch, vref_centre_function (tt, 20 samples), vref_centre_tc (tt, 20 samples) and vref_centre_tc_low (fast_hot_low, 20 samples, the tc bench stopping after its search), tc at the five corners; `signoff run signoff/bg_core.toml`.
      - Met: V_REF 1.0681 to 1.0852 V at the five corners, 1.0653 to 1.1003 V over 20 power-up samples at tt, 1.0579 to 1.0951 V (tt) and 1.0391 to 1.0827 V (fast_hot_low) over 20 tc samples each, so every sample is at least 39 mV inside the window; tc 13.2 to 29.7 ppm/C at the corners and 1.1 to 62.7 ppm/C over the samples at tt (whole run). One tc sample at fast_hot_low reaches 106.8 ppm/C (listed in signoff/pending). bg_core DRC and LVS clean, 21,328 um2.
    * - DR-38
      - CI took 37 minutes.
      - medium
-     - Cause found: every operating point falls to gmin stepping (held-off dummy HBTs, leaves' idle nets, HBTs at 85 C). A scratch tc at tt with the dummies tied through a resistor ran in 9.9 against 42.9 CPU-s. Not built.
+     - With the logic's A devices in a deck ngspice lowers trtol from 7 to 1: the power-up decks set it to 3 (`set xtrtol=3`, 8,624 time points at tt against 11,061, the same code, residual and ready time; at 7 one mismatch sample stopped). tc and trim skip the direct Newton iteration that every operating point fails (`noopiter`), and tc runs two operating points fewer; the sleep steps through its static 10 ms at up to 50 us; core_dvbe sweeps in 2 mV steps; okrise runs at reltol 1e-3; the tc runs of the 20 samples at fast_hot_low stop after the search (their row takes V_REF alone); each logic driver is one inverter. KLU was tried and dropped (two power-up samples stopped, singular matrices in operating points). The operating points still take gmin stepping (Design failures).
      - Wall time of `.ci/run`.
-     - Open: 1103 s for the whole of CI on a clean clone of commit ec6385f, before the sleep mode; 2649 s on commit c8ac1cf with the sleep mode's cells and rows (listed as ci_time in signoff/pending). The operating points still take gmin stepping.
+     - CI_RESULT
    * - DR-39
      - At V_REF 1.10 to 1.15 V, ok would never rise at slow_cold and 1.71 V.
      - high

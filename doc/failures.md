@@ -729,11 +729,17 @@ scratch benches were block decks run by hand with the kit's models and are not k
      before gmin stepping (the note above).
   3. The sleep bench stepped through its static 10 ms at 5 us at most.
   4. core_dvbe swept vn in 2,001 steps of 0.5 mV.
-- Fix: `set xtrtol=7` in the power-up, sleep and vddd_cut decks (6,933 points at tt, the same
-  code, residual and ready time); `noopiter` in tc and trim; 50 us steps in the sleep; 2 mV in
-  core_dvbe; the okrise deck at the power-up decks' reltol of 1e-3; the tc runs of the 20
-  samples at fast_hot_low stop after the search, since their row takes V_REF alone
-  (vref_centre_tc_low); one inverter in place of two in each of the logic's eleven drivers.
+- Fix: `set xtrtol=3` in the power-up, sleep and vddd_cut decks (8,624 points at tt, the same
+  code, residual and ready time); `noopiter` in tc and trim, and two operating points fewer in
+  tc (the final code's V_REF is kept from the search's last step, and the sweep down from
+  -20 C, one point, is gone); 50 us steps in the sleep; 2 mV in core_dvbe; the okrise deck at
+  the power-up decks' reltol of 1e-3; the tc runs of the 20 samples at fast_hot_low stop after
+  the search, since their row takes V_REF alone (vref_centre_tc_low); one inverter in place of
+  two in each of the logic's eleven drivers.
+- First tried: trtol 7 (6,933 points at tt). In the whole run of commit f0b17b1 (1993 s, 1636 s
+  of rows) mismatch sample 17 of the power-up at tt stopped at 60.1 us on 'timestep too small'
+  in a Q3 unit of the extracted core; the same run at trtol 2, 3 and 5 ran through (code 34,
+  45.5 uV, as at trtol 1).
 - Tried and dropped: KLU. It took 15 % off the power-up, but stopped 2 of 20 samples at tt on
   'timestep too small' (sparse with trtol 7 ran both), met singular matrices in the held-code
   operating point at fast_hot_low, in decide's operating points at tt and in tc's at fast_hot,
