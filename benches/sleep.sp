@@ -29,10 +29,8 @@ ckeep keepp 0 10f
 .control
 save vref done flag v(vddd) v(vdda) i(vdda) v(xbg.xana.xa.cala) v(xbg.xana.xa.valida)
 + v(xbg.xana.xa.ta5) v(xbg.xana.xa.ta4) v(xbg.xana.xa.ta3) v(xbg.xana.xa.ta2) v(xbg.xana.xa.ta1) v(xbg.xana.xa.ta0)
-* the off interval is static: steps up to 50 us there (at tt the same figures as 5 us in
-* about 20 % less CPU)
-* the power-up decks' trtol
-set xtrtol=3
+* the off interval is static: steps up to 50 us there (at tt with trtol 7, the same figures
+* as with 5 us in about 20 % less CPU)
 tran 20n $&tstop 0 50u
 let n = length(time) - 1
 let half = v(vdda)[n]/2

@@ -729,7 +729,7 @@ scratch benches were block decks run by hand with the kit's models and are not k
      before gmin stepping (the note above).
   3. The sleep bench stepped through its static 10 ms at 5 us at most.
   4. core_dvbe swept vn in 2,001 steps of 0.5 mV.
-- Fix: `set xtrtol=3` in the power-up, sleep and vddd_cut decks (8,624 points at tt, the same
+- Fix: `set xtrtol=3` in the power-up and vddd_cut decks (8,624 points at tt, the same
   code, residual and ready time); `noopiter` in tc and trim, and two operating points fewer in
   tc (the final code's V_REF is kept from the search's last step, and the sweep down from
   -20 C, one point, is gone); 50 us steps in the sleep; 2 mV in core_dvbe; the okrise deck at
@@ -739,7 +739,9 @@ scratch benches were block decks run by hand with the kit's models and are not k
 - First tried: trtol 7 (6,933 points at tt). In the whole run of commit f0b17b1 (1993 s, 1636 s
   of rows) mismatch sample 17 of the power-up at tt stopped at 60.1 us on 'timestep too small'
   in a Q3 unit of the extracted core; the same run at trtol 2, 3 and 5 ran through (code 34,
-  45.5 uV, as at trtol 1).
+  45.5 uV, as at trtol 1). In the whole run of commit 17535fe, trtol 3 in the sleep deck
+  stopped its tt run at 64.1 us, in the same Q3 unit (X227, collector e3, base b3), during the
+  search; the sleep deck went back to ngspice's trtol of 1 and ran at its three corners.
 - Tried and dropped: KLU. It took 15 % off the power-up, but stopped 2 of 20 samples at tt on
   'timestep too small' (sparse with trtol 7 ran both), met singular matrices in the held-code
   operating point at fast_hot_low, in decide's operating points at tt and in tc's at fast_hot,
@@ -750,3 +752,16 @@ scratch benches were block decks run by hand with the kit's models and are not k
   samples at tt with KLU and trtol 7 (the two stops), the two stopped samples again with trtol
   7 alone; tc and trim at fast_hot; startup over 20 samples at slow_cold_high and okrise over
   20 at slow_cold at reltol 1e-3; `.ci/run` on a clean clone.
+
+## Transients stop in a Q3 unit as the step sequence changes (bg_core, open)
+- Symptom: 'timestep too small' in X227, one of Q3's eight units (collector e3, base b3), during
+  the search: power-up sample 17 at tt with trtol 7 (60.1 us), the sleep at tt with trtol 3
+  (64.1 us), and with KLU samples 4 and 13 at tt. The same runs with another trtol ran through,
+  with the codes and residuals of the whole runs before.
+- Cause: not found. b3 is the V_BE multiplier's base, held only by Rb (about 3.5 MOhm) and Ra;
+  the stop follows the time steps, not the circuit's state. The earlier stops in core HBTs
+  (slow_vdda_sch_stop, mm_slow_cold_stop in signoff/pending) may share it.
+- Fix: none yet. Each deck keeps a trtol under which its whole-run cases ran through (power-up
+  and vddd_cut 3, sleep 1).
+- Run: the whole runs of commits f0b17b1 and 17535fe; the stopped runs' decks again at trtol 2,
+  3 and 5, and the sleep at its three corners at trtol 1.
