@@ -252,7 +252,7 @@ whole run have bg_core and bg_ota extracted and the other leaves as schematics.
      - medium
      - With the logic's A devices in a deck ngspice lowers trtol from 7 to 1: the power-up and vddd_cut decks set it to 3 (`set xtrtol=3`, 8,624 time points at tt against 11,061, the same code, residual and ready time; at 7 one mismatch sample stopped, and at 3 the sleep deck's tt run stopped, so the sleep keeps 1). tc and trim skip the direct Newton iteration that every operating point fails (`noopiter`), and tc runs two operating points fewer; the sleep steps through its static 10 ms at up to 50 us; core_dvbe sweeps in 2 mV steps; okrise runs at reltol 1e-3; the tc runs of the 20 samples at fast_hot_low stop after the search (their row takes V_REF alone); each logic driver is one inverter. KLU was tried and dropped (two power-up samples stopped, singular matrices in operating points). The operating points still take gmin stepping (Design failures).
      - Wall time of `.ci/run`.
-     - CI_RESULT
+     - Open: 1977 s for the whole of CI on a clean clone of commit 67af087 (1626 s the main configuration's rows, 281 s its faults), from 2515 s on commit 4c11a77 and 2649 s on commit c8ac1cf; still over 30 minutes (ci_time in signoff/pending). The operating points still take gmin stepping.
    * - DR-39
      - At V_REF 1.10 to 1.15 V, ok would never rise at slow_cold and 1.71 V.
      - high

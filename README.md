@@ -49,13 +49,14 @@ VDDD ─ bg_cal (SystemVerilog SAR, run in ngspice by d_cosim and Verilator) ◀
 
 ## Results
 
-Last whole sign-off: `bash .ci/run` on a clean clone of commit 97836d0 with an empty HOME on 8
-cores, 2026-12-26. It finished in 2581 s, 2411 s of it `signoff run signoff/bandgap.toml`
-(2075 s its rows, 335 s its faults). That is over CI's 30-minute aim (1103 s before the sleep
-mode and the centred core); `signoff/pending` lists it as ci_time.
+Last whole sign-off: `bash .ci/run` on a clean clone of commit 67af087 with an empty HOME on 8
+cores, 2026-12-26. It finished in 1977 s, 1908 s of it `signoff run signoff/bandgap.toml`
+(1626 s its rows, 281 s its faults). That is still over CI's 30-minute aim (2515 s before the
+simulator settings of DR-38, 1103 s before the sleep mode and the centred core);
+`signoff/pending` lists it as ci_time.
 
 Verdicts:
-- `signoff/bandgap.toml`: **SIGNOFF OPEN**, 57 of 58 spec items met. The one failing item,
+- `signoff/bandgap.toml`: **SIGNOFF OPEN**, 58 of 59 spec items met. The one failing item,
   vg_pole_ratio, is in `signoff/pending` after three recorded attempts. The four planted faults
   were each caught: two in circuits (trim_msb_inverted by trim_neg, core_q2_units_short by the
   model's model_ptat_ratio), one in the layout (core_r2_units_short by tc) and one in the logic
@@ -63,21 +64,22 @@ Verdicts:
 - `signoff/bg_core.toml`: **SIGNOFF PASS**, with its own fault core_v1_via_open caught by LVS.
 - `signoff/bg_ota.toml`: **SIGNOFF PASS**.
 
-bg_core and bg_ota are simulated from their drawn layouts (capacitance
-extracted) in every row; the other leaves are schematics with junction areas and estimated wire
-loads. signoff calls such a row "on the schematic" because some leaves are. The
-residual_offset, function_mismatch, vref_centre_function and tc_mismatch rows run 20 fixed-seed
-mismatch samples at tt, vref_centre_tc 20 at tt and 20 at fast_hot_low, ok_rises 20 at
-slow_cold and the start-up mismatch rows 20 at slow_cold_high (two ramps a sample). The table is
-typed out by `tools/results_table.py` from the run's `values.csv` and `table.md`.
+bg_core and bg_ota are simulated from their drawn layouts (capacitance extracted) in every row;
+the other leaves are schematics with junction areas and estimated wire loads. signoff calls
+such a row "on the schematic" because some leaves are. The residual_offset, function_mismatch,
+vref_centre_function and tc_mismatch rows run 20 fixed-seed mismatch samples at tt,
+vref_centre_tc 20 at tt, vref_centre_tc_low 20 at fast_hot_low (the tc bench stopping after its
+search), ok_rises 20 at slow_cold and the start-up mismatch rows 20 at slow_cold_high (two
+ramps a sample). The table is typed out by `tools/results_table.py` from the run's `values.csv`
+and `table.md`.
 
 | Row | Limit | Typical (tt) | Five corners | Mismatch samples | Source | Status |
 |---|---|---|---|---|---|---|
 | Powers up, calibrates and holds V_REF in the 1.2 V class window, typical corner | at least 1, at most 1.3 V | 1.0828 | 1.0828 |  | core and OTA extracted | met on the schematic |
 | Powers up, calibrates and holds V_REF in the 1.2 V class window | at least 1, at most 1.3 V | 1.0828 | 1.0681 to 1.0852 |  | core and OTA extracted | met on the schematic |
 | Temperature coefficient of V_REF, box method, -20 to 85 C, after calibration | at most 80 ppm/C | 13.167 | 13.167 to 29.736 |  | core and OTA extracted | met on the schematic |
-| Input-referred residual offset of the error amplifier after calibration, every mismatch sample | at most 1000 uV |  |  | 14 to 384 (20) | core and OTA extracted | met on the schematic |
-| Calibration done and V_REF within 1 mV of its final value, from power-on release at 1.71 V | at most 100 us | 70.528 | 65.528 to 80.528 |  | core and OTA extracted | met on the schematic |
+| Input-referred residual offset of the error amplifier after calibration, every mismatch sample | at most 1000 uV |  |  | 13.9 to 384 (20) | core and OTA extracted | met on the schematic |
+| Calibration done and V_REF within 1 mV of its final value, from power-on release at 1.71 V | at most 100 us | 70.527 | 65.527 to 80.527 |  | core and OTA extracted | met on the schematic |
 | PSRR from VDDA to V_REF at 10 kHz, 2 pF load | at least 30 dB | 58.715 | 52.102 to 58.866 |  | core and OTA extracted | met on the schematic |
 | Phase margin of the reference loop with the 2 pF load | at least 55 deg | 65.801 | 62.01 to 69.244 |  | core and OTA extracted | met on the schematic |
 | VDDA current after calibration, clock stopped, 1.8 V and 27 C | at most 8 uA | 4.6552 | 4.6552 |  | core and OTA extracted | met on the schematic |
@@ -94,26 +96,27 @@ typed out by `tools/results_table.py` from the run's `values.csv` and `table.md`
 | Worst hold slack of the routed logic at the fast corner, 5% derate | at least 0 ns | 0.113 | 0.113 |  | routed logic | met |
 | Routing and DRC violations of the routed logic | at most 0 | 0 | 0 |  | routed logic | met |
 | Change of the trim code on the VDDA side after 10 ms of VDDD off with VDDA up, clock stopped (DR-35) | at most 0 | 0 | 0 |  | core and OTA extracted | met on the schematic |
-| Largest move of V_REF from its calibrated value over the sleep, VDDD off for 10 ms (DR-35) | at most 1000 uV | 19.101 | 13.82 to 52.181 |  | core and OTA extracted | met on the schematic |
-| Clocks from the release of rst_n with keep = 1 to done, after the sleep, with no search (DR-35, DR-41) | at most 10 | 4.5038 | 4.5037 to 4.5039 |  | core and OTA extracted | met on the schematic |
-| Largest move of V_REF from its calibrated value from VDDD's return to 30 us after the release with keep = 1 (DR-35) | at most 1000 uV | 19.105 | 12.939 to 52.187 |  | core and OTA extracted | met on the schematic |
+| Largest move of V_REF from its calibrated value over the sleep, VDDD off for 10 ms (DR-35) | at most 1000 uV | 19.098 | 13.82 to 52.182 |  | core and OTA extracted | met on the schematic |
+| Clocks from the release of rst_n with keep = 1 to done, after the sleep, with no search (DR-35, DR-41) | at most 10 | 4.5031 | 4.503 to 4.5031 |  | core and OTA extracted | met on the schematic |
+| Largest move of V_REF from its calibrated value from VDDD's return to 30 us after the release with keep = 1 (DR-35) | at most 1000 uV | 19.107 | 12.939 to 52.186 |  | core and OTA extracted | met on the schematic |
 | VDDA current in sleep: VDDD off, clock stopped, averaged over the second half of the 10 ms | at most 8 uA | 4.6543 | 4.6543 |  | core and OTA extracted | met on the schematic |
 | The VDDD loss of the vddd_cut bench falls inside the search (cal high on the VDDA side 0.5 us before it) | at least 1 | 1 | 1 |  | core and OTA extracted | met on the schematic |
-| cal on the VDDA side while VDDD is off after a loss in the middle of the search: the loop closes (DR-35) | at most 0.2 V | 4.7715e-10 | 4.7715e-10 |  | core and OTA extracted | met on the schematic |
-| valid on the VDDA side while VDDD is off after a loss in the middle of the search: an unfinished code is never vouched for (DR-41) | at most 0.2 V | -2.6294e-10 | -2.6294e-10 |  | core and OTA extracted | met on the schematic |
+| cal on the VDDA side while VDDD is off after a loss in the middle of the search: the loop closes (DR-35) | at most 0.2 V | 4.7591e-10 | 4.7591e-10 |  | core and OTA extracted | met on the schematic |
+| valid on the VDDA side while VDDD is off after a loss in the middle of the search: an unfinished code is never vouched for (DR-41) | at most 0.2 V | -2.6273e-10 | -2.6273e-10 |  | core and OTA extracted | met on the schematic |
 | V_REF in the 1.2 V class window while VDDD is off after a loss in the middle of the search | at least 1, at most 1.3 V | 1.0828 | 1.0828 |  | core and OTA extracted | met on the schematic |
-| After a loss in the middle of the search, a release with keep = 1 searches again: clocks from the release to done (DR-41) | at least 30 | 57.504 | 57.504 |  | core and OTA extracted | met on the schematic |
-| Input-referred residual offset after the search that follows a loss in the middle of the first | at most 1000 uV | 15.5 | 15.5 |  | core and OTA extracted | met on the schematic |
+| After a loss in the middle of the search, a release with keep = 1 searches again: clocks from the release to done (DR-41) | at least 30 | 57.503 | 57.503 |  | core and OTA extracted | met on the schematic |
+| Input-referred residual offset after the search that follows a loss in the middle of the first | at most 1000 uV | 15.4 | 15.4 |  | core and OTA extracted | met on the schematic |
 | ok high 44 us after a 1 us VDDA ramp from zero, every mismatch sample, at slow_cold and 1.71 V, where P3 has the least headroom (DR-39) | at least 1 |  |  | 1 (20) | core and OTA extracted | met on the schematic |
 | V_REF after power-up and calibration at least 30 mV inside the 1.2 V class window, every mismatch sample (DR-37) | at least 1.03, at most 1.27 V |  |  | 1.0653 to 1.1003 (20) | core and OTA extracted | met on the schematic |
-| V_REF at the calibration temperature in the tc bench at least 30 mV inside the 1.2 V class window, every mismatch sample (DR-37) | at least 1.03, at most 1.27 V |  |  | 1.0391 to 1.0951 (40) | core and OTA extracted | met on the schematic |
+| V_REF at the calibration temperature in the tc bench at least 30 mV inside the 1.2 V class window, every mismatch sample (DR-37) | at least 1.03, at most 1.27 V |  |  | 1.0579 to 1.0951 (20) | core and OTA extracted | met on the schematic |
+| V_REF at the calibration temperature in the tc bench at least 30 mV inside the 1.2 V class window, every mismatch sample, at the corner of the lowest V_REF; the bench stops after its search (DR-37) | at least 1.03, at most 1.27 V |  |  | 1.0391 to 1.0827 (20) | core and OTA extracted | met on the schematic |
 | Wrong decisions of the comparator after the output is preset from either rail, +-0.1 mV input residual (DR-2, DR-21, DR-25) | at most 0 | 0 | 0 |  | core and OTA extracted | met on the schematic |
 | Tail node above the OTA output at the running point, closed loop (DR-3) | at least 0.15 V | 0.64767 | 0.54195 to 0.75934 |  | core and OTA extracted | met on the schematic |
 | Calibrates, with V_REF in the 1.2 V class window, when VDDA ramps over 200 us after the logic's release (DR-7) | at least 1, at most 1.3 V | 1.0828 | 1.0828 |  | core and OTA extracted | met on the schematic |
 | Input-referred residual offset after calibration when VDDA ramps over 200 us after the logic's release (DR-19) | at most 1000 uV | 14.5 | 14.5 |  | core and OTA extracted | met on the schematic |
 | Input-referred residual offset after calibration when rst_n is released at 1 us, before VDDA rises (DR-14) | at most 1000 uV |  | 14.5 |  | core and OTA extracted | met on the schematic |
 | V_REF in the 1.2 V class window after calibration when rst_n is released at 1 us, before VDDA rises (DR-14) | at least 1, at most 1.3 V |  | 1.0842 |  | core and OTA extracted | met on the schematic |
-| Input-referred residual offset after calibration without mismatch: at most half the largest LSB (0.2 mV, fast_hot) plus 0.1 mV (DR-16) | at most 300 uV | 15.5 | 14.4 to 19.9 |  | core and OTA extracted | met on the schematic |
+| Input-referred residual offset after calibration without mismatch: at most half the largest LSB (0.2 mV, fast_hot) plus 0.1 mV (DR-16) | at most 300 uV | 15.4 | 14.4 to 19.9 |  | core and OTA extracted | met on the schematic |
 | V_REF after power-up and calibration in the 1.2 V class window, every mismatch sample (DR-15) | at least 1, at most 1.3 V |  |  | 1.0653 to 1.1003 (20) | core and OTA extracted | met on the schematic |
 | Temperature coefficient of V_REF, box method, -20 to 85 C, after calibration, every mismatch sample (DR-20) | at most 80 ppm/C |  |  | 1.131 to 62.691 (20) | core and OTA extracted | met on the schematic |
 | V_REF at the calibration temperature in the tc bench, every mismatch sample (DR-15, DR-20) | at least 1, at most 1.3 V |  |  | 1.0579 to 1.0951 (20) | core and OTA extracted | met on the schematic |
@@ -121,8 +124,8 @@ typed out by `tools/results_table.py` from the run's `values.csv` and `table.md`
 | Start-up release margin: the pull-down's reach over the always-on load's current at the running point, both ramps (DR-24) | at least 10 | 60.305 to 60.318 | 20.116 to 2453.2 |  | core and OTA extracted | met on the schematic |
 | The core starts from zero on both ramps with V_REF in the 1.2 V class window, every mismatch sample, at the slow, cold, high-supply crossing (DR-13) | at least 1, at most 1.3 V |  |  | 1.0664 to 1.1047 (40) | core and OTA extracted | met on the schematic |
 | Start-up release margin, every mismatch sample, at the slow, cold, high-supply crossing (DR-13, DR-24) | at least 10 |  |  | 26.625 to 61.032 (40) | core and OTA extracted | met on the schematic |
-| Change of V_REF's step per trim code between -20 and 85 C (DR-4, DR-28) | at most 100 uV | 35.047 | 6.3857 to 63.07 |  | core and OTA extracted | met on the schematic |
-| Change of the trim DAC's input-referred span between -20 and 85 C, share of its span at 27 C (DR-4, DR-28) | at most 3 % | 1.8323 | 0.6449 to 2.5769 |  | core and OTA extracted | met on the schematic |
+| Change of V_REF's step per trim code between -20 and 85 C (DR-4, DR-28) | at most 100 uV | 35.047 | 6.3846 to 63.073 |  | core and OTA extracted | met on the schematic |
+| Change of the trim DAC's input-referred span between -20 and 85 C, share of its span at 27 C (DR-4, DR-28) | at most 3 % | 1.8322 | 0.6449 to 2.5769 |  | core and OTA extracted | met on the schematic |
 | Pole of the mirror gate vg over the loop's unity-gain frequency (DR-26) | at least 4 | 3.0011 | 2.5397 to 3.4797 |  | core and OTA extracted | missed on the schematic |
 | Open-loop gain of the error amplifier at the running point, closed loop (DR-3) | at least 60 dB | 61.871 | 60.116 to 63.107 |  | core and OTA extracted | met on the schematic |
 | The model's dV_BE at equal branch currents over kT/q ln 8, from the junctions fitted to bg_core at the corner, at 27 C (DR-33) | at least 0.97, at most 1.05 | 1.0242 | 1.024 to 1.0242 |  | model, core and OTA extracted | met on the schematic |

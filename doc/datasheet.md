@@ -9,7 +9,7 @@ side, so the SoC may switch the 1.2 V logic rail (VDDD) off in sleep and wake th
 without a new search.
 
 Every figure on this sheet comes from one run unless it names another: `bash .ci/run` on a
-clean clone of commit 97836d0 (2026-12-26), whose `signoff run signoff/bandgap.toml` we call the
+clean clone of commit 67af087 (2026-12-26), whose `signoff run signoff/bandgap.toml` we call the
 whole run. It simulates bg_core and bg_ota from their drawn layouts (capacitance extracted) and
 bg_trimref, bg_calswitch, bg_comparator, bg_startup and bg_levelshift as schematics with
 junction areas and estimated wire loads. Figures of the Python model say so. Runs outside CI
@@ -141,8 +141,8 @@ A release with keep = 0 always calibrates; cal's rise clears valid first.
 | Powers up, calibrates and holds V_REF in the 1.2 V class window, typical corner | at least 1, at most 1.3 V | 1.0828 | 1.0828 |  | core and OTA extracted | met on the schematic |
 | Powers up, calibrates and holds V_REF in the 1.2 V class window | at least 1, at most 1.3 V | 1.0828 | 1.0681 to 1.0852 |  | core and OTA extracted | met on the schematic |
 | Temperature coefficient of V_REF, box method, -20 to 85 C, after calibration | at most 80 ppm/C | 13.167 | 13.167 to 29.736 |  | core and OTA extracted | met on the schematic |
-| Input-referred residual offset of the error amplifier after calibration, every mismatch sample | at most 1000 uV |  |  | 14 to 384 (20) | core and OTA extracted | met on the schematic |
-| Calibration done and V_REF within 1 mV of its final value, from power-on release at 1.71 V | at most 100 us | 70.528 | 65.528 to 80.528 |  | core and OTA extracted | met on the schematic |
+| Input-referred residual offset of the error amplifier after calibration, every mismatch sample | at most 1000 uV |  |  | 13.9 to 384 (20) | core and OTA extracted | met on the schematic |
+| Calibration done and V_REF within 1 mV of its final value, from power-on release at 1.71 V | at most 100 us | 70.527 | 65.527 to 80.527 |  | core and OTA extracted | met on the schematic |
 | PSRR from VDDA to V_REF at 10 kHz, 2 pF load | at least 30 dB | 58.715 | 52.102 to 58.866 |  | core and OTA extracted | met on the schematic |
 | Phase margin of the reference loop with the 2 pF load | at least 55 deg | 65.801 | 62.01 to 69.244 |  | core and OTA extracted | met on the schematic |
 | VDDA current after calibration, clock stopped, 1.8 V and 27 C | at most 8 uA | 4.6552 | 4.6552 |  | core and OTA extracted | met on the schematic |
@@ -159,26 +159,27 @@ A release with keep = 0 always calibrates; cal's rise clears valid first.
 | Worst hold slack of the routed logic at the fast corner, 5% derate | at least 0 ns | 0.113 | 0.113 |  | routed logic | met |
 | Routing and DRC violations of the routed logic | at most 0 | 0 | 0 |  | routed logic | met |
 | Change of the trim code on the VDDA side after 10 ms of VDDD off with VDDA up, clock stopped (DR-35) | at most 0 | 0 | 0 |  | core and OTA extracted | met on the schematic |
-| Largest move of V_REF from its calibrated value over the sleep, VDDD off for 10 ms (DR-35) | at most 1000 uV | 19.101 | 13.82 to 52.181 |  | core and OTA extracted | met on the schematic |
-| Clocks from the release of rst_n with keep = 1 to done, after the sleep, with no search (DR-35, DR-41) | at most 10 | 4.5038 | 4.5037 to 4.5039 |  | core and OTA extracted | met on the schematic |
-| Largest move of V_REF from its calibrated value from VDDD's return to 30 us after the release with keep = 1 (DR-35) | at most 1000 uV | 19.105 | 12.939 to 52.187 |  | core and OTA extracted | met on the schematic |
+| Largest move of V_REF from its calibrated value over the sleep, VDDD off for 10 ms (DR-35) | at most 1000 uV | 19.098 | 13.82 to 52.182 |  | core and OTA extracted | met on the schematic |
+| Clocks from the release of rst_n with keep = 1 to done, after the sleep, with no search (DR-35, DR-41) | at most 10 | 4.5031 | 4.503 to 4.5031 |  | core and OTA extracted | met on the schematic |
+| Largest move of V_REF from its calibrated value from VDDD's return to 30 us after the release with keep = 1 (DR-35) | at most 1000 uV | 19.107 | 12.939 to 52.186 |  | core and OTA extracted | met on the schematic |
 | VDDA current in sleep: VDDD off, clock stopped, averaged over the second half of the 10 ms | at most 8 uA | 4.6543 | 4.6543 |  | core and OTA extracted | met on the schematic |
 | The VDDD loss of the vddd_cut bench falls inside the search (cal high on the VDDA side 0.5 us before it) | at least 1 | 1 | 1 |  | core and OTA extracted | met on the schematic |
-| cal on the VDDA side while VDDD is off after a loss in the middle of the search: the loop closes (DR-35) | at most 0.2 V | 4.7715e-10 | 4.7715e-10 |  | core and OTA extracted | met on the schematic |
-| valid on the VDDA side while VDDD is off after a loss in the middle of the search: an unfinished code is never vouched for (DR-41) | at most 0.2 V | -2.6294e-10 | -2.6294e-10 |  | core and OTA extracted | met on the schematic |
+| cal on the VDDA side while VDDD is off after a loss in the middle of the search: the loop closes (DR-35) | at most 0.2 V | 4.7591e-10 | 4.7591e-10 |  | core and OTA extracted | met on the schematic |
+| valid on the VDDA side while VDDD is off after a loss in the middle of the search: an unfinished code is never vouched for (DR-41) | at most 0.2 V | -2.6273e-10 | -2.6273e-10 |  | core and OTA extracted | met on the schematic |
 | V_REF in the 1.2 V class window while VDDD is off after a loss in the middle of the search | at least 1, at most 1.3 V | 1.0828 | 1.0828 |  | core and OTA extracted | met on the schematic |
-| After a loss in the middle of the search, a release with keep = 1 searches again: clocks from the release to done (DR-41) | at least 30 | 57.504 | 57.504 |  | core and OTA extracted | met on the schematic |
-| Input-referred residual offset after the search that follows a loss in the middle of the first | at most 1000 uV | 15.5 | 15.5 |  | core and OTA extracted | met on the schematic |
+| After a loss in the middle of the search, a release with keep = 1 searches again: clocks from the release to done (DR-41) | at least 30 | 57.503 | 57.503 |  | core and OTA extracted | met on the schematic |
+| Input-referred residual offset after the search that follows a loss in the middle of the first | at most 1000 uV | 15.4 | 15.4 |  | core and OTA extracted | met on the schematic |
 | ok high 44 us after a 1 us VDDA ramp from zero, every mismatch sample, at slow_cold and 1.71 V, where P3 has the least headroom (DR-39) | at least 1 |  |  | 1 (20) | core and OTA extracted | met on the schematic |
 | V_REF after power-up and calibration at least 30 mV inside the 1.2 V class window, every mismatch sample (DR-37) | at least 1.03, at most 1.27 V |  |  | 1.0653 to 1.1003 (20) | core and OTA extracted | met on the schematic |
-| V_REF at the calibration temperature in the tc bench at least 30 mV inside the 1.2 V class window, every mismatch sample (DR-37) | at least 1.03, at most 1.27 V |  |  | 1.0391 to 1.0951 (40) | core and OTA extracted | met on the schematic |
+| V_REF at the calibration temperature in the tc bench at least 30 mV inside the 1.2 V class window, every mismatch sample (DR-37) | at least 1.03, at most 1.27 V |  |  | 1.0579 to 1.0951 (20) | core and OTA extracted | met on the schematic |
+| V_REF at the calibration temperature in the tc bench at least 30 mV inside the 1.2 V class window, every mismatch sample, at the corner of the lowest V_REF; the bench stops after its search (DR-37) | at least 1.03, at most 1.27 V |  |  | 1.0391 to 1.0827 (20) | core and OTA extracted | met on the schematic |
 | Wrong decisions of the comparator after the output is preset from either rail, +-0.1 mV input residual (DR-2, DR-21, DR-25) | at most 0 | 0 | 0 |  | core and OTA extracted | met on the schematic |
 | Tail node above the OTA output at the running point, closed loop (DR-3) | at least 0.15 V | 0.64767 | 0.54195 to 0.75934 |  | core and OTA extracted | met on the schematic |
 | Calibrates, with V_REF in the 1.2 V class window, when VDDA ramps over 200 us after the logic's release (DR-7) | at least 1, at most 1.3 V | 1.0828 | 1.0828 |  | core and OTA extracted | met on the schematic |
 | Input-referred residual offset after calibration when VDDA ramps over 200 us after the logic's release (DR-19) | at most 1000 uV | 14.5 | 14.5 |  | core and OTA extracted | met on the schematic |
 | Input-referred residual offset after calibration when rst_n is released at 1 us, before VDDA rises (DR-14) | at most 1000 uV |  | 14.5 |  | core and OTA extracted | met on the schematic |
 | V_REF in the 1.2 V class window after calibration when rst_n is released at 1 us, before VDDA rises (DR-14) | at least 1, at most 1.3 V |  | 1.0842 |  | core and OTA extracted | met on the schematic |
-| Input-referred residual offset after calibration without mismatch: at most half the largest LSB (0.2 mV, fast_hot) plus 0.1 mV (DR-16) | at most 300 uV | 15.5 | 14.4 to 19.9 |  | core and OTA extracted | met on the schematic |
+| Input-referred residual offset after calibration without mismatch: at most half the largest LSB (0.2 mV, fast_hot) plus 0.1 mV (DR-16) | at most 300 uV | 15.4 | 14.4 to 19.9 |  | core and OTA extracted | met on the schematic |
 | V_REF after power-up and calibration in the 1.2 V class window, every mismatch sample (DR-15) | at least 1, at most 1.3 V |  |  | 1.0653 to 1.1003 (20) | core and OTA extracted | met on the schematic |
 | Temperature coefficient of V_REF, box method, -20 to 85 C, after calibration, every mismatch sample (DR-20) | at most 80 ppm/C |  |  | 1.131 to 62.691 (20) | core and OTA extracted | met on the schematic |
 | V_REF at the calibration temperature in the tc bench, every mismatch sample (DR-15, DR-20) | at least 1, at most 1.3 V |  |  | 1.0579 to 1.0951 (20) | core and OTA extracted | met on the schematic |
@@ -186,8 +187,8 @@ A release with keep = 0 always calibrates; cal's rise clears valid first.
 | Start-up release margin: the pull-down's reach over the always-on load's current at the running point, both ramps (DR-24) | at least 10 | 60.305 to 60.318 | 20.116 to 2453.2 |  | core and OTA extracted | met on the schematic |
 | The core starts from zero on both ramps with V_REF in the 1.2 V class window, every mismatch sample, at the slow, cold, high-supply crossing (DR-13) | at least 1, at most 1.3 V |  |  | 1.0664 to 1.1047 (40) | core and OTA extracted | met on the schematic |
 | Start-up release margin, every mismatch sample, at the slow, cold, high-supply crossing (DR-13, DR-24) | at least 10 |  |  | 26.625 to 61.032 (40) | core and OTA extracted | met on the schematic |
-| Change of V_REF's step per trim code between -20 and 85 C (DR-4, DR-28) | at most 100 uV | 35.047 | 6.3857 to 63.07 |  | core and OTA extracted | met on the schematic |
-| Change of the trim DAC's input-referred span between -20 and 85 C, share of its span at 27 C (DR-4, DR-28) | at most 3 % | 1.8323 | 0.6449 to 2.5769 |  | core and OTA extracted | met on the schematic |
+| Change of V_REF's step per trim code between -20 and 85 C (DR-4, DR-28) | at most 100 uV | 35.047 | 6.3846 to 63.073 |  | core and OTA extracted | met on the schematic |
+| Change of the trim DAC's input-referred span between -20 and 85 C, share of its span at 27 C (DR-4, DR-28) | at most 3 % | 1.8322 | 0.6449 to 2.5769 |  | core and OTA extracted | met on the schematic |
 | Pole of the mirror gate vg over the loop's unity-gain frequency (DR-26) | at least 4 | 3.0011 | 2.5397 to 3.4797 |  | core and OTA extracted | missed on the schematic |
 | Open-loop gain of the error amplifier at the running point, closed loop (DR-3) | at least 60 dB | 61.871 | 60.116 to 63.107 |  | core and OTA extracted | met on the schematic |
 | The model's dV_BE at equal branch currents over kT/q ln 8, from the junctions fitted to bg_core at the corner, at 27 C (DR-33) | at least 0.97, at most 1.05 | 1.0242 | 1.024 to 1.0242 |  | model, core and OTA extracted | met on the schematic |
@@ -204,7 +205,8 @@ The typical column is the tt corner (1.8 V, 27 C). The five-corner column spans 
 fast_hot_low (ff, 1.71 V, 85 C, high-resistance rhigh against high-Is HBTs); the ready time is
 taken at 1.71 V at each of them. The mismatch column gives the range over the fixed-seed samples
 (20 at tt; 20 at slow_cold_high for the start-up rows, whose two ramps give two values a sample;
-20 at slow_cold for ok_rises; 20 at tt and 20 at fast_hot_low for the tc bench's V_REF row)
+20 at slow_cold for ok_rises; 20 at tt and 20 at fast_hot_low for the tc bench's V_REF rows,
+the latter from the search alone)
 and, in parentheses, the number of values. The sleep rows run at fast_hot, tt and slow_cold, the
 mid-search loss at tt. signoff calls a row "on the schematic" while any leaf
 is simulated from its schematic; bg_core and bg_ota are extracted in every row. The one miss,
@@ -217,11 +219,11 @@ attempts; the loop's phase margin itself is met at every corner.
 |---|---|---|---|---|---|---|
 | V_REF after calibration, final (V) | 1.08280 | 1.08417 | 1.08520 | 1.08426 | 1.06817 | powerup |
 | Trim code found | 32 | 32 | 32 | 32 | 32 | powerup |
-| Residual offset, no mismatch (µV) | 15.5 | 15.8 | 19.9 | 14.4 | 16.9 | powerup |
+| Residual offset, no mismatch (µV) | 15.4 | 15.8 | 19.9 | 14.4 | 16.8 | powerup |
 | Ready time at 1.71 V, from the release (µs) | 70.5 | 80.5 | 65.5 | 74.5 | 69.5 | powerup |
 | VDDA current after calibration (µA) | 4.66 | 2.84 | 8.44 | 2.84 | 5.09 | powerup |
 | vr's walk over the calibration (mV) | 8.3 | 6.4 | 12.3 | 6.4 | 10.1 | powerup |
-| vn's step as the loop closes (mV) | 0.98 | 0.45 | 1.30 | 0.81 | 1.17 | powerup |
+| vn's step as the loop closes (mV) | 0.98 | 0.45 | 1.31 | 0.81 | 1.17 | powerup |
 | Loop crossover (kHz) | 65 | 47 | 88 | 48 | 71 | loop |
 | Trim LSB, input-referred (mV) | 0.402 | 0.393 | 0.428 | 0.390 | 0.377 | trim |
 | PSRR at 100 Hz (dB) | 63.3 | 63.9 | 61.2 | 68.3 | 58.2 | psrr |

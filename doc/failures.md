@@ -751,7 +751,9 @@ scratch benches were block decks run by hand with the kit's models and are not k
   single runs side by side against the old decks; powerup at four more corners and over 20
   samples at tt with KLU and trtol 7 (the two stops), the two stopped samples again with trtol
   7 alone; tc and trim at fast_hot; startup over 20 samples at slow_cold_high and okrise over
-  20 at slow_cold at reltol 1e-3; `.ci/run` on a clean clone.
+  20 at slow_cold at reltol 1e-3; `.ci/run` on clean clones: 1993 s on commit f0b17b1 (a
+  power-up sample stopped), 1892 s on 17535fe (the sleep at tt stopped), 1977 s on 67af087
+  (every row ran; 1626 s of rows, 281 s of faults). Still over 30 minutes (ci_time).
 
 ## Transients stop in a Q3 unit as the step sequence changes (bg_core, open)
 - Symptom: 'timestep too small' in X227, one of Q3's eight units (collector e3, base b3), during
